@@ -1,0 +1,45 @@
+Stavra DC supply rejection at VREF in normal mode
+
+.include ../cells/stavra_analog.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=1.8
+.param vforce=0.6
+
+* SUPPLY AND PINS
+* d_cosim does not evaluate in an operating point, so the code drivers take the
+* TRIM levels straight from the pins. CODE follows TRIM combinationally in normal mode.
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 1
+vforce_src force_src 0 {vforce}
+rforce force_src vforce 1k
+vcode4 code4_src 0 {vdd}
+vcode_low code_low_src 0 0
+rcode4 code4_src code4 50
+rcode_low code_low_src code_low 50
+
+* DEVICE UNDER TEST
+xanalog vdd 0 vref vforce code_low code_low code4 code_low code_low code_low code_low code_low
++ code_low comp stavra_analog
+xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
+cload vref 0 10p
+
+.control
+save v(vref) v(vdd_src)
+op
+let vdd_nominal = v(vdd_src)
+let vdd_low = vdd_nominal - 0.05
+let vdd_high = vdd_nominal + 0.05
+alter vsupply $&vdd_low
+op
+let vref_low = v(vref)
+alter vsupply $&vdd_high
+op
+let vref_high = v(vref)
+let rejection = 0.1 / abs(vref_high - vref_low)
+let psrr_db = 20 * log10(rejection)
+let vref_slope_mv_per_v = (vref_high - vref_low) / 0.1 * 1000
+echo "psrr_db = $&psrr_db"
+echo "vref_slope_mv_per_v = $&vref_slope_mv_per_v"
+.endc
+.end

@@ -1,0 +1,82 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from stavra_measure import MeasureError, box_tempco_ppm, code_bits, read_figures  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+TEMPERATURES = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85]
+
+
+# BOX METHOD
+
+def test_linear_drift_gives_its_slope():
+    volts = [0.6 * (1 + 100e-6 * (t - 27)) for t in TEMPERATURES]
+    assert box_tempco_ppm(TEMPERATURES, volts) == pytest.approx(100.0, rel=1e-9)
+
+
+def test_falling_drift_is_positive_too():
+    volts = [0.6 * (1 - 50e-6 * (t - 27)) for t in TEMPERATURES]
+    assert box_tempco_ppm(TEMPERATURES, volts) == pytest.approx(50.0, rel=1e-9)
+
+
+def test_bowed_curve_uses_the_extremes_in_either_order():
+    volts = [0.6 + 1e-6 * (t - 27) ** 2 for t in TEMPERATURES]
+    expected = (max(volts) - min(volts)) / (0.6 * 105) * 1e6
+    assert box_tempco_ppm(TEMPERATURES, volts) == pytest.approx(expected)
+    assert box_tempco_ppm(TEMPERATURES[::-1], volts[::-1]) == pytest.approx(expected)
+    assert expected == pytest.approx(58 ** 2 * 1e-6 / (0.6 * 105) * 1e6, rel=1e-3)
+
+
+def test_reference_is_the_value_at_27_c_not_the_mean():
+    volts = [0.6] * len(TEMPERATURES)
+    volts[0] = 0.3
+    assert box_tempco_ppm(TEMPERATURES, volts) == pytest.approx(0.3 / (0.6 * 105) * 1e6)
+
+
+@pytest.mark.parametrize("temperatures, volts", [
+    ([27], [0.6]),
+    ([-20, 27, 85], [0.6, 0.6]),
+    ([-20, 20, 85], [0.6, 0.6, 0.6]),
+    ([-20, 27, 27, 85], [0.6, 0.6, 0.6, 0.6]),
+    ([-20, 27, 85], [0.6, float("nan"), 0.6]),
+    ([-20, 27, 85], [0.6, 0.0, 0.6]),
+])
+def test_bad_sweeps_fail(temperatures, volts):
+    with pytest.raises(MeasureError):
+        box_tempco_ppm(temperatures, volts)
+
+
+# LOG READING
+
+def test_reads_every_value_in_order():
+    text = (CASES / "sweep_good.log").read_text()
+    assert read_figures(text, ["vref_at_temp"])["vref_at_temp"] == [0.601, 0.6, 0.599]
+    assert read_figures(text, ["found_code"])["found_code"] == [17.0]
+
+
+@pytest.mark.parametrize("case", ["sweep_garbled.log", "sweep_nan.log"])
+def test_garbled_values_fail(case):
+    with pytest.raises(MeasureError):
+        read_figures((CASES / case).read_text(), ["vref_at_temp"])
+
+
+def test_missing_figure_fails():
+    with pytest.raises(MeasureError):
+        read_figures((CASES / "sweep_good.log").read_text(), ["tempco_ppm"])
+
+
+# CODES
+
+def test_code_bits_are_msb_first():
+    assert code_bits(16) == [1, 0, 0, 0, 0]
+    assert code_bits(1) == [0, 0, 0, 0, 1]
+    assert code_bits(22) == [1, 0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.0, "7"])
+def test_bad_codes_fail(code):
+    with pytest.raises(MeasureError):
+        code_bits(code)
