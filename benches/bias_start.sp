@@ -1,0 +1,48 @@
+bias_start
+.include ../cells/stavra_bias.spice
+.param vdd=1.8
+* Gear integration, because trapezoidal ringing on the diode loads swamps the current figure
+.option method=gear
+
+VDD vdd 0 {vdd}
+XDUT vdd 0 ib_core ib_buf ib_comp stavra_bias
+
+* BLOCK REFERENCE LOADS
+VMCORE vdd sc 0
+XLCORE ib_core ib_core sc sc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLBUF ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLCOMP ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CWCORE ib_core 0 20f $ wire estimate, bias line across the macro
+CWBUF ib_buf 0 20f $ wire estimate
+CWCOMP ib_comp 0 20f $ wire estimate
+
+* ZERO-CURRENT STATE
+* The loop gates are held at their off rails during the operating point and released at
+* t = 0, with VDD already up. Without uic the model's internal nodes start consistent.
+.ic v(xdut.vgp)={vdd} v(xdut.vcp)={vdd} v(xdut.vgn)=0 v(xdut.vcn)=0
+
+.control
+save i(vmcore) @m.xdut.xsw.msky130_fd_pr__nfet_01v8[id]
+tran 20n 100u 0 50n
+let tstop = 100u
+
+* SETTLED CURRENT
+meas tran ifinal avg i(vmcore) from=95u to=100u
+meas tran iswitch avg @m.xdut.xsw.msky130_fd_pr__nfet_01v8[id] from=95u to=100u
+let branch_ua = ifinal*1e6
+let startup_share_pct = 100*abs(iswitch)/max(abs(ifinal), 1e-12)
+
+* START TIME
+* Taken at the last sample below 90 % of the settled current, so the charging spike at
+* t = 0 does not count. A loop that settles below 50 nA has not started and reads as the
+* run length.
+let below = i(vmcore) lt 0.9*ifinal
+let live = ifinal gt 50n
+let start_time_us = 1e6*(live*maximum(time*below) + (1 - live)*tstop)
+
+print start_time_us
+print startup_share_pct
+print branch_ua
+.endc
+
+.end

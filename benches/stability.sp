@@ -1,0 +1,66 @@
+Stavra buffer loop gain with Tian's probe
+.include ../cells/stavra_bias.spice
+.include ../cells/stavra_buffer.spice
+.param vdd=1.8
+.param iload=0 cload=20p vtap=0.6
+
+VDD vdd 0 {vdd}
+
+* BIAS AND REFERENCE LOADS
+XBIAS vdd 0 ib_core ib_buf ib_comp stavra_bias
+XLCORE ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLCOMP ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWBUF ib_buf 0 20f $ wire estimate, bias line across the macro
+
+* LADDER TAP
+* The tap sees the string and the transmission-gate tree, tens of kOhm in all.
+VTAP tap_src 0 {vtap}
+RTAP tap_src inp 50k
+CWTAP inp 0 10f $ wire estimate
+
+* BUFFER AND PROBE
+* VPROBE and IPROBE carry no DC, so they leave the operating point untouched.
+XDUT vdd 0 ib_buf inp inn out stavra_buffer
+VPROBE inn out 0 ac 1
+IPROBE 0 out 0 ac 0
+
+* LOAD
+CLOAD out 0 {cload}
+ILOAD out 0 {iload}
+
+.control
+save v(out) v(inn) vprobe#branch
+
+* VOLTAGE AND CURRENT INJECTION
+ac dec 40 10 1g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+
+* LOOP GAIN
+let tv = -ac1.v(out)/ac1.v(inn)
+let ix = -ac2.vprobe#branch
+let ti = (1 - ix)/ix
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+
+* MARGINS
+* The gain margin takes the highest loop gain at any frequency where the phase is at or
+* past -180 degrees. Where the phase never gets there, it is the margin at 1 GHz.
+meas ac ugf when loop_db=0 fall=last
+meas ac phase_ugf find loop_deg at=ugf
+let pm_deg = 180 + phase_ugf
+let ugf_khz = ugf/1e3
+let past = loop_deg le -180
+let gm_db = -vecmax(loop_db*past - 1000*(1 - past))
+if gm_db > 900
+  let gm_db = -loop_db[length(loop_db) - 1]
+end
+
+print pm_deg
+print ugf_khz
+print gm_db
+.endc
+
+.end

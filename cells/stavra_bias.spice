@@ -1,0 +1,61 @@
+.subckt stavra_bias VDD VSS IB_CORE IB_BUF IB_COMP
+
+* PMOS MIRROR
+XP1 NP1 VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long L for output resistance, VSG 0.70 V at ss_cold
+XPC1 VGN VCP NP1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide cascode keeps XP1 saturated at 1.6 V
+XP2 NP2 VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XP1
+XPC2 VGP VCP NP2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XPC1
+
+* BETA MULTIPLIER
+XNC1 VGN VCN N1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS leaves 0.23 V to 0.32 V on XN1
+XN1 N1 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit device, near weak inversion at 0.5 uA
+XNC2 VGP VCN N2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XNC1
+XN2A N2 VGN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for the 1:4 ratio
+XN2B N2 VGN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2C N2 VGN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2D N2 VGN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SOURCE RESISTOR
+XRS1 NS RS1 VSS sky130_fd_pr__res_high_po w=0.69 l=53 $ 102 kOhm in four units sets 0.5 uA at tt
+XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.69 l=53
+XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.69 l=53
+XRS4 RS3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=53
+
+* CASCODE BIAS
+* XNB2A and XNB2B take their gate from VCN, not from VGN, so that VCP falls as soon as the
+* start-up branch pulls VGP. A copy gated by VGN would hold the PMOS cascodes off in the zero state.
+XP3 VCN VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the branch current
+XNBA VCN VCN NB VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two in series for a low density, VCN about 0.3 V above VGN
+XNBB NB VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XNB2A VCP VCN NB2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ copies the XNBA, XNBB current
+XNB2B NB2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XPB VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VCP about 0.25 V below VGP
+
+* START-UP
+* The pull-up stack conducts fully only while VGN is low. Once the loop runs, XSC sinks far
+* more than the stack supplies, so VSTART_OFF sits within 5 mV of VSS and XSW leaks picoamps.
+XSD VGP VGP NSU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode limits the kick on VGP
+XSW NSU VSTART_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up switch
+XSC VSTART_OFF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy of the branch current
+XPU1 VDD VGN PU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ five in series for a weak pull-up
+XPU2 PU1 VGN PU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU3 PU2 VGN PU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU4 PU3 VGN PU4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU5 PU4 VGN VSTART_OFF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OUTPUTS
+XO1 O1 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, same VDS as XN1
+XOC1 IB_CORE VCN O1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode holds the current flat against VDD
+XO2 O2 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
+XOC2 IB_BUF VCN O2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+XO3 O3 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
+XOC3 IB_COMP VCN O3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+
+* WIRE LOADS
+CWGP VGP VSS 5f $ wire estimate
+CWGN VGN VSS 5f $ wire estimate
+CWCN VCN VSS 3f $ wire estimate
+CWCP VCP VSS 2f $ wire estimate
+CWSO VSTART_OFF VSS 1f $ wire estimate
+
+.ends

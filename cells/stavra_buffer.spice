@@ -1,0 +1,71 @@
+.subckt stavra_buffer VDD VSS IB INP INN OUT
+
+* CURRENT REFERENCE
+XPREF IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit at 0.5 uA, long L for mirror accuracy
+
+* TAIL
+XPT1 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units for 2 uA
+XPT2 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT3 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT4 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BIAS BRANCHES
+XPB1 NBIAS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of every NMOS sink
+XPB2 NCAS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XNC NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode leaves about 0.2 V on the folded sinks
+XNP PCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XPP PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves about 0.15 V on XPLL, XPLR
+
+* INPUT PAIR
+* The well of the pair is TAIL, so each source sits about 56 mV below its well.
+XPIN FL INN SN TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for low VSG at ss_cold and 0.71 V in
+XPIP FR INP SP TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XPIN
+XRSN TAIL SN VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kOhm halves gm, so Cc is 7 pF instead of 15 pF
+XRSP TAIL SP VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ matches XRSN
+
+* FOLDED SINKS
+XNL1 FL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
+XNL2 FL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL3 FL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL4 FL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR1 FR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
+XNR2 FR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR3 FR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR4 FR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CASCODES
+XNCL ML NCAS FL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS at 1 uA
+XNCR X1 NCAS FR VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XNCL
+XPCL ML PCAS PL VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for headroom above X1 at ff_hot
+XPCR X1 PCAS PR VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XPCL
+
+* LOAD MIRROR
+XPLL PL ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near weak inversion at 1 uA, small VDSAT
+XPLR PR ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XPLL
+
+* OUTPUT STAGE
+XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot
+XNO1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units for 3 uA
+XNO2 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO3 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO4 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO5 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* COMPENSATION
+* RZ is about 2/gm of XPO at ss_cold (49 uS at 3 uA). A larger RZ lifts the loop gain
+* above the zero towards 1 at 100 uA and 1 pF, where it then loses its gain margin.
+XRZ X1 CZ VSS sky130_fd_pr__res_high_po w=0.69 l=85 $ 40 kOhm
+XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units, 7.3 pF in all
+XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* WIRE LOADS
+CWX1 X1 VSS 5f $ wire estimate
+CWCZ CZ VSS 3f $ wire estimate
+CWOUT OUT VSS 10f $ wire estimate
+CWTAIL TAIL VSS 3f $ wire estimate
+
+.ends stavra_buffer

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work by three reviewers who had only the
+specification and the plan. They worked cases by hand from the kit's model
+parameters and ran no simulation. The table keeps each finding with its failing
+case, the fix now in the design, and the run that covers it. "Run" means the
+covering bench has been run on the current circuit and its result is in the
+README's results table; "not yet run" means the bench or case does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 22 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A truncating search returns code 15 (598.4 mV) at tt where code 16
+       (601.5 mV) is nearer, and with 1 mV to 1.5 mV of comparator offset the
+       three-sigma error reaches 6.4 mV to 7.6 mV against 6 mV.
+     - serious
+     - The search compares the half tap below each trial code, so it rounds.
+       The string has 63 half-unit segments and a sixth mux level driven by
+       HALF. The whole comparator is budgeted at 1 mV sigma.
+     - trim rows vref_trimmed, trim_code_error; mismatch rows
+       vref_trimmed_mismatch, trim_code_error_mismatch (ten seeds)
+     - @R1@
+   * - R2
+     - A diode-connected start-up stack leaks about 0.6 uA a square at ff_hot,
+       2.0 V, comparable with the branch, while three diodes never start at
+       ss_cold, 1.6 V.
+     - serious
+     - The diode stays, in series with an NMOS switch that a mirrored copy of
+       the bias current turns off once the loop runs.
+     - bias_start (row bias_startup, start-up share printed), startup, psrr,
+       planted fault bias_startup_wrong_gate
+     - @R2@
+   * - R3
+     - A cascoded beta multiplier with pfet_01v8 mirrors needs 1.72 V at ss,
+       1.6 V, -20 C.
+     - serious
+     - pfet_01v8_lvt mirrors, about 1.35 V with cascodes.
+     - bias_start and startup at ss_cold
+     - @R3@
+   * - R4
+     - TEST rising in the CLK-low half lets the stale SR latch make the first
+       decision while VREF still slews, and a reset released near an edge can
+       corrupt the bit pointer.
+     - serious
+     - Two-flop synchroniser on TEST, reset asserted asynchronously and
+       released on a clock edge, COMP_EN raised on the first edge with the
+       first decision one and a half periods later, the SR latch cleared while
+       COMP_EN is low, CODE following TRIM combinationally in normal mode.
+     - trim (TEST raised in the CLK-low half); the logic bench with TEST and
+       RST_N edges at several phases and the Icarus reset test
+     - @R4@
+   * - R5
+     - Half a clock period (5 us) is too short to settle 50 mV to 0.1 mV, which
+       takes 4.9 us at tt, 6 us at ss_cold and 10.4 us at 50 degrees of margin.
+     - serious
+     - Each trial lasts two clock periods, so the decision comes 15 us after
+       the code change. The buffer is budgeted at 65 degrees at 20 pF.
+     - trim (settling residual at each decision), stability (row buffer_pm)
+     - @R5@
+   * - R6
+     - A1's output device carries 3 uA less its load, so at ss_cold it keeps
+       0.19 uA to 0.48 uA and its gm spreads 4 to 13 times.
+     - serious
+     - A1's whole DC load is at most 1 uA at tt, so its output device keeps at
+       least 1 uA at ss_cold. The nulling resistor is sized from the ss_cold gm.
+     - core_loop (row core_loop_pm at every corner)
+     - @R6@
+   * - R7
+     - The slope-cancelled core voltage is 1.0 V to 1.2 V, not 650 mV, and the
+       R1 current also flows into ML.
+     - minor
+     - The top of the string divides VX to VCORE, and N is sized with the R1
+       current included.
+     - tempco, trim (vref_untrimmed)
+     - @R7@
+   * - R8
+     - With the n-well at VDD, an input pair's VSG at ss_cold is about 0.69 V,
+       which leaves 0.11 V of headroom instead of 0.20 V.
+     - minor
+     - Each input pair sits in its own n-well tied to its source, and the
+       tails are not cascoded.
+     - crossing run at slow and cold with VFORCE and the taps at their highest
+     - @R8@
+   * - R9
+     - The CI sum is 45 CPU minutes, and a 490 us trim run stays in budget only
+       with a set maximum time step.
+     - minor
+     - Every transient sets its maximum step, and each fault is aimed at a
+       short bench. The best code comes from a normal-mode sweep of the 32
+       codes, 10 us each, inside the trim transient. The plan's 32 operating
+       points were not possible because d_cosim does not evaluate in an
+       operating point.
+     - CI run time, recorded in the README
+     - @R9@
+   * - R10
+     - A bottom resistor, 31 units and a top segment make 33 segments, not 34.
+     - minor
+     - The string is counted out with its half units: 177.5 units, 63 half
+       units and 0.66 of a unit below VCORE.
+     - trim (sweep of all 32 codes)
+     - @R10@
