@@ -1,9 +1,9 @@
 .subckt stavra_core VDD VSS IB VX FB
 
 * CURRENT REFERENCE AND MIRRORS
-* Every pfet_01v8_lvt here is one 4/16 unit at 0.5 uA, repeated for the ratios. The long L
-* keeps the mirror mismatch at the MH and ML feeds below 1.4 mV of VT and the output
-* conductance low. The IB pin then sits 0.77 V below VDD at tt and 0.87 V at ss_cold.
+* Every pfet_01v8_lvt here is one 4/16 unit at 0.5 uA, repeated for the ratios. The large
+* unit holds the VT sigma of the MH and ML feeds to 1.4 mV, and the long L keeps the output
+* conductance low. The IB pin then sits 0.77 V below VDD at tt and 0.87 V below at ss_cold.
 xpref IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xph VH IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ MH feed 0.5 uA
 xpl VL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ ML feed 0.5 uA
@@ -100,7 +100,7 @@ xn6c VX OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=
 xn6d VX OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MILLER COMPENSATION
-xrz OUT1 CZ VSS sky130_fd_pr__res_high_po w=0.35 l=50      $ 50 kOhm, above 1/gm of the output stage at ss_cold (17 kOhm)
+xrz OUT1 CZ VSS sky130_fd_pr__res_high_po w=0.35 l=50      $ 50 kOhm, above 1/gm of the output stage at ss_cold (30 kOhm)
 xcc CZ VX sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 1.8 pF
 
 * WIRE ESTIMATES

@@ -2,7 +2,7 @@
 """Types out cells/stavra_ladder.spice: unit res_high_po string and six-level tree."""
 import sys
 
-TOP_UNITS = 145          # VX to VCORE
+TOP_UNITS = 63           # VX to VCORE
 BOTTOM_UNITS = 177       # plus one half unit, so 177.5 units
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=16"
 NSW = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42"
@@ -27,7 +27,7 @@ for name in ["HALF", "CODE0", "CODE1", "CODE2", "CODE3", "CODE4"]:
 w("")
 
 w("* TOP RESISTOR")
-w(f"* {TOP_UNITS} units from VX to VCORE give VCORE = 0.591 VX, 650 mV at VX = 1.10 V. Only this")
+w(f"* {TOP_UNITS} units from VX to VCORE give VCORE = 0.769 VX, 650 mV at VX = 845 mV. Only this")
 w("* group changes when the core's VX moves, and every tap keeps its ratio to VCORE.")
 for i in range(1, TOP_UNITS + 1):
     a = "VX" if i == 1 else f"RT{i-1}"
