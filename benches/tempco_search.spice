@@ -33,7 +33,7 @@ let bit = 0
 while bit < 5
   let t_sample = 225u + bit * 10u
   meas tran sdo_level find v(sdo) at=$&t_sample
-  let found_code = 2 * found_code + (sdo_level > 0.9)
+  let found_code = 2 * found_code + (sdo_level gt 0.9)
   let bit = bit + 1
 end
 echo "found_code = $&found_code"

@@ -59,7 +59,7 @@ while code < 32
   let t_read = t_sweep + (code + 1) * dwell - 200n
   meas tran tap_vref find v(vref) at=$&t_read
   let vref_code[code] = tap_vref
-  if abs(tap_vref - 0.6) < best_error
+  if abs(tap_vref - 0.6) lt best_error
     let best_error = abs(tap_vref - 0.6)
     let best_code = code
   end
@@ -75,7 +75,7 @@ while trial < 5
   meas tran v_decide find v(vref) at=$&t_decide
   meas tran v_end find v(vref) at=$&t_end
   let residual = abs(v_decide - v_end)
-  if residual > residual_max
+  if residual gt residual_max
     let residual_max = residual
   end
   let trial = trial + 1
@@ -87,7 +87,7 @@ let bit = 0
 while bit < 5
   let t_sample = 565u + bit * 10u
   meas tran sdo_level find v(sdo) at=$&t_sample
-  let found_code = 2 * found_code + (sdo_level > 0.9)
+  let found_code = 2 * found_code + (sdo_level gt 0.9)
   let bit = bit + 1
 end
 meas tran done_level find v(done) at=600u
