@@ -1,7 +1,9 @@
 * d_cosim runs the RTL in Icarus. Bridges get explicit delays because XSPICE
-* otherwise adds 1 ns of its own on every edge.
+* otherwise adds 1 ns of its own on every edge. The input bridge has one threshold:
+* between two thresholds it reports an unknown, and Icarus counts 0 to x and x to 1
+* as two rising clock edges.
 .model trim_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stavra_trim_cosim.vvp"]
-.model logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 .subckt stavra_logic CLK RST_N TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP
