@@ -19,26 +19,30 @@ rcode4 code4_src code4 50
 rcode_low code_low_src code_low 50
 
 * DEVICE UNDER TEST
-xanalog vdd 0 vref vforce code_low code_low code4 code_low code_low code_low code_low code_low
+xanalog vdd 0 vref vforce code_low code_low code4 code_low code_low code_low code_low
 + code_low comp stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 10p
 
 .control
 save v(vref) v(vdd_src)
+* Vectors belong to the plot of their analysis, so values carried across
+* analyses are kept in shell variables.
 op
-let vdd_nominal = v(vdd_src)
-let vdd_low = vdd_nominal - 0.05
-let vdd_high = vdd_nominal + 0.05
-alter vsupply $&vdd_low
+let vdd_low = v(vdd_src) - 0.05
+let vdd_high = v(vdd_src) + 0.05
+set supply_low = "$&vdd_low"
+set supply_high = "$&vdd_high"
+alter vsupply dc = $supply_low
 op
-let vref_low = v(vref)
-alter vsupply $&vdd_high
+let vref_now = v(vref)
+set vref_low = "$&vref_now"
+alter vsupply dc = $supply_high
 op
 let vref_high = v(vref)
-let rejection = 0.1 / abs(vref_high - vref_low)
-let psrr_db = 20 * log10(rejection)
-let vref_slope_mv_per_v = (vref_high - vref_low) / 0.1 * 1000
+let vref_step = vref_high - $vref_low
+let psrr_db = 20 * log10(0.1 / abs(vref_step))
+let vref_slope_mv_per_v = vref_step / 0.1 * 1000
 echo "psrr_db = $&psrr_db"
 echo "vref_slope_mv_per_v = $&vref_slope_mv_per_v"
 .endc
