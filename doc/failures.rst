@@ -1,0 +1,162 @@
+Design failures
+===============
+
+Each failure met while building the first circuit, with its cause, its fix and
+the number of attempts it took. Figures are from schematic runs at the corner
+named. Runs made in scratch decks are not repeatable from the repository and
+are marked so.
+
+Bias
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - Bias current moved 8 %/V at tt and 10 %/V at ss_cold (scratch)
+     - The VDS of the PMOS mirror followed VDD.
+     - PMOS cascodes, with VCP made from a copy gated by VCN so that start-up
+       cannot deadlock.
+     - 1
+   * - NMOS cascode bias too low, XN1 in triode (23 %/V, scratch)
+     - The quarter-current VCN diode (W=0.5, L=2) sat at the unit's own VGS.
+       L=27 was refused by ngspice, because the model bins stop at L=20.
+     - Two W=0.6, L=20 devices in series.
+     - 3
+   * - False operating point, VCP at 0.18 V (scratch)
+     - nfet_01v8 at W=0.42 with L from 8 um to 20 um fails a DC sweep at ss,
+       -20 C.
+     - W=0.6.
+     - 1
+   * - VCP too low at ss_cold (scratch)
+     - pfet_01v8_lvt at W=0.42, L=14 needs 0.99 V of VSG from narrow-width
+       effect.
+     - W=1, L=16.
+     - 1
+   * - bias_start began with VGP kicked to 2.7 V
+     - uic left the model's internal nodes at 0 V.
+     - .ic without uic.
+     - 1
+   * - bias_start load current alternated between 0.26 uA and 0.75 uA
+     - Trapezoidal ringing on the diode loads.
+     - method=gear in the bench.
+     - 1
+   * - Start time read 0.0002 us
+     - The first sample above 90 % was the charging spike at t = 0.
+     - The start time is the last sample below 90 % of the settled current.
+     - 1
+
+Core
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - VX tempco 195 ppm/C at tt with the real bias, 20 ppm/C with an ideal
+       current (scratch)
+     - The beta multiplier's current rises with temperature and VX follows
+       the absolute current.
+     - R2/R1 from 18/15 to 18/20 (13/15 and 14/15 gave 53 and 60 ppm/C at the
+       worst corner).
+     - 3
+   * - Mismatch sigma of VX 9.2 mV (scratch, tt_mm, 40 seeds)
+     - pfet_01v8_lvt has a large A_VT, the NMOS load was in weak inversion and
+       the mirrors were small.
+     - Larger pair, 4/8 load devices and 4/16 mirror units. The core's own
+       part is now 3.3 mV.
+     - 4
+   * - Loop gain 5 dB and tempco 157 ppm/C at ff_hot (scratch)
+     - A 1/16 load needed 0.78 V of VGS against a tail at 0.81 V, which
+       starved the input pair.
+     - 4/8 load, which leaves 0.18 V at ff_hot.
+     - 1
+
+Buffer and comparator
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - Buffer offset 35 mV at ff_hot (scratch)
+     - The output PMOS (W=60, L=0.5) sat at 81 mV of VSG with 3 uA and pushed
+       the load mirror into triode.
+     - Output device sized against the mirror.
+     - 2
+   * - Buffer phase margin 57 degrees at ff_hot, 0 uA, 20 pF
+     - The second pole sat near 330 kHz and a nulling resistor under 1/gm2
+       left a right-half-plane zero. A larger resistor cut the gain margin at
+       100 uA, 1 pF, and at 60 kOhm the loop oscillated.
+     - 56 kOhm source degeneration halves gm1, so Cc falls from 14.5 pF to
+       7.3 pF with Rz = 40 kOhm. Worst margin now 70 degrees.
+     - 4
+   * - Buffer load regulation -6 mV to -14 mV at 100 uA (scratch)
+     - The degenerated first stage had too little gain with a simple PMOS
+       mirror.
+     - Cascoded load mirror, at 0.5 uA more bias current.
+     - 2
+   * - Comparator decided wrong and kicked VREF by 2.5 mV (scratch)
+     - The latch loaded the preamplifier directly, and unequal SR-gate loads
+       gave it a systematic offset above its input.
+     - Second gain stage before the latch, balanced inverter loads, NAND SR
+       latch.
+     - 2
+   * - Comparator disabled current 300 nA at ff_hot (scratch)
+     - pfet_01v8 at L=0.15 leaks 54 nA/um at 85 C.
+     - L=0.35 on every pfet_01v8 of the comparator.
+     - 1
+   * - Comparator current 40 % low at ss_cold (scratch)
+     - A pfet_01v8 switch in the IB line barely conducts with its source at
+       VDD - VSG.
+     - nfet_01v8_lvt switch gated by EN.
+     - 1
+   * - Decision delay 256 ns at ss_cold (scratch)
+     - pfet_01v8 latch inputs were nearly off.
+     - pfet_01v8_lvt latch inputs, 2.9 ns.
+     - 1
+
+Whole circuit and benches
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - The search ran one period early and SDO read 00000 while CODE held
+       10000
+     - The adc_bridge reports an unknown between its two thresholds, and
+       Icarus counts 0 to x and x to 1 as two rising edges, so the TEST
+       synchroniser and every trial took half their time.
+     - One threshold at VDD/2 on every logic input bridge.
+     - 1
+   * - trim and the tempco search stopped on a control-language error
+     - ngspice reads > and < in a control expression as redirection.
+     - gt and lt.
+     - 1
+   * - psrr stopped with "no assignment found"
+     - alter needs "dc =", and a vector made after one operating point is not
+       seen after the next, because it belongs to that analysis' plot.
+     - alter ... dc = with the values carried in shell variables.
+     - 2
+   * - The ladder was built for VX = 1.10 V, and VX is 845 mV
+     - The core's slope cancellation with a = 1.9 lands lower than the plan's
+       estimate.
+     - Top resistor recounted from 145 to 63 units, VCORE = 0.769 VX.
+     - 1
