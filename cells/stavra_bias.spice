@@ -34,9 +34,12 @@ XPB VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58
 * START-UP
 * The pull-up stack conducts fully only while VGN is low. Once the loop runs, XSC sinks far
 * more than the stack supplies, so VSTART_OFF sits within 5 mV of VSS and XSW leaks picoamps.
+* XSC senses through a cascode on VCN: a supply ramp can couple VGN up to 0.47 V while VCN,
+* VGP and VCP keep every cascode off, and an uncascoded XSC then read that as a running loop.
 XSD VGP VGP NSU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode limits the kick on VGP
 XSW NSU VSTART_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up switch
-XSC VSTART_OFF VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy of the branch current
+XSC SC VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy of the branch current
+XSCC VSTART_OFF VCN SC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts only once VCN is up
 XPU1 VDD VGN PU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ five in series for a weak pull-up
 XPU2 PU1 VGN PU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPU3 PU2 VGN PU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
