@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three reviewers who had only the
-specification and the plan. They worked cases by hand from the kit's model
-parameters and ran no simulation. The table keeps each finding with its failing
-case, the fix now in the design, and the run that covers it. "Run" means the
-covering bench has been run on the current circuit and its result is in the
-README's results table; "not yet run" means the bench or case does not exist yet.
+The plan's review, "Design review of the Stavra plan", was made from the
+specification and the plan alone, with cases worked from the kit's model
+parameters and no simulation. The table keeps each finding with its failing
+case, the fix now in the design, and what covers it. "Run" means the covering
+bench has been run on the current circuit by the run named in the README's
+results; "not yet run" means the bench or case does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ README's results table; "not yet run" means the bench or case does not exist yet
        HALF. The whole comparator is budgeted at 1 mV sigma.
      - trim rows vref_trimmed, trim_code_error; mismatch rows
        vref_trimmed_mismatch, trim_code_error_mismatch (ten seeds)
-     - @R1@
+     - run
    * - R2
      - A diode-connected start-up stack leaks about 0.6 uA a square at ff_hot,
        2.0 V, comparable with the branch, while three diodes never start at
@@ -38,14 +38,14 @@ README's results table; "not yet run" means the bench or case does not exist yet
        the bias current turns off once the loop runs.
      - bias_start (row bias_startup, start-up share printed), startup, psrr,
        planted fault bias_startup_wrong_gate
-     - @R2@
+     - run
    * - R3
      - A cascoded beta multiplier with pfet_01v8 mirrors needs 1.72 V at ss,
        1.6 V, -20 C.
      - serious
      - pfet_01v8_lvt mirrors, about 1.35 V with cascodes.
      - bias_start and startup at ss_cold
-     - @R3@
+     - run
    * - R4
      - TEST rising in the CLK-low half lets the stale SR latch make the first
        decision while VREF still slews, and a reset released near an edge can
@@ -57,7 +57,7 @@ README's results table; "not yet run" means the bench or case does not exist yet
        COMP_EN is low, CODE following TRIM combinationally in normal mode.
      - trim (TEST raised in the CLK-low half); the logic bench with TEST and
        RST_N edges at several phases and the Icarus reset test
-     - @R4@
+     - trim run; logic bench and reset test not yet run
    * - R5
      - Half a clock period (5 us) is too short to settle 50 mV to 0.1 mV, which
        takes 4.9 us at tt, 6 us at ss_cold and 10.4 us at 50 degrees of margin.
@@ -65,7 +65,7 @@ README's results table; "not yet run" means the bench or case does not exist yet
      - Each trial lasts two clock periods, so the decision comes 15 us after
        the code change. The buffer is budgeted at 65 degrees at 20 pF.
      - trim (settling residual at each decision), stability (row buffer_pm)
-     - @R5@
+     - run
    * - R6
      - A1's output device carries 3 uA less its load, so at ss_cold it keeps
        0.19 uA to 0.48 uA and its gm spreads 4 to 13 times.
@@ -73,7 +73,7 @@ README's results table; "not yet run" means the bench or case does not exist yet
      - A1's whole DC load is at most 1 uA at tt, so its output device keeps at
        least 1 uA at ss_cold. The nulling resistor is sized from the ss_cold gm.
      - core_loop (row core_loop_pm at every corner)
-     - @R6@
+     - run
    * - R7
      - The slope-cancelled core voltage is 1.0 V to 1.2 V, not 650 mV, and the
        R1 current also flows into ML.
@@ -81,7 +81,7 @@ README's results table; "not yet run" means the bench or case does not exist yet
      - The top of the string divides VX to VCORE, and N is sized with the R1
        current included.
      - tempco, trim (vref_untrimmed)
-     - @R7@
+     - run
    * - R8
      - With the n-well at VDD, an input pair's VSG at ss_cold is about 0.69 V,
        which leaves 0.11 V of headroom instead of 0.20 V.
@@ -89,7 +89,7 @@ README's results table; "not yet run" means the bench or case does not exist yet
      - Each input pair sits in its own n-well tied to its source, and the
        tails are not cascoded.
      - crossing run at slow and cold with VFORCE and the taps at their highest
-     - @R8@
+     - not yet run: no crossing run exists yet
    * - R9
      - The CI sum is 45 CPU minutes, and a 490 us trim run stays in budget only
        with a set maximum time step.
@@ -100,11 +100,11 @@ README's results table; "not yet run" means the bench or case does not exist yet
        points were not possible because d_cosim does not evaluate in an
        operating point.
      - CI run time, recorded in the README
-     - @R9@
+     - run: 2 min 39 s on 8 cores for signoff run
    * - R10
      - A bottom resistor, 31 units and a top segment make 33 segments, not 34.
      - minor
      - The string is counted out with its half units: 177.5 units, 63 half
        units and 0.66 of a unit below VCORE.
      - trim (sweep of all 32 codes)
-     - @R10@
+     - run

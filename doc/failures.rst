@@ -45,6 +45,16 @@ Bias
      - Trapezoidal ringing on the diode loads.
      - method=gear in the bench.
      - 1
+   * - At ff, 2.0 V, 27 C, VREF sat near VDD for 370 us after a 10 us supply
+       ramp, and trim picked code 27 (trim run at ff_hot)
+     - The ramp coupled VGN up to 0.47 V while VCN, VGP and VCP held every
+       cascode off. XSC, gated by VGN alone, sank more than the pull-up stack,
+       so the start-up switch turned off with no current in the loop.
+     - XSC senses through a cascode gated by VCN, so it conducts only once
+       the loop's cascode bias is up. Checked with a scratch copy of the
+       startup deck at ff, tt and ss, -20 C, 27 C and 85 C, 1.6 V and 2.0 V,
+       and with 1 us and 200 us ramps at three of those points.
+     - 1
    * - Start time read 0.0002 us
      - The first sample above 90 % was the charging spike at t = 0.
      - The start time is the last sample below 90 % of the settled current.

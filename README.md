@@ -49,7 +49,40 @@ The cells are hand-written SPICE, except stavra_ladder.spice, which cells/stavra
 
 ## Results
 
-Results are filled in from the last whole run.
+Every figure below comes from one run of `signoff run signoff/stavra.toml -j 8` on the circuit of commit c5fd3d8 (2026-12-25), on the schematic netlists: no layout is drawn or extracted yet. The run took 2 min 39 s on 8 cores (19.8 CPU minutes). Corners: tt is tt, 1.8 V, 27 C; ss_cold is ss with high resistors and capacitors, 1.6 V, -20 C; ff_hot is ff with low resistors and capacitors, 2.0 V, 85 C. The trim rows run at 27 C at every corner. The mismatch rows run ten fixed-seed samples at tt.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| vref_trimmed_tt, VREF after the on-chip search | 594 to 606 mV | 601.46 | | | met |
+| vref_trimmed | 594 to 606 mV | 601.46 | 600.87 | 600.53 | met |
+| trim_code_error | at most 1 LSB | 0 | 0 | 0 | met |
+| vref_trimmed_mismatch, worst of 10 samples | 594 to 606 mV | 597.31 (sample 7) | | | met |
+| trim_code_error_mismatch, worst of 10 samples | at most 1 LSB | 1 (samples 3, 7, 8, 10) | | | met |
+| vref_untrimmed, code 10000 | reported | 601.46 | 603.98 | 600.53 | reported |
+| vref_untrimmed_sigma, 10 samples | reported | 5.54 mV | | | reported |
+| tempco, box over -20 C to 85 C | at most 200 ppm/C | 25.08 | 35.14 | 39.93 | met |
+| tempco_tt_stretch | at most 120 ppm/C | 25.08 | | | met |
+| psrr_dc | at least 26 dB | 61.23 | 59.82 | 61.52 | met |
+| psrr_dc_stretch | at least 36 dB | 61.23 | 59.82 | 61.52 | met |
+| idd_normal | at most 20 uA | 16.07 | | | met |
+| startup, error 50 us after the ramp | at most 1 % | 0 | 1.6e-5 | 3.3e-5 | met |
+| bias_startup | at most 50 us | 1.44 | 2.05 | 1.21 | met |
+| buffer_pm, worst over 0 to 100 uA and 1 pF to 20 pF | at least 50 deg | 72.8 | 75.5 | 70.2 | met |
+| core_loop_pm | at least 50 deg | 64.0 | 67.8 | 58.9 | met |
+| model_agreement | at most 2 mV | | | | no model yet |
+| logic_bench, logic_reset | 0 errors | | | | no logic bench yet |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | at least 0 ns, 0 | | | | no flow yet |
+
+Printed by the same run but not rows of the specification:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| found code, read back from SDO (best code from the 32-code sweep) | 16 (16) | 15 (15) | 16 (16) |
+| settling residual, largest change of VREF in the 4.9 us after a decision | 0 mV | 0 mV | 0 mV |
+| start-up branch current, share of the branch current (bias_start) | 1.5e-5 % | 2.1e-7 % | 5.2e-4 % |
+| bias branch current (bias_start) | 0.505 uA | 0.396 uA | 0.674 uA |
+
+The planted fault bias_startup_wrong_gate is caught: with it bias_startup reads 100 us, the length of the run, at all three corners.
 
 ## Running it
 
