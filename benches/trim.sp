@@ -46,7 +46,7 @@ cload vref 0 10p
 
 .control
 save v(vref) v(sdo) v(done)
-tran 20n 625u 0 250n
+tran 20n 625u 0 100n
 
 * Normal-mode sweep
 let dwell = 10u

@@ -46,7 +46,9 @@ Bias
      - method=gear in the bench.
      - 1
    * - At ff, 2.0 V, 27 C, VREF sat near VDD for 370 us after a 10 us supply
-       ramp, and trim picked code 27 (trim run at ff_hot)
+       ramp, so the normal-mode sweep named code 27 as best, 11 codes from
+       the searched code 16 (whole signoff run on the circuit before commit
+       c5fd3d8, trim at ff_hot)
      - The ramp coupled VGN up to 0.47 V while VCN, VGP and VCP held every
        cascode off. XSC, gated by VGN alone, sank more than the pull-up stack,
        so the start-up switch turned off with no current in the loop.
