@@ -46,6 +46,14 @@ def box_tempco_ppm(temperatures, volts, reference_temp=27.0):
     return (max(volts) - min(volts)) / (reference * span) * 1e6
 
 
+def search_done(done_v, vdd):
+    """Raises unless DONE ended above half the supply, so a search that never ran gives no code."""
+    if not (math.isfinite(done_v) and math.isfinite(vdd)) or vdd <= 0:
+        raise MeasureError(f"DONE {done_v!r} or VDD {vdd!r} is not a usable level")
+    if done_v < 0.5 * vdd:
+        raise MeasureError(f"DONE ended at {done_v:g} V with VDD at {vdd:g} V: the search did not finish")
+
+
 def code_bits(code):
     """The five TRIM bits of a code, MSB first."""
     if not isinstance(code, int) or not 0 <= code <= 31:

@@ -36,5 +36,7 @@ while bit < 5
   let found_code = 2 * found_code + (sdo_level gt 0.9)
   let bit = bit + 1
 end
+meas tran done_v find v(done) at=265u
 echo "found_code = $&found_code"
+echo "done_v = $&done_v"
 .endc

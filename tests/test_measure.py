@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from stavra_measure import MeasureError, box_tempco_ppm, code_bits, read_figures  # noqa: E402
+from stavra_measure import MeasureError, box_tempco_ppm, code_bits, read_figures, search_done  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURES = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85]
@@ -80,3 +80,26 @@ def test_code_bits_are_msb_first():
 def test_bad_codes_fail(code):
     with pytest.raises(MeasureError):
         code_bits(code)
+
+
+# SEARCH DONE
+
+def test_done_high_passes():
+    search_done(1.79, 1.8)
+
+
+@pytest.mark.parametrize("done_v, vdd", [(0.0, 1.8), (0.85, 1.8), (0.9, 2.0)])
+def test_done_below_half_the_supply_fails(done_v, vdd):
+    with pytest.raises(MeasureError):
+        search_done(done_v, vdd)
+
+
+@pytest.mark.parametrize("done_v, vdd", [(float("nan"), 1.8), (1.8, float("nan")), (1.8, 0.0)])
+def test_done_garbled_fails(done_v, vdd):
+    with pytest.raises(MeasureError):
+        search_done(done_v, vdd)
+
+
+def test_done_missing_from_the_log_fails():
+    with pytest.raises(MeasureError):
+        read_figures("found_code = 16\n", ["found_code", "done_v"])
