@@ -100,7 +100,7 @@ results; "not yet run" means the bench or case does not exist yet.
        points were not possible because d_cosim does not evaluate in an
        operating point.
      - CI run time, recorded in the README
-     - run: 2 min 39 s on 8 cores for signoff run
+     - run: 2 min 57 s on 8 cores for the whole of .ci/run
    * - R10
      - A bottom resistor, 31 units and a top segment make 33 segments, not 34.
      - minor

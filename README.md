@@ -49,7 +49,7 @@ The cells are hand-written SPICE, except stavra_ladder.spice, which cells/stavra
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/stavra.toml -j 8` on the circuit of commit c5fd3d8 (2026-12-25), on the schematic netlists: no layout is drawn or extracted yet. The run took 2 min 39 s on 8 cores (19.8 CPU minutes). Corners: tt is tt, 1.8 V, 27 C; ss_cold is ss with high resistors and capacitors, 1.6 V, -20 C; ff_hot is ff with low resistors and capacitors, 2.0 V, 85 C. The trim rows run at 27 C at every corner. The mismatch rows run ten fixed-seed samples at tt.
+Every figure below comes from the `signoff run signoff/stavra.toml` inside `.ci/run` on a clean clone of commit b4b60b1 (2026-12-25), on the schematic netlists: no layout is drawn or extracted yet. The whole CI run took 2 min 57 s on 8 cores (22.3 CPU minutes). Each row's value matches the earlier whole run on commit c5fd3d8 to the printed digit. Corners: tt is tt, 1.8 V, 27 C; ss_cold is ss with high resistors and capacitors, 1.6 V, -20 C; ff_hot is ff with low resistors and capacitors, 2.0 V, 85 C. The trim rows run at 27 C at every corner. The mismatch rows run ten fixed-seed samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
