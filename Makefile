@@ -2,8 +2,11 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 BUILD := build
 COSIM := $(BUILD)/rtl/stavra_trim_cosim.vvp
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds
 
-.PHONY: all rtl trim sim unit signoff test clean
+.PHONY: all rtl layout trim sim unit signoff test clean
 
 all: rtl
 
@@ -12,6 +15,13 @@ rtl: $(COSIM)
 $(COSIM): benches/stavra_trim_cosim.sv rtl/stavra_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+# Drawn core and ladder: each script writes its own GDS under build/gds
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 
 # Whole-circuit trim at one corner, the main job while designing
 trim: rtl
@@ -24,7 +34,7 @@ sim: rtl
 unit:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
