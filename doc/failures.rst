@@ -167,16 +167,16 @@ Whole circuit and benches
        seen after the next, because it belongs to that analysis' plot.
      - alter ... dc = with the values carried in shell variables.
      - 2
-   * - In a clean clone under /tmp/tmp.XXXX the tempco search read code 0 and
-       the row still printed a tempco (25.09 ppm/C at tt), from the untrimmed
-       part
+   * - In a clean clone under a path with capitals the tempco search read
+       code 0 and the row still printed a tempco (25.09 ppm/C at tt), from the
+       untrimmed part
      - ngspice lower-cases the path in d_cosim's sim_args, so Icarus could not
        open the compiled RTL when the clone's path had capitals; ngspice still
        exited 0 and SDO read 00000.
      - benches/tempco.py copies the compiled RTL into its run folder and names
        it relative, fails on "Unable to open", and fails unless DONE ended
-       high. Checked with a copy of the tree under /tmp/TcUpper: code 16,
-       25.08 ppm/C at tt.
+       high. Checked with a copy of the tree under a folder whose name has
+       capitals: code 16, 25.08 ppm/C at tt.
      - 1
    * - The ladder was built for VX = 1.10 V, and VX is 845 mV
      - The core's slope cancellation with a = 1.9 lands lower than the plan's
