@@ -10,6 +10,7 @@ Stavra trim: power-up, code sweep in normal mode, on-chip search and shift-out
 .param dwell=10u
 .param t_sweep=100u
 .param t_test=427u
+.csparam vforce={vforce}
 
 * SUPPLY AND TESTER
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
@@ -48,7 +49,7 @@ cload vref 0 10p
 save v(vref) v(sdo) v(done)
 tran 20n 625u 0 100n
 
-* Normal-mode sweep
+* Normal-mode sweep, best code nearest the forced level
 let dwell = 10u
 let t_sweep = 100u
 let vref_code = vector(32)
@@ -59,8 +60,8 @@ while code < 32
   let t_read = t_sweep + (code + 1) * dwell - 200n
   meas tran tap_vref find v(vref) at=$&t_read
   let vref_code[code] = tap_vref
-  if abs(tap_vref - 0.6) lt best_error
-    let best_error = abs(tap_vref - 0.6)
+  if abs(tap_vref - vforce) lt best_error
+    let best_error = abs(tap_vref - vforce)
     let best_code = code
   end
   let code = code + 1
