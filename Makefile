@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds
 
-.PHONY: all rtl layout trim sim unit signoff test clean
+.PHONY: all rtl layout layout-png crossings trim sim unit signoff test clean
 
 all: rtl
 
@@ -22,6 +22,10 @@ layout: $(LAYOUTS)
 $(BUILD)/gds/%.gds: layout/%.tcl
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+
+# Layout pictures for the docs, committed with this generator
+layout-png: layout
+	python3 doc/plot_layout.py
 
 # Whole-circuit trim at one corner, the main job while designing
 trim: rtl
