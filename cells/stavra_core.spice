@@ -103,11 +103,4 @@ xn6d VX OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=
 xrz OUT1 CZ VSS sky130_fd_pr__res_high_po w=0.35 l=50      $ 50 kOhm, above 1/gm of the output stage at ss_cold (30 kOhm)
 xcc CZ VX sky130_fd_pr__cap_mim_m3_1 w=30 l=30             $ 1.8 pF
 
-* WIRE ESTIMATES
-cw_vh VH VSS 3f
-cw_vl VL VSS 5f
-cw_p P VSS 3f
-cw_out1 OUT1 VSS 3f
-cw_vx VX VSS 5f
-
 .ends stavra_core
