@@ -52,6 +52,7 @@ proc vtap {x y1 y2} {
 proc riser {net x ys} {
     set bus [dict get $::bus $net]
     set top [tcl::mathfunc::max {*}$ys]
+    dict lappend ::reach $net $x
     rect m3 [expr {$x - 0.2}] [expr {$bus - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
     via2 $x $bus
     foreach y $ys { via2 $x $y }
@@ -61,6 +62,7 @@ proc riser {net x ys} {
 # One m2 track a net along the bottom edge. VSS is on top and sits under the substrate tap.
 
 set bus [dict create VSS 10.3 VDD 9.2 IB 8.4 VH 7.6 VL 6.8 TAIL 6.0 VX 5.2 P 4.4 FB 3.6 D1 2.8 OUT1 2.0 CZ 1.2]
+set reach [dict create]
 set ybase 12.5
 
 # UNIT CELLS
@@ -261,14 +263,19 @@ rect m4 [expr {$xcz - 0.25}] [expr {$ym - 0.3}] [expr {$xm - 15.0}] [expr {$ym +
 set vx [dict get $bus VX]
 rect m3 [expr {$xm - 0.2}] [expr {$vx - 0.2}] [expr {$xm + 0.2}] [expr {$ym - 14.5}]
 via2 $xm $vx
+dict lappend reach VX $xm
 set xmax [expr {$xm + 17.0}]
 
 # BUS TRACKS AND SUBSTRATE TAP
+# Each track spans only its risers
 dict for {net y} $bus {
+    set xs [dict get $reach $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     if {$net eq "VSS"} {
         rect m2 0 [expr {$y - 0.5}] $xmax [expr {$y + 0.5}]
     } else {
-        rect m2 0 [expr {$y - 0.2}] $xmax [expr {$y + 0.2}]
+        rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
     }
 }
 set y [dict get $bus VSS]
@@ -284,7 +291,8 @@ sky130::via1_draw
 set index 1
 foreach net {VDD VSS IB VX FB} {
     set y [dict get $bus $net]
-    box values 0.1um [expr {$y - 0.15}]um 1.1um [expr {$y + 0.15}]um
+    set x1 [tcl::mathfunc::min {*}[dict get $reach $net]]
+    box values [expr {$x1 - 0.2}]um [expr {$y - 0.15}]um [expr {$x1 + 0.2}]um [expr {$y + 0.15}]um
     label $net c m2
     port make $index
     incr index
