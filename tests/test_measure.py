@@ -1,3 +1,6 @@
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -103,3 +106,33 @@ def test_done_garbled_fails(done_v, vdd):
 def test_done_missing_from_the_log_fails():
     with pytest.raises(MeasureError):
         read_figures("found_code = 16\n", ["found_code", "done_v"])
+
+
+# CORE ALONE POST SCRIPT
+
+def run_core_alone(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "run.log")
+    script = Path(__file__).resolve().parent.parent / "benches" / "core_alone.py"
+    return subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True)
+
+
+def test_core_alone_prints_the_box_tempco(tmp_path):
+    done = run_core_alone(tmp_path, "core_alone_good.log")
+    assert done.returncode == 0
+    figures = read_figures(done.stdout, ["tempco_ppm", "vx_mv"])
+    assert figures["tempco_ppm"] == [pytest.approx(0.005 / (0.85 * 105) * 1e6, rel=1e-4)]
+    assert figures["vx_mv"] == [pytest.approx(850.0)]
+
+
+def test_core_alone_with_a_missing_voltage_fails(tmp_path):
+    done = run_core_alone(tmp_path, "core_alone_short.log")
+    assert done.returncode != 0
+    assert "tempco_ppm" not in done.stdout
+
+
+def test_core_alone_without_a_log_fails(tmp_path):
+    script = Path(__file__).resolve().parent.parent / "benches" / "core_alone.py"
+    done = subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
