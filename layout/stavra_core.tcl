@@ -48,12 +48,13 @@ proc vtap {x y1 y2} {
     rect m1 [expr {$x - 0.2}] [expr {$y1 + 0.14}] [expr {$x + 0.2}] [expr {$y2 - 0.14}]
 }
 
-# Riser from a bus track up to the local tracks of the same net
+# Riser from a bus track to the local tracks of the same net
 proc riser {net x ys} {
     set bus [dict get $::bus $net]
-    set top [tcl::mathfunc::max {*}$ys]
+    set low [tcl::mathfunc::min $bus {*}$ys]
+    set high [tcl::mathfunc::max $bus {*}$ys]
     dict lappend ::reach $net $x
-    rect m3 [expr {$x - 0.2}] [expr {$bus - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
     via2 $x $bus
     foreach y $ys { via2 $x $y }
 }
@@ -64,6 +65,7 @@ proc riser {net x ys} {
 set bus [dict create VSS 10.3 VDD 9.2 IB 8.4 VH 7.6 VL 6.8 TAIL 6.0 VX 5.2 P 4.4 FB 3.6 D1 2.8 OUT1 2.0 CZ 1.2]
 set reach [dict create]
 set ybase 12.5
+set ybelow 0.5
 
 # UNIT CELLS
 
@@ -79,13 +81,19 @@ generate core_cc sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
 # MOS ROW
 # Each unit is {left right gate}, with an empty gate for a dummy, which is tied to its left net
 # in first metal. S/D nets get one m2 track each across the row, gates a track over the top or
-# bottom gate contacts, and every net a riser down to the bus at the right end.
+# bottom gate contacts, and every net a riser to the bus. A row above the bus has its risers at
+# the right end, and a row below it at the left end.
 
-proc mos_row {cell kind w l x0 units sd gtop gbot well} {
+proc mos_row {cell kind w l x0 units sd gtop gbot well {below 0}} {
     set pitch [expr {$l + 1.2}]
     set gc [expr {$w / 2.0 + ($kind eq "p" ? 0.32 : 0.275)}]
-    set y0 [expr {$::ybase + $w / 2.0 + 1.2}]
-    set yt [expr {$y0 + $gc + 1.0}]
+    if {$below} {
+        set yt [expr {$::ybelow - 0.7}]
+        set y0 [expr {$yt - $gc - 1.0}]
+    } else {
+        set y0 [expr {$::ybase + $w / 2.0 + 1.2}]
+        set yt [expr {$y0 + $gc + 1.0}]
+    }
     set n [llength $units]
     set xfirst [expr {$x0 + $l / 2.0 + 0.6}]
     set xlast [expr {$xfirst + ($n - 1) * $pitch}]
@@ -135,8 +143,13 @@ proc mos_row {cell kind w l x0 units sd gtop gbot well} {
     dict lappend levels $well $yt
     set k 0
     dict for {net ys} $levels {
-        set xriser [expr {$xend + 0.8 + $k}]
-        foreach y $ys { track $y $x0 [expr {$xriser + 0.2}] }
+        if {$below} {
+            set xriser [expr {$x0 - 0.8 - $k}]
+            foreach y $ys { track $y [expr {$xriser - 0.2}] $xend }
+        } else {
+            set xriser [expr {$xend + 0.8 + $k}]
+            foreach y $ys { track $y $x0 [expr {$xriser + 0.2}] }
+        }
         riser $net $xriser $ys
         incr k
     }
@@ -145,15 +158,16 @@ proc mos_row {cell kind w l x0 units sd gtop gbot well} {
 
 load stavra_core
 box values 0 0 0 0
-set x 2.0
 
 # MIRROR ROW
-# Reference in the middle, MH and ML feeds beside it, tail and output source units mirrored
+# Below the bus, with its six risers at the left end, clear of those of the rows above.
+# Reference in the middle, MH and ML feeds beside it, tail and output source units mirrored.
 set d {VDD VDD ""}
 set o {VDD VX IB}
 set t {VDD TAIL IB}
 set units [list $d $o $o $o $t {VDD VH IB} {VDD IB IB} {VDD VL IB} $t $o $o $o $d]
-set x [mos_row core_p416 p 4 16 $x $units {VDD -1.5 IB -0.9 VH -0.3 VL 0.3 TAIL 0.9 VX 1.5} IB "" VDD]
+mos_row core_p416 p 4 16 9.0 $units {VDD -1.5 IB -0.9 VH -0.3 VL 0.3 TAIL 0.9 VX 1.5} IB "" VDD 1
+set x 2.0
 
 # INPUT PAIR
 # A (P, D1) and B (VH, OUT1) in the order A B B A B A A B, own n-well on TAIL
