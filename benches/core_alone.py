@@ -1,5 +1,3 @@
-"""Post script of core_alone: box tempco of VX from the temperature sweep in run.log."""
-
 import os
 import sys
 from pathlib import Path
