@@ -89,18 +89,6 @@ for level in range(1, 6):
         tg(f"S{level}_{2*j+1}", f"L{level-1}_{2*j+1}", dest, bit, f"{bit}_B")
     w("")
 
-w("* WIRE LOADS")
-w("* Wire estimates, 2 fF from each tap to the tree and 1 fF on each tree node.")
-for k in range(32):
-    w(f"CWT{k} T{k} VSS 2f")
-    w(f"CWH{k} H{k} VSS 2f")
-count = 32
-for level in range(0, 5):
-    for j in range(count):
-        w(f"CWL{level}_{j} L{level}_{j} VSS 1f")
-    count //= 2
-w("CWTAP VTAP VSS 5f $ wire estimate, route to the buffer")
-w("")
 w(".ends")
 
 open(sys.argv[1] if len(sys.argv) > 1 else "cells/stavra_ladder.spice", "w").write("\n".join(out) + "\n")
