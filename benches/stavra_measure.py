@@ -59,3 +59,16 @@ def code_bits(code):
     if not isinstance(code, int) or not 0 <= code <= 31:
         raise MeasureError(f"{code!r} is no 5-bit code")
     return [(code >> bit) & 1 for bit in range(4, -1, -1)]
+
+
+def step_error_lsb(volts, codes=32):
+    """Largest departure of any code step from the mean step, in mean steps. Taps must rise with the code."""
+    if len(volts) != codes or codes < 3:
+        raise MeasureError(f"need one tap voltage for each of {codes} codes, got {len(volts)}")
+    if any(not math.isfinite(value) for value in volts):
+        raise MeasureError("a tap voltage is not finite")
+    mean_step = (volts[-1] - volts[0]) / (codes - 1)
+    if mean_step <= 0:
+        raise MeasureError("the taps do not rise with the code")
+    steps = [upper - lower for lower, upper in zip(volts, volts[1:])]
+    return max(abs(step - mean_step) for step in steps) / mean_step

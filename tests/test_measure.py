@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from stavra_measure import MeasureError, box_tempco_ppm, code_bits, read_figures, search_done  # noqa: E402
+from stavra_measure import (  # noqa: E402
+    MeasureError, box_tempco_ppm, code_bits, read_figures, search_done, step_error_lsb)
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURES = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85]
@@ -103,3 +104,63 @@ def test_done_garbled_fails(done_v, vdd):
 def test_done_missing_from_the_log_fails():
     with pytest.raises(MeasureError):
         read_figures("found_code = 16\n", ["found_code", "done_v"])
+
+
+# LADDER STEPS
+
+def ladder(steps_mv):
+    volts = [0.55]
+    for step in steps_mv:
+        volts.append(volts[-1] + step * 1e-3)
+    return volts
+
+
+def test_one_long_step_gives_its_excess_over_the_mean():
+    steps = [3.0] * 31
+    steps[10] = 4.5
+    assert step_error_lsb(ladder(steps)) == pytest.approx(10 / 21, rel=1e-9)
+
+
+def test_even_ladder_has_no_error():
+    assert step_error_lsb(ladder([3.0] * 31)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("long_step, short_step, expected", [
+    (5.0, 2.0, (5.0 - 94 / 31) / (94 / 31)),
+    (4.0, 1.0, (92 / 31 - 1.0) / (92 / 31)),
+])
+def test_worst_step_is_found_in_either_order(long_step, short_step, expected):
+    first = [3.0] * 31
+    first[3], first[25] = long_step, short_step
+    second = [3.0] * 31
+    second[3], second[25] = short_step, long_step
+    assert step_error_lsb(ladder(first)) == pytest.approx(expected, rel=1e-9)
+    assert step_error_lsb(ladder(second)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_falling_ladder_fails():
+    with pytest.raises(MeasureError):
+        step_error_lsb(ladder([3.0] * 31)[::-1])
+
+
+@pytest.mark.parametrize("volts", [
+    ladder([3.0] * 30),
+    ladder([3.0] * 32),
+    ladder([3.0] * 15 + [float("nan")] + [3.0] * 15),
+    [0.6] * 32,
+])
+def test_bad_ladders_fail(volts):
+    with pytest.raises(MeasureError):
+        step_error_lsb(volts)
+
+
+def test_printed_taps_give_a_small_error():
+    volts = read_figures((CASES / "ladder_taps_good.log").read_text(), ["tap_v"])["tap_v"]
+    assert len(volts) == 32
+    assert 0 < step_error_lsb(volts) < 0.01
+
+
+@pytest.mark.parametrize("case", ["ladder_taps_short.log", "ladder_taps_garbled.log"])
+def test_short_or_garbled_tap_logs_fail(case):
+    with pytest.raises(MeasureError):
+        step_error_lsb(read_figures((CASES / case).read_text(), ["tap_v"])["tap_v"])
