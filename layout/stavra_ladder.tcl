@@ -1,5 +1,3 @@
-# Run from the project root by make: magic -dnull -noconsole -rcfile sky130A.magicrc layout/stavra_ladder.tcl
-
 # UNITS AND HELPERS
 
 set pitch 1.89          ;# unit resistor pitch, 1.41 um body and the generator's 0.48 um space
@@ -244,8 +242,8 @@ foreach {signal tap} {VSS ptap VDD ntap} {
 # RESISTOR ROWS
 # Three identical rows of 133 units. Row A holds the 64 half-unit pairs and the top
 # segment, row B the first 131 units of the bottom resistor, row C the rest of the
-# bottom resistor and the 63 units of the top resistor. Every other slot is a dummy
-# with both ends on VSS.
+# bottom resistor and the 63 units of the top resistor. The slots left over at the
+# row ends are dummies with both ends on VSS, which LVS drops.
 set row_a [expr {$leaf(top) + 11.0}]
 set row_b [expr {$row_a + $row_pitch}]
 set row_c [expr {$row_b + $row_pitch}]
