@@ -4,8 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from stavra_measure import (  # noqa: E402
-    MeasureError, box_tempco_ppm, code_bits, read_figures, search_done, step_error_lsb)
+from stavra_measure import MeasureError, box_tempco_ppm, code_bits, read_figures, search_done  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURES = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85]
@@ -107,6 +106,9 @@ def test_done_missing_from_the_log_fails():
 
 
 # LADDER STEPS
+
+from stavra_measure import step_error_lsb  # noqa: E402
+
 
 def ladder(steps_mv):
     volts = [0.55]
