@@ -27,6 +27,10 @@ $(BUILD)/gds/%.gds: layout/%.tcl
 layout-png: layout
 	python3 doc/plot_layout.py
 
+# Crossing runs outside CI, logged under build/crossings
+crossings: rtl layout
+	crossings/run.sh
+
 # Whole-circuit trim at one corner, the main job while designing
 trim: rtl
 	$(SIGNOFF) sim signoff/stavra.toml trim --corner $(CORNER)

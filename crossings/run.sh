@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Runs outside CI. Each block's shortest bench at the crossings, then the start-up ramps
+# and the comparator at its highest forced level, logged under build/crossings.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+mkdir -p build/crossings
+commit=$(git rev-parse --short HEAD)
+crossings=ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,ss_hot_high_vdd,sf,fs
+
+run() {
+  local log=$1; shift
+  echo "== commit $commit: signoff sim $*" | tee -a "build/crossings/$log.log"
+  signoff sim "$@" 2>&1 | grep -v '^Not a sign-off' | tee -a "build/crossings/$log.log"
+}
+
+rm -f build/crossings/*.log
+
+# BLOCKS AT THE CROSSINGS
+for bench in bias_start core_alone core_loop ladder_alone psrr trim; do
+  run "$bench" crossings/stavra_crossings.toml "$bench" --corner "$crossings" -j 2
+done
+run stability crossings/stavra_crossings.toml stability --corner "$crossings" -j 2 --at iload=0,10u,100u --at cload=1p,20p
+
+# START-UP RAMPS
+for ramp in 1u 1m; do
+  run startup signoff/stavra.toml startup --corner tt,ss_cold,ff_hot -j 2 --at t_ramp=$ramp
+done
+
+# HIGHEST FORCED LEVEL
+run trim_high crossings/stavra_crossings.toml trim --corner ss_cold_low_rc -j 2 --at vforce=0.65
+run trim_high signoff/stavra.toml trim --corner ss_cold --samples 0 -j 2 --at vforce=0.65
