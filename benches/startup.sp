@@ -1,4 +1,4 @@
-Stavra start-up: VREF error 50 us after a 10 us supply ramp
+Stavra start-up: VREF overshoot and error 50 us after the supply ramp
 
 .include ../cells/stavra_analog.spice
 .include trim_logic.spice
@@ -6,16 +6,19 @@ Stavra start-up: VREF error 50 us after a 10 us supply ramp
 
 .param vdd=1.8
 .param vforce=0.6
+.param t_ramp=10u
+.csparam t_ramp={t_ramp}
 
 * SUPPLY AND PINS
 * The pins rise with the supply. TRIM sits at mid code and TEST and CLK stay low.
-vsupply vdd_src 0 pwl(0 0 10u {vdd})
+* The startup rows run the default 10 us ramp. Other ramps are set with --at t_ramp=1m.
+vsupply vdd_src 0 pwl(0 0 {t_ramp} {vdd})
 rsupply vdd_src vdd 1
 vforce_src force_src 0 {vforce}
 rforce force_src vforce 1k
 vlow low_src 0 0
 rlow low_src pin_low 50
-vhigh high_src 0 pwl(0 0 10u {vdd})
+vhigh high_src 0 pwl(0 0 {t_ramp} {vdd})
 rhigh high_src pin_high 50
 
 * DEVICE UNDER TEST
@@ -27,12 +30,27 @@ cload vref 0 10p
 
 .control
 save v(vref)
-tran 20n 400u 0 100n
-meas tran vref_60us find v(vref) at=60u
-meas tran vref_final avg v(vref) from=380u to=400u
-let settle_error_pct = abs(vref_60us - vref_final) / vref_final * 100
+
+* RUN LENGTH
+let t_check = t_ramp + 50u
+let t_stop = t_ramp + 390u
+let t_average = t_stop - 20u
+tran 20n $&t_stop 0 100n
+
+* SETTLING
+meas tran vref_check find v(vref) at=$&t_check
+meas tran vref_final avg v(vref) from=$&t_average to=$&t_stop
+let settle_error_pct = abs(vref_check - vref_final) / vref_final * 100
 let vref_final_mv = vref_final * 1000
+
+* OVERSHOOT
+meas tran vref_peak max v(vref) from=0 to=$&t_stop
+let overshoot_pct = (vref_peak - vref_final) / vref_final * 100
+let vref_peak_mv = vref_peak * 1000
+
 echo "settle_error_pct = $&settle_error_pct"
 echo "vref_final_mv = $&vref_final_mv"
+echo "overshoot_pct = $&overshoot_pct"
+echo "vref_peak_mv = $&vref_peak_mv"
 .endc
 .end
