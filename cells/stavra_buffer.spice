@@ -44,6 +44,17 @@ XPCR X1 PCAS PR VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.5
 XPLL PL ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near weak inversion at 1 uA, small VDSAT
 XPLR PR ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XPLL
 
+* OUTPUT HOLD
+* XPH holds X1 at VDD, and so XPO off, until a copy of the bias current has charged XCH.
+* XNH holds OUT low over the same time, because XPO conducts before XPH early in the ramp
+* and X1 rising with VDD would lift OUT through the Miller capacitor.
+XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, idle once HOLD reaches VDD
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF outweighs the coupling of HOLD to VDD
+XPH X1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not lvt, which leaks tens of nA into X1 at ff_hot
+XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so HOLD_B follows VDD early in the ramp
+XNI HOLD_B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XNH OUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps OUT below 0.3 V against XPO in a 1 us ramp
+
 * OUTPUT STAGE
 XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot
 XNO1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units for 3 uA
@@ -67,5 +78,7 @@ CWX1 X1 VSS 5f $ wire estimate
 CWCZ CZ VSS 3f $ wire estimate
 CWOUT OUT VSS 10f $ wire estimate
 CWTAIL TAIL VSS 3f $ wire estimate
+CWHOLD HOLD VSS 2f $ wire estimate
+CWHOLDB HOLD_B VSS 2f $ wire estimate
 
 .ends stavra_buffer
