@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first circuit, with its cause, its fix and
-the number of attempts it took. Figures are from schematic runs at the corner
+Each failure met while building the circuit and its layout, with its cause,
+its fix and the number of attempts it took. Figures are from schematic runs at the corner
 named. Runs made in scratch decks are not repeatable from the repository and
 are marked so.
 
@@ -103,6 +103,29 @@ Buffer and comparator
      - Cause
      - Fix
      - Attempts
+   * - VREF followed VDD at power-up, to 1.41 V at tt, 1.10 V at ss_cold and
+       1.56 V at ff_hot with a 10 us ramp, and to 0.86 V at tt with a 1 ms
+       ramp (review finding R11, startup bench with overshoot_pct)
+     - XPO was fully on while the buffer's bias was zero, so VREF followed
+       VDD until the bias came up and then slewed down on the 3 uA sink.
+     - XPH holds X1 at VDD until a unit copy of the bias current has charged
+       0.2 pF on HOLD, and XNH holds VREF low over the same time. Worst
+       overshoot 0.45 % (ss_cold, 1 ms ramp).
+     - 1
+   * - With X1 held alone, VREF still reached 700 mV (15.6 %) at ss_cold with
+       a 10 us ramp (scratch)
+     - X1 rising with VDD lifts VREF through the Miller capacitor, about 0.42
+       of the step against 10 pF.
+     - XNH clamps VREF, driven by HOLD_B.
+     - 1
+   * - The hold switch moved VREF by -3.8 mV and PSRR by 0.9 dB at ff_hot, or
+       released X1 too early in a 1 us ramp (5.6 % and 131 % overshoot at
+       ff_hot) (scratch)
+     - An lvt XPH (w=4 l=0.5) leaks 63 nA into X1 at ff_hot, and a long, narrow
+       lvt device is too slow to pull X1 to VDD.
+     - pfet_01v8 at w=1 l=0.5, which leaks femtoamps and keeps X1 within
+       21 mV of VDD at release. Phase margin moves by 0.003 degrees.
+     - 6
    * - Buffer offset 35 mV at ff_hot (scratch)
      - The output PMOS (W=60, L=0.5) sat at 81 mV of VSG with 3 uA and pushed
        the load mirror into triode.
@@ -182,4 +205,46 @@ Whole circuit and benches
      - The core's slope cancellation with a = 1.9 lands lower than the plan's
        estimate.
      - Top resistor recounted from 145 to 63 units, VCORE = 0.769 VX.
+     - 1
+   * - Scratch copies of the signoff decks, run by hand, stopped on BSIM4's
+       "Pclm is not positive"
+     - ngspice read the kit's models without the compatibility settings that
+       signoff gives it.
+     - A local .spiceinit with ngbehavior=hsa and ng_nomodcheck beside the
+       scratch decks.
+     - 3
+   * - ladder_alone lost its loop counter after the first code
+     - Each op makes a new plot, and a vector belongs to its plot.
+     - The loop runs on a shell variable.
+     - 1
+   * - ladder_alone tap voltages were rounded to 1 uV
+     - echo prints six digits.
+     - The taps are printed with numdgt set to 9.
+     - 1
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - stavra_core: 21 Magic LU.2 errors
+     - The middle of ML's 50 um fingers lay more than 15 um from a tap.
+     - A substrate tap column at each end of the ML row.
+     - 1
+   * - stavra_core: mcon and li spacing errors (ct.2, mcon.2, then li.3)
+     - The new tap columns started inside the bus tap strip, and then left a
+       0.14 um gap in li beside it.
+     - The columns start at the strip's edge, with their li run into the
+       strip's.
+     - 2
+   * - stavra_ladder: LVS found 149 nets in the layout against 144
+     - The PMOS gate tracks of CODE0 to CODE4 were not joined to their NMOS
+       gate tracks. Only HALF had its join.
+     - Five metal2 joins at the left end of the tree.
      - 1
