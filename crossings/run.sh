@@ -27,5 +27,4 @@ for ramp in 1u 1m; do
 done
 
 # HIGHEST FORCED LEVEL
-run trim_high crossings/stavra_crossings.toml trim --corner ss_cold_low_rc -j 2 --at vforce=0.65
-run trim_high signoff/stavra.toml trim --corner ss_cold --samples 0 -j 2 --at vforce=0.65
+run trim_high crossings/stavra_crossings.toml trim --corner ss_cold_low_rc,ss_cold_high_rc -j 2 --at vforce=0.65
