@@ -117,6 +117,17 @@ tree_row leaf [expr {$upper(top) + 1.0}] {HALF HALF_B} {L0}
 row_fixtures upper
 row_fixtures leaf
 
+# Gate lines down to the NMOS gate track and up to the PMOS gate track
+proc gate_tracks {name x n_signal p_signal p_offset} {
+    upvar #0 $name row
+    set track [dict get $row(ntrack) $n_signal]
+    vwire metal1 $x [expr {$row(yn) - 0.3}] $track 0.26
+    via12 $x $track
+    set track [dict get $row(ptrack) $p_signal]
+    vwire metal1 $x [expr {$row(yp) + $p_offset}] $track 0.26
+    via12 $x $track
+}
+
 # One transmission gate: in and out lines join the sources and the drains
 proc switch_gate {name x in_node out_node n_gate p_gate} {
     upvar #0 $name row
@@ -126,12 +137,7 @@ proc switch_gate {name x in_node out_node n_gate p_gate} {
     place stavra_ladder_switch_p $x $yp
     rect metal1 [expr {$x - 0.51}] [expr {$yn - 0.055}] [expr {$x - 0.28}] [expr {$yp + 0.03}]
     rect metal1 [expr {$x + 0.28}] [expr {$yn - 0.055}] [expr {$x + 0.51}] [expr {$yp + 0.03}]
-    set track [dict get $row(ntrack) $n_gate]
-    vwire metal1 $x [expr {$yn - 0.3}] $track 0.26
-    via12 $x $track
-    set track [dict get $row(ptrack) $p_gate]
-    vwire metal1 $x [expr {$yp + 0.3}] $track 0.26
-    via12 $x $track
+    gate_tracks $name $x $n_gate $p_gate 0.3
     if {[dict exists $row(node) $in_node]} { via1 [expr {$x - 0.395}] [dict get $row(node) $in_node] }
     if {[dict exists $row(node) $out_node]} { via1 [expr {$x + 0.395}] [dict get $row(node) $out_node] }
 }
@@ -185,13 +191,7 @@ foreach signal {HALF CODE0 CODE1 CODE2 CODE3 CODE4} {
     place stavra_ladder_inverter_n $x $yn
     place stavra_ladder_inverter_p $x $yp
 
-    # Gates
-    set track [dict get $upper(ntrack) $signal]
-    vwire metal1 $x [expr {$yn - 0.3}] $track 0.26
-    via12 $x $track
-    set track [dict get $upper(ptrack) $signal]
-    vwire metal1 $x [expr {$yp + 0.5}] $track 0.26
-    via12 $x $track
+    gate_tracks upper $x $signal $signal 0.5
 
     # Sources to the taps
     rect metal1 [expr {$x - 1.03}] [expr {$yn + 0.025}] [expr {$x - 0.105}] [expr {$yn + 0.285}]
