@@ -4,7 +4,10 @@ Design review
 The plan's review, "Design review of the Stavra plan", was made from the
 specification and the plan alone, with cases worked from the kit's model
 parameters and no simulation. The table keeps each finding with its failing
-case, the fix now in the design, and what covers it. "Run" means the covering
+case, the fix now in the design, and what covers it. Findings R11 to R14
+come from the section "Review of the first circuit" of the same review, which
+read the first circuit's netlists, a clean clone's CI run and runs outside CI
+at more ramps, loads, crossings and seeds. "Run" means the covering
 bench has been run on the current circuit by the run named in the README's
 results; "not yet run" means the bench or case does not exist yet.
 
@@ -89,7 +92,8 @@ results; "not yet run" means the bench or case does not exist yet.
      - Each input pair sits in its own n-well tied to its source, and the
        tails are not cascoded.
      - crossing run at slow and cold with VFORCE and the taps at their highest
-     - not yet run: no crossing run exists yet
+     - run: doc/crossings.rst, VFORCE at 650 mV at ss, 1.6 V, -20 C with
+       low and with high resistors
    * - R9
      - The CI sum is 45 CPU minutes, and a 490 us trim run stays in budget only
        with a set maximum time step.
@@ -108,3 +112,40 @@ results; "not yet run" means the bench or case does not exist yet.
        units and 0.66 of a unit below VCORE.
      - trim (sweep of all 32 codes)
      - run
+   * - R11
+     - With a 10 us supply ramp and 10 pF on VREF, VREF peaks at 1.41 V at
+       tt, 1.10 V at ss_cold and 1.56 V at ff_hot, and a 1 ms ramp at tt
+       still takes it to 0.86 V. The buffer's output PMOS is fully on while
+       the buffer's bias is zero, so VREF follows VDD until the bias comes up.
+     - serious
+     - XPH holds the buffer's X1 at VDD, so XPO stays off, until a unit copy
+       of the buffer's bias current has charged 0.2 pF on HOLD, and XNH holds
+       VREF low over the same time. Both are off once the bias runs and cost
+       no idle current.
+     - startup (overshoot_pct, row startup_overshoot at most 5 % at the 10 us
+       ramp, every corner); crossing runs at 1 us and 1 ms ramps
+     - run: startup in the CI run named in the README, and the 1 us and
+       1 ms ramps in doc/crossings.rst
+   * - R12
+     - Supply rejection is 60 dB to 62 dB at DC but 1 dB to 7 dB from
+       100 kHz to 1 MHz, where the buffer loop (150 kHz to 230 kHz unity gain
+       at 10 pF) no longer holds VREF. No row sets it.
+     - minor
+     - None in this release. The datasheet plots PSRR against frequency at
+       the three corners.
+     - datasheet PSRR curve
+     - not yet run: the datasheet and its curves are not built yet
+   * - R13
+     - Output noise is about 1.1 uV/rtHz at 1 kHz and 246 uV rms from 10 Hz
+       to 10 MHz at tt, from .noise in normal mode. No row sets it.
+     - minor
+     - None in this release. The datasheet gives the density, the integrated
+       figure and the largest contributors.
+     - datasheet noise curve
+     - not yet run: the datasheet and its curves are not built yet
+   * - R14
+     - doc/failures.rst named temporary folders of the machine that ran it.
+     - minor
+     - The note now describes the case, a clone under a path with capitals.
+     - doc/failures.rst
+     - run: the note was rewritten

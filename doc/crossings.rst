@@ -1,0 +1,241 @@
+Crossing runs
+=============
+
+We ran each block's shortest bench once, outside CI, at the crossings of
+process, supply, temperature and passives that the specification's ranges
+allow, and the start-up bench at the shortest and longest supply ramps.
+Nothing stopped working and no row was missed, so no block was mended and no
+crossing became a row of its own.
+
+The crossing corners are in crossings/stavra_crossings.toml, and `make
+crossings` (crossings/run.sh) runs every case below into build/crossings. The
+runs were made on commit 1bcea14, whose cells and benches are the ones
+committed here. The core and the ladder are the extracted layouts in every run
+and the bias, buffer and comparator are schematics. The last table was run on
+commit 64c3950, whose cells and benches are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - resistors and capacitors
+   * - ss_cold_low_rc
+     - ss
+     - 1.6 V
+     - -20 C
+     - low
+   * - ff_hot_low_vdd
+     - ff
+     - 1.6 V
+     - 85 C
+     - typical
+   * - ff_hot_high_rc
+     - ff
+     - 2.0 V
+     - 85 C
+     - high
+   * - ss_hot_high_vdd
+     - ss
+     - 2.0 V
+     - 85 C
+     - typical
+   * - sf
+     - sf
+     - 1.8 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.8 V
+     - 27 C
+     - typical
+
+Blocks
+------
+
+Command: ``signoff sim crossings/stavra_crossings.toml BENCH --corner
+ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,ss_hot_high_vdd,sf,fs -j 2``,
+and for stability also ``--at iload=0,10u,100u --at cload=1p,20p``. The
+buffer's margin is the worst of the six loads. trim runs the whole circuit
+with the search at the corner's own temperature, not at 27 C as its rows do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - limit
+     - ss_cold_low_rc
+     - ff_hot_low_vdd
+     - ff_hot_high_rc
+     - ss_hot_high_vdd
+     - sf
+     - fs
+   * - start time, us (bias_start)
+     - 50
+     - 1.75
+     - 1.41
+     - 1.37
+     - 1.42
+     - 1.43
+     - 1.46
+   * - start-up branch share, % (bias_start)
+     -
+     - 1.5e-7
+     - 5.3e-4
+     - 7.5e-4
+     - 2.0e-4
+     - 4.5e-5
+     - 4.7e-6
+   * - VX tempco, ppm/C (core_alone)
+     - 200
+     - 43.8
+     - 27.6
+     - 43.1
+     - 22.0
+     - 26.1
+     - 35.7
+   * - VX at 27 C, mV (core_alone)
+     -
+     - 869.1
+     - 832.5
+     - 824.3
+     - 858.2
+     - 820.1
+     - 870.6
+   * - A1 phase margin, deg (core_loop)
+     - 50
+     - 59.0
+     - 59.2
+     - 61.9
+     - 58.6
+     - 60.9
+     - 60.6
+   * - ladder step error, LSB (ladder_alone)
+     - 1
+     - 1.3e-4
+     - 1.2e-4
+     - 2.2e-4
+     - 1.9e-4
+     - 2.0e-4
+     - 1.9e-4
+   * - buffer phase margin, worst load, deg (stability)
+     - 50
+     - 70.4
+     - 73.4
+     - 76.0
+     - 73.7
+     - 73.5
+     - 71.8
+   * - DC PSRR, dB (psrr)
+     - 26
+     - 60.7
+     - 60.1
+     - 60.7
+     - 61.5
+     - 60.6
+     - 61.7
+   * - VREF after the search, mV (trim)
+     - 594 to 606
+     - 599.73
+     - 599.63
+     - 598.93
+     - 599.38
+     - 601.56
+     - 600.28
+   * - found code (best code) (trim)
+     - 1 LSB
+     - 10 (10)
+     - 18 (18)
+     - 20 (20)
+     - 12 (12)
+     - 22 (21)
+     - 10 (10)
+   * - untrimmed VREF at code 16, mV (trim)
+     -
+     - 618.87
+     - 593.51
+     - 586.83
+     - 612.00
+     - 583.52
+     - 619.43
+
+The search at sf lands one code above the best one, which the 1 LSB row
+allows. Code 22 gives 601.56 mV, and with a step near 3.1 mV code 21 lies
+near 598.5 mV, so 600 mV falls within about 0.05 mV of the half tap that the
+comparator judges and either code is as good.
+
+Start-up ramps
+--------------
+
+Command: ``signoff sim signoff/stavra.toml startup --corner tt,ss_cold,ff_hot
+-j 2 --at t_ramp=1u`` and the same with ``t_ramp=1m``. The error is taken
+50 us after the end of the ramp and the overshoot is the peak of VREF over
+the whole run, both against the final VREF at mid code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 us
+     - overshoot, %
+     - 5
+     - 3.3e-5
+     - 0
+     - 1.7e-5
+   * - 1 us
+     - error 50 us after the ramp, %
+     - 1
+     - 0
+     - 1.7e-5
+     - 1.7e-5
+   * - 1 ms
+     - overshoot, %
+     - 5
+     - 0.31
+     - 0.45
+     - 0.27
+   * - 1 ms
+     - error 50 us after the ramp, %
+     - 1
+     - 0
+     - 0
+     - 0
+
+Highest forced level
+--------------------
+
+Review finding R8 asks for the input pairs at their least headroom: slow and
+cold, with VFORCE and the taps at their highest. The trim bench sweeps every
+code in normal mode, so the buffer drives the top tap, and the search then
+runs with VFORCE at 650 mV. Command: ``signoff sim
+crossings/stavra_crossings.toml trim --corner ss_cold_low_rc,ss_cold_high_rc
+-j 2 --at vforce=0.65``, where ss_cold_high_rc is ss, 1.6 V, -20 C with high
+resistors and capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_low_rc
+     - ss_cold_high_rc
+   * - VREF at code 31, mV
+     - 666.71
+     - 652.93
+   * - VREF after the search, mV
+     - 650.76
+     - 649.81
+   * - found code (best code)
+     - 26 (26)
+     - 30 (30)
+
+Both searches land on the best code, and the buffer follows the top tap at
+both resistor corners. With high resistors the top tap is 652.9 mV, so 650 mV
+is close to the highest level that the search can reach there.
