@@ -298,7 +298,11 @@ rect psc 0.62 [expr {$y - 0.33}] [expr {$xmax - 0.62}] [expr {$y + 0.33}]
 rect li 0.52 [expr {$y - 0.33}] [expr {$xmax - 0.52}] [expr {$y + 0.33}]
 box values 0.7um [expr {$y - 0.27}]um [expr {$xmax - 0.7}]um [expr {$y + 0.27}]um
 sky130::mcon_draw
-box values 0.8um [expr {$y - 0.3}]um [expr {$xmax - 0.8}]um [expr {$y + 0.3}]um
+# The via row stops short of the VSS port label, which Magic would otherwise move onto via1
+set xlabel [tcl::mathfunc::min {*}[dict get $reach VSS]]
+box values 0.8um [expr {$y - 0.3}]um [expr {$xlabel - 0.6}]um [expr {$y + 0.3}]um
+sky130::via1_draw
+box values [expr {$xlabel + 0.6}]um [expr {$y - 0.3}]um [expr {$xmax - 0.8}]um [expr {$y + 0.3}]um
 sky130::via1_draw
 
 # PORTS
