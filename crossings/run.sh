@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Runs outside CI. Each block's shortest bench at the crossings, then the start-up ramps
-# and the comparator at its highest forced level, logged under build/crossings.
+# Kept out of CI, so its logs in build/crossings back doc/crossings.rst only.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/crossings

@@ -86,6 +86,14 @@ Core
      - Larger pair, 4/8 load devices and 4/16 mirror units. The core's own
        part is now 3.3 mV.
      - 4
+   * - Untrimmed VREF mismatch sigma 8.99 mV over 30 samples at tt on the
+       extracted core and ladder, above the plan's 6 mV (1 % of VCORE)
+       budget (signoff sim trim, 30 samples, commit 654413b)
+     - Not yet split by contributor. The schematics gave 5.54 mV over 10
+       samples, and the extraction has the same devices and sizes.
+     - None yet. Every sample still trims to within 597.1 mV to 602.6 mV and
+       1 LSB, and a part 3 sigma low at sf keeps about 1 mV of trim range.
+     - 0
    * - Loop gain 5 dB and tempco 157 ppm/C at ff_hot (scratch)
      - A 1/16 load needed 0.78 V of VGS against a tail at 0.81 V, which
        starved the input pair.
