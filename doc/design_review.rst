@@ -104,7 +104,8 @@ results; "not yet run" means the bench or case does not exist yet.
        points were not possible because d_cosim does not evaluate in an
        operating point.
      - CI run time, recorded in the README
-     - run: 2 min 57 s on 8 cores for the whole of .ci/run
+     - run: 5 min 3 s on 8 cores for the whole of .ci/run, with the
+       extracted core and ladder
    * - R10
      - A bottom resistor, 31 units and a top segment make 33 segments, not 34.
      - minor
