@@ -251,6 +251,14 @@ Layout
      - The columns start at the strip's edge, with their li run into the
        strip's.
      - 2
+   * - stavra_core: the MH and ML feeds (xph, xpl) are not common-centroid
+       with each other (read from the mirror row order D O O O T H R L T O O O D)
+     - Each feed and the reference is a single 4/16 unit, and a single unit
+       cannot share a centroid with another. Splitting them into 2/16 halves
+       needs six m2 tracks over a 2 um device, which the row's track scheme
+       cannot carry.
+     - None yet. Open in signoff/pending.
+     - 0
    * - stavra_ladder: LVS found 149 nets in the layout against 144
      - The PMOS gate tracks of CODE0 to CODE4 were not joined to their NMOS
        gate tracks. Only HALF had its join.

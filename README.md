@@ -41,7 +41,7 @@ The core and the ladder are drawn. layout/stavra_core.tcl and layout/stavra_ladd
 | stavra_core | 255.8 um x 99.8 um | mirror row D O O O T H R L T O O O D, A1 pair D A B B A B A A B D in its own n-well on TAIL, MH and ML each in a row with end dummies, R1 and R2 interleaved D (AB)x9 AA (BA)x9 D, 1.8 pF MIM beside Rz |
 | stavra_ladder | 282.4 um x 101.8 um | three rows of 133 identical units with dummy ends, the tree in two rows under the taps, every first-level gate under its own tap |
 
-In the orders, D is a dummy with every terminal on its rail, which LVS drops. In the mirror row, R is the reference on IB, H and L feed MH and ML, T is the A1 tail and O the A1 output source. In the pair, A is the P side and B the VH side, and both centroids sit at the middle of the row.
+In the orders, D is a dummy with every terminal on its rail, which LVS drops. In the mirror row, R is the reference on IB, H and L feed MH and ML, T is the A1 tail and O the A1 output source. In the pair, A is the P side and B the VH side, and both centroids sit at the middle of the row. H, R and L are one unit each, so the MH and ML feeds sit either side of the reference, symmetric about the row's middle but not common-centroid with each other, and the A1 load pair n3 and n4 sits side by side in the middle of its row. Both are open items in signoff/pending.
 
 ![stavra_core](doc/stavra_core_layout.png)
 ![stavra_ladder](doc/stavra_ladder_layout.png)
