@@ -72,3 +72,83 @@ def step_error_lsb(volts, codes=32):
         raise MeasureError("the taps do not rise with the code")
     steps = [upper - lower for lower, upper in zip(volts, volts[1:])]
     return max(abs(step - mean_step) for step in steps) / mean_step
+
+
+def fit_polynomial(xs, ys, degree, center=0.0):
+    """Least-squares coefficients c0, c1, ... of y = sum c_k (x - center)^k."""
+    if len(xs) != len(ys) or len(xs) < degree + 1:
+        raise MeasureError(f"need {degree + 1} or more points with one y for each x, got {len(xs)} and {len(ys)}")
+    if any(not math.isfinite(value) for value in [*xs, *ys]):
+        raise MeasureError("a point is not finite")
+    size = degree + 1
+    rows = [[(x - center) ** power for power in range(size)] for x in xs]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(size)] + [sum(row[i] * y for row, y in zip(rows, ys))]
+              for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(normal[row][column]))
+        if abs(normal[pivot][column]) < 1e-300:
+            raise MeasureError("the points do not fix the fit")
+        normal[column], normal[pivot] = normal[pivot], normal[column]
+        for row in range(size):
+            if row != column:
+                factor = normal[row][column] / normal[column][column]
+                normal[row] = [a - factor * b for a, b in zip(normal[row], normal[column])]
+    return [normal[row][size] / normal[row][row] for row in range(size)]
+
+
+def largest_difference(reference, other):
+    """Largest |other - reference| over paired points, and the index where it falls."""
+    if len(reference) != len(other) or not reference:
+        raise MeasureError(f"need paired points, got {len(reference)} and {len(other)}")
+    if any(not math.isfinite(value) for value in [*reference, *other]):
+        raise MeasureError("a point is not finite")
+    index = max(range(len(reference)), key=lambda i: abs(other[i] - reference[i]))
+    return abs(other[index] - reference[index]), index
+
+
+def start_fit(ramps, rises, vdd, first_rise):
+    """Start supply and bias delay from the 10 % rise times of VREF under two supply ramps from 0 V.
+
+    Each rise is ramp * vdd_start / vdd + delay + first_rise, where first_rise is the time that
+    the output itself takes from release to 10 % of its level.
+    """
+    if len(ramps) != 2 or len(rises) != 2:
+        raise MeasureError("need exactly two ramps and two rise times")
+    if any(not math.isfinite(value) for value in [*ramps, *rises, vdd, first_rise]):
+        raise MeasureError("a ramp, rise time or supply is not finite")
+    if ramps[0] == ramps[1] or vdd <= 0:
+        raise MeasureError("the ramps must differ and the supply must be positive")
+    vdd_start = vdd * (rises[1] - rises[0]) / (ramps[1] - ramps[0])
+    delay = rises[0] - ramps[0] * vdd_start / vdd - first_rise
+    if not 0 < vdd_start <= vdd:
+        raise MeasureError(f"start supply {vdd_start:g} V lies outside 0 V to {vdd:g} V")
+    return vdd_start, delay
+
+
+def settle_tau(time_90, time_99):
+    """First-order time constant from the times of 90 % and 99 % of a step."""
+    if not (math.isfinite(time_90) and math.isfinite(time_99)) or time_99 <= time_90:
+        raise MeasureError(f"99 % at {time_99!r} does not come after 90 % at {time_90!r}")
+    return (time_99 - time_90) / math.log(10.0)
+
+
+def read_model_points(text, temperatures):
+    """VREF of each 'model_at_temp = T V' line, in the order of temperatures. A missing or garbled one raises."""
+    points = {}
+    for line in text.splitlines():
+        if line.startswith("model_at_temp"):
+            match = re.fullmatch(r"model_at_temp = (-?\d+) (\S+)", line.strip())
+            if not match:
+                raise MeasureError(f"unparsed model line: {line.strip()!r}")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasureError(f"not a number: {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"not finite: {line.strip()!r}")
+            if int(match[1]) in points:
+                raise MeasureError(f"temperature {match[1]} printed twice")
+            points[int(match[1])] = value
+    if sorted(points) != sorted(temperatures):
+        raise MeasureError(f"the model printed temperatures {sorted(points)}, not {sorted(temperatures)}")
+    return [points[temperature] for temperature in temperatures]

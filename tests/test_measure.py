@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -8,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from stavra_measure import (  # noqa: E402
-    MeasureError, box_tempco_ppm, code_bits, read_figures, search_done, step_error_lsb)
+    MeasureError, box_tempco_ppm, code_bits, fit_polynomial, largest_difference, read_figures, read_model_points,
+    search_done, settle_tau, start_fit, step_error_lsb)
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURES = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85]
@@ -197,3 +199,100 @@ def test_printed_taps_give_a_small_error():
 def test_short_or_garbled_tap_logs_fail(case):
     with pytest.raises(MeasureError):
         step_error_lsb(read_figures((CASES / case).read_text(), ["tap_v"])["tap_v"])
+
+
+# MODEL FIT
+
+def test_quadratic_fit_returns_its_coefficients():
+    volts = [0.845 - 10e-6 * (t - 27) + 0.7e-6 * (t - 27) ** 2 for t in TEMPERATURES]
+    level, slope, curvature = fit_polynomial(TEMPERATURES, volts, 2, center=27.0)
+    assert level == pytest.approx(0.845, abs=1e-12)
+    assert slope == pytest.approx(-10e-6, rel=1e-6)
+    assert curvature == pytest.approx(0.7e-6, rel=1e-6)
+
+
+def test_line_fit_keeps_the_sign_and_centre():
+    volts = [0.001 + 2e-6 * (t - 27) for t in TEMPERATURES]
+    offset, slope = fit_polynomial(TEMPERATURES, volts, 1, center=27.0)
+    assert offset == pytest.approx(0.001, abs=1e-12)
+    assert slope == pytest.approx(2e-6, rel=1e-6)
+    shifted, _ = fit_polynomial(TEMPERATURES, volts, 1, center=0.0)
+    assert shifted == pytest.approx(0.001 - 27 * 2e-6, abs=1e-12)
+
+
+def test_fit_averages_noise_away_from_a_line():
+    volts = [1.0 + 0.5 * t + (0.01 if index % 2 else -0.01) for index, t in enumerate([0, 1, 2, 3])]
+    level, slope = fit_polynomial([0, 1, 2, 3], volts, 1)
+    assert slope == pytest.approx(0.5 + 0.004, abs=1e-12)
+    assert level == pytest.approx(1.0 - 0.006, abs=1e-12)
+
+
+@pytest.mark.parametrize("xs, ys", [
+    ([1, 2], [1, 2]),
+    ([1, 2, 3], [1, 2]),
+    ([1, 2, 3], [1, float("nan"), 3]),
+    ([5, 5, 5], [1, 2, 3]),
+])
+def test_bad_fits_fail(xs, ys):
+    with pytest.raises(MeasureError):
+        fit_polynomial(xs, ys, 2)
+
+
+def test_largest_difference_in_either_order():
+    reference = [0.600, 0.601, 0.602]
+    other = [0.6005, 0.5990, 0.6021]
+    assert largest_difference(reference, other) == (pytest.approx(0.002), 1)
+    assert largest_difference(other, reference) == (pytest.approx(0.002), 1)
+    assert largest_difference(reference[::-1], other[::-1]) == (pytest.approx(0.002), 1)
+
+
+@pytest.mark.parametrize("reference, other", [([], []), ([0.6], [0.6, 0.6]), ([0.6], [float("inf")])])
+def test_bad_differences_fail(reference, other):
+    with pytest.raises(MeasureError):
+        largest_difference(reference, other)
+
+
+# START-UP FIT
+
+def test_start_fit_returns_supply_and_delay():
+    vdd, vdd_start, delay, first = 1.8, 1.4, 3e-6, 0.3e-6
+    ramps = [10e-6, 40e-6]
+    rises = [ramp * vdd_start / vdd + delay + first for ramp in ramps]
+    fitted_start, fitted_delay = start_fit(ramps, rises, vdd, first)
+    assert fitted_start == pytest.approx(1.4, rel=1e-9)
+    assert fitted_delay == pytest.approx(3e-6, rel=1e-9)
+    assert start_fit(ramps[::-1], rises[::-1], vdd, first) == (pytest.approx(1.4), pytest.approx(3e-6))
+
+
+@pytest.mark.parametrize("ramps, rises", [
+    ([10e-6, 10e-6], [1e-5, 2e-5]),
+    ([10e-6, 40e-6], [40e-6, 10e-6]),
+    ([10e-6], [1e-5]),
+    ([10e-6, 40e-6], [1e-5, float("nan")]),
+])
+def test_bad_start_fits_fail(ramps, rises):
+    with pytest.raises(MeasureError):
+        start_fit(ramps, rises, 1.8, 0.0)
+
+
+def test_settle_tau_of_an_exponential():
+    tau = 1.2e-6
+    assert settle_tau(tau * math.log(10), tau * math.log(100)) == pytest.approx(tau, rel=1e-9)
+    with pytest.raises(MeasureError):
+        settle_tau(2e-6, 1e-6)
+
+
+# MODEL POINTS
+
+def test_model_points_follow_the_temperature_order():
+    text = (CASES / "model_points_good.log").read_text()
+    volts = read_model_points(text, TEMPERATURES)
+    assert volts[0] == pytest.approx(0.601566)
+    assert volts[TEMPERATURES.index(85)] == pytest.approx(0.601402)
+    assert read_model_points(text, TEMPERATURES[::-1]) == volts[::-1]
+
+
+@pytest.mark.parametrize("case", ["model_points_short.log", "model_points_garbled.log"])
+def test_short_or_garbled_model_points_fail(case):
+    with pytest.raises(MeasureError):
+        read_model_points((CASES / case).read_text(), TEMPERATURES)

@@ -1,0 +1,193 @@
+// Self-checking testbench of stavra_trim around the Stavra model, with a clocked comparator.
+
+`timescale 1ns / 1ps
+
+module stavra_trim_tb;
+
+  localparam real PERIOD   = 10000.0;      // ns, 100 kHz tester clock
+  localparam int  PATIENCE = 40;           // clock periods allowed for a search and its shift-out
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       test = 1'b0;
+  logic [4:0] trim = 5'd0;
+  logic       comp = 1'b0;
+  logic [4:0] code;
+  logic       half;
+  logic       comp_en;
+  logic       sdo;
+  logic       done;
+
+  real        vdd = 1.8;
+  real        temp = 27.0;
+  real        vforce = 0.6;
+  real        vref;
+  bit         clock_running = 1'b1;
+  int         failures = 0;
+  int         cases = 0;
+
+  stavra_trim dut (.clk(clk), .rst_n(rst_n), .test(test), .trim(trim), .comp(comp),
+                   .code(code), .half(half), .comp_en(comp_en), .sdo(sdo), .done(done));
+
+  stavra_model model (.vdd(vdd), .temp(temp), .code(code), .half(half), .vref(vref));
+
+  // CLOCK
+  // A stopped clock holds its level.
+  always #(PERIOD / 2.0) if (clock_running) clk = !clk;
+
+  // COMPARATOR
+  // Decides on the falling edge while enabled. Its SR latch is cleared while COMP_EN is low.
+  always @(negedge clk or negedge comp_en)
+    if (!comp_en) comp <= 1'b0;
+    else          comp <= vforce > vref;
+
+  // CHECKS
+  task automatic check(input bit ok, input string what);
+    cases++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0t ns: %s (code %0d, trim %0d, half %b, comp_en %b, done %b)",
+               $time / 1000, what, code, trim, half, comp_en, done);
+    end
+  endtask
+
+  function automatic int nearest_code(input real target);
+    int  best = 0;
+    real best_error = 1.0e9;
+    for (int candidate = 0; candidate < 32; candidate++)
+      if ($abs(model.settled(candidate, 1'b0, temp, vdd) - target) < best_error) begin
+        best_error = $abs(model.settled(candidate, 1'b0, temp, vdd) - target);
+        best = candidate;
+      end
+    return best;
+  endfunction
+
+  task automatic normal_mode_follows(input string when);
+    for (int value = 0; value < 32; value++) begin
+      trim = value;
+      #1;
+      check(code == trim && !half && !comp_en && !done, $sformatf("normal mode %s: CODE follows TRIM %0d", when, value));
+    end
+    trim = 5'd9;
+    #1;
+  endtask
+
+  task automatic test_off_returns_to_trim(input string when);
+    test = 1'b0;
+    #1;
+    check(code == trim && !comp_en && !half && !done, $sformatf("TEST low %s returns CODE to TRIM at once", when));
+  endtask
+
+  // Waits for DONE, checks the code and reads the five SDO bits on falling edges.
+  task automatic finish_and_check(input int expected, input string label);
+    logic [4:0] shifted;
+    int         waited = 0;
+    while (!done && waited < PATIENCE) begin
+      @(posedge clk);
+      #1;
+      waited++;
+    end
+    check(done === 1'b1, $sformatf("%s: DONE within %0d periods", label, PATIENCE));
+    if (done !== 1'b1) return;
+    check(code == expected, $sformatf("%s: found code %0d, nearest %0d", label, code, expected));
+    check(!half && !comp_en, $sformatf("%s: HALF and COMP_EN low once done", label));
+    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+      @(posedge clk);
+      @(negedge clk);
+      shifted[bit_index] = sdo;
+    end
+    check(shifted == code, $sformatf("%s: SDO %b against CODE %b", label, shifted, code));
+  endtask
+
+  // TEST rises a fraction of a period after a rising clock edge.
+  task automatic start_search(input real phase);
+    @(posedge clk);
+    #(phase * PERIOD);
+    test = 1'b1;
+  endtask
+
+  task automatic search(input real target, input real phase, input string label);
+    vforce = target;
+    start_search(phase);
+    finish_and_check(nearest_code(target), label);
+    test_off_returns_to_trim(label);
+    repeat (2) @(posedge clk);
+  endtask
+
+  real low_tap;
+  real step;
+  real phases [4] = '{0.05, 0.3, 0.55, 0.8};
+  real stop_phases [2] = '{0.1, 0.6};     // clock held high, then low
+
+  initial begin
+    // NORMAL MODE, NO CLOCK, IN RESET
+    clock_running = 1'b0;
+    normal_mode_follows("in reset without a clock");
+    rst_n = 1'b1;
+    normal_mode_follows("out of reset without a clock");
+
+    // Supply up and VREF settled before the first search
+    vdd = 1.8;
+    clock_running = 1'b1;
+    repeat (20) @(posedge clk);
+    normal_mode_follows("with the clock running");
+
+    // EVERY TARGET
+    // Targets run from two steps below code 0 to two steps above code 31 in thirds of a step,
+    // set 0.37 of a third off the step so that none lies on a half tap.
+    low_tap = model.settled(5'd0, 1'b0, temp, vdd);
+    step = model.settled(5'd31, 1'b0, temp, vdd) - model.settled(5'd30, 1'b0, temp, vdd);
+    for (int third = -6; third <= 99; third++)
+      search(low_tap + (third + 0.37) * step / 3.0, 0.25, $sformatf("target %0d thirds", third));
+
+    // TEST RISING AT FOUR PHASES OF CLK
+    foreach (phases[index])
+      search(0.6, phases[index], $sformatf("TEST at %.2f of a period", phases[index]));
+
+    // RESET IN THE MIDDLE OF A SEARCH
+    vforce = 0.6;
+    start_search(0.4);
+    repeat (5) @(posedge clk);
+    #(0.3 * PERIOD);
+    rst_n = 1'b0;
+    #1;
+    check(code == trim && !comp_en && !half && !done, "reset in a search returns CODE to TRIM at once");
+    repeat (2) @(posedge clk);
+    #(0.7 * PERIOD);
+    rst_n = 1'b1;
+    finish_and_check(nearest_code(0.6), "search after a reset with TEST held high");
+    test_off_returns_to_trim("after the reset case");
+    repeat (2) @(posedge clk);
+
+    // TEST DROPPED IN THE MIDDLE OF A SEARCH AND RAISED AGAIN
+    vforce = 0.57;
+    start_search(0.1);
+    repeat (6) @(posedge clk);
+    #(0.6 * PERIOD);
+    test_off_returns_to_trim("in the middle of a search");
+    #(1.5 * PERIOD);
+    test = 1'b1;
+    finish_and_check(nearest_code(0.57), "search after TEST was dropped and raised again");
+    test_off_returns_to_trim("after the TEST drop case");
+    repeat (2) @(posedge clk);
+
+    // CLOCK STOPPED AND RESTARTED, HIGH AND LOW
+    foreach (stop_phases[index]) begin
+      vforce = 0.62;
+      start_search(0.2);
+      repeat (3 + index) @(posedge clk);
+      #(stop_phases[index] * PERIOD);
+      clock_running = 1'b0;
+      #(30 * PERIOD);
+      clock_running = 1'b1;
+      finish_and_check(nearest_code(0.62), $sformatf("search with the clock stopped %s", index ? "low" : "high"));
+      test_off_returns_to_trim("after the clock stop case");
+      repeat (2) @(posedge clk);
+    end
+
+    $display("bench_cases = %0d", cases);
+    $display("bench_failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

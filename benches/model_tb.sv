@@ -1,0 +1,76 @@
+// Runs the Stavra model through a supply ramp and over temperature at one code.
+
+`timescale 1ns / 1ps
+
+module stavra_model_tb #(
+  parameter real VX_27        = 0.8455,
+  parameter real VX_SLOPE     = 0.0,
+  parameter real VX_CURVATURE = 0.0,
+  parameter real VX_SUPPLY    = 0.0,
+  parameter real VDD_FIT      = 1.8,
+  parameter real OFFSET_27    = 0.0,
+  parameter real OFFSET_SLOPE = 0.0,
+  parameter real VDD_START    = 1.2,
+  parameter real BIAS_DELAY   = 2e-6,
+  parameter real SLEW_RATE    = 0.3e6,
+  parameter real SETTLE_TAU   = 1e-6,
+  parameter real VDD          = 1.8,       // V, corner supply
+  parameter int  CODE         = 16
+);
+
+  localparam real RAMP_NS = 10000.0;
+  localparam int  SAMPLES = 4000;          // 100 ns apart, 400 us
+
+  real        vdd;
+  real        temp;
+  logic [4:0] code;
+  logic       half;
+  real        vref;
+  real        trace [SAMPLES];
+  real        final_level;
+  real        settle_ns;
+  real        error_pct;
+  int         temperatures [13] = '{-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85};
+
+  stavra_model #(
+    .VX_27(VX_27), .VX_SLOPE(VX_SLOPE), .VX_CURVATURE(VX_CURVATURE), .VX_SUPPLY(VX_SUPPLY),
+    .VDD_FIT(VDD_FIT), .OFFSET_27(OFFSET_27), .OFFSET_SLOPE(OFFSET_SLOPE),
+    .VDD_START(VDD_START), .BIAS_DELAY(BIAS_DELAY), .SLEW_RATE(SLEW_RATE), .SETTLE_TAU(SETTLE_TAU)
+  ) model (.vdd(vdd), .temp(temp), .code(code), .half(half), .vref(vref));
+
+  initial begin
+    vdd  = 0.0;
+    temp = 27.0;
+    code = CODE;
+    half = 1'b0;
+
+    // SUPPLY RAMP
+    fork
+      for (int step = 0; step <= 1000; step++) begin
+        vdd = VDD * step / 1000.0;
+        #(RAMP_NS / 1000.0);
+      end
+      for (int sample = 0; sample < SAMPLES; sample++) begin
+        #100;
+        trace[sample] = vref;
+      end
+    join
+
+    final_level = trace[SAMPLES - 1];
+    settle_ns = 0.0;
+    for (int sample = 0; sample < SAMPLES; sample++)
+      if ($abs(trace[sample] - final_level) > 0.01 * final_level) settle_ns = 100.0 * (sample + 1);
+    error_pct = 100.0 * $abs(trace[599] - final_level) / final_level;
+    $display("model_settle_us = %.4f", (settle_ns - RAMP_NS) / 1000.0);
+    $display("model_startup_error_pct = %.6f", error_pct);
+
+    // TEMPERATURE
+    foreach (temperatures[index]) begin
+      temp = temperatures[index];
+      #20000;
+      $display("model_at_temp = %0d %.9f", temperatures[index], vref);
+    end
+    $finish;
+  end
+
+endmodule
