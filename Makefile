@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds
 
-.PHONY: all rtl layout layout-png crossings trim sim unit signoff test clean
+.PHONY: all rtl layout layout-png crossings trim logic transfer sim unit signoff test clean
 
 all: rtl
 
@@ -34,6 +34,16 @@ crossings: rtl layout
 # Whole-circuit trim at one corner, the main job while designing
 trim: rtl
 	$(SIGNOFF) sim signoff/stavra.toml trim --corner $(CORNER)
+
+# Logic testbench and reset test around the model, in Icarus
+logic:
+	python3 benches/logic.py
+
+# Full trim transfer on the model, outside CI: every code, temperature and supply at each
+# corner's fit, written to build/transfer
+transfer: rtl layout
+	$(SIGNOFF) sim signoff/stavra.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/transfer/fit
+	python3 benches/transfer.py $(BUILD)/transfer
 
 # Any bench at one corner: make sim BENCH=psrr CORNER=ss_cold
 sim: rtl

@@ -86,6 +86,10 @@ def main():
     startup, model = run_model(folder, parameters, vdd, code)
     error, index = largest_difference(transistors, model)
 
+    with open(folder / "model_parameters.csv", "w") as table:
+        table.write("name,value\n")
+        for name, value in parameters.items():
+            table.write(f"{name},{value:.9g}\n")
     with open(folder / "model_points.csv", "w") as points:
         points.write("temp_c,transistors_v,model_v\n")
         for temperature, level, predicted in zip(TEMPERATURES, transistors, model):

@@ -152,3 +152,40 @@ def read_model_points(text, temperatures):
     if sorted(points) != sorted(temperatures):
         raise MeasureError(f"the model printed temperatures {sorted(points)}, not {sorted(temperatures)}")
     return [points[temperature] for temperature in temperatures]
+
+
+TRANSFER = re.compile(r"^transfer = (\S+) (-?\d+) (\d+) (\S+)$")
+
+
+def read_transfer(text):
+    """{(supply, temperature, code): VREF} from 'transfer = VDD T CODE V' lines. A garbled one raises."""
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith("transfer"):
+            continue
+        match = TRANSFER.match(line.strip())
+        if not match:
+            raise MeasureError(f"unparsed transfer line: {line.strip()!r}")
+        try:
+            supply, level = float(match[1]), float(match[4])
+        except ValueError:
+            raise MeasureError(f"not a number: {line.strip()!r}") from None
+        if not (math.isfinite(supply) and math.isfinite(level)):
+            raise MeasureError(f"not finite: {line.strip()!r}")
+        key = (supply, int(match[2]), int(match[3]))
+        if key in points:
+            raise MeasureError(f"point {key} printed twice")
+        points[key] = level
+    if not points:
+        raise MeasureError("no transfer point printed")
+    for supply, temperature in {(key[0], key[1]) for key in points}:
+        if sorted(code for s, t, code in points if (s, t) == (supply, temperature)) != list(range(32)):
+            raise MeasureError(f"codes missing at {supply:g} V and {temperature} C")
+    return points
+
+
+def nearest_code(levels, target):
+    """Code whose level lies nearest the target, from a list of 32 levels."""
+    if len(levels) != 32 or any(not math.isfinite(level) for level in levels):
+        raise MeasureError("need 32 finite levels")
+    return min(range(32), key=lambda code: abs(levels[code] - target))

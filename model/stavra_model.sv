@@ -2,23 +2,24 @@
 
 `timescale 1ns / 1ps
 
+// The defaults are the model bench's fit at the typical corner.
 module stavra_model #(
   // CORE, VX = VX_27 + VX_SLOPE dT + VX_CURVATURE dT^2 + VX_SUPPLY (VDD - VDD_FIT)
-  parameter real VX_27        = 0.8455,    // V
-  parameter real VX_SLOPE     = 0.0,       // V/C
-  parameter real VX_CURVATURE = -3.3e-7,   // V/C^2
-  parameter real VX_SUPPLY    = 0.0007,    // V/V
+  parameter real VX_27        = 0.84532,   // V
+  parameter real VX_SLOPE     = -10.45e-6, // V/C
+  parameter real VX_CURVATURE = 0.714e-6,  // V/C^2
+  parameter real VX_SUPPLY    = 1.07e-3,   // V/V
   parameter real VDD_FIT      = 1.8,       // V, supply of the fit
 
   // BUFFER, VREF - VTAP
-  parameter real OFFSET_27    = 0.0,       // V
-  parameter real OFFSET_SLOPE = 0.0,       // V/C
+  parameter real OFFSET_27    = -0.2e-6,   // V
+  parameter real OFFSET_SLOPE = -0.358e-6, // V/C
 
   // START-UP
-  parameter real VDD_START    = 1.2,       // V, supply at which the bias leaves the zero-current state
-  parameter real BIAS_DELAY   = 2e-6,      // s, from VDD_START to the buffer's release
-  parameter real SLEW_RATE    = 0.3e6,     // V/s
-  parameter real SETTLE_TAU   = 1e-6,      // s
+  parameter real VDD_START    = 1.408,     // V, supply at which the bias leaves the zero-current state
+  parameter real BIAS_DELAY   = 5.52e-6,   // s, from VDD_START to the buffer's release
+  parameter real SLEW_RATE    = 0.214e6,   // V/s
+  parameter real SETTLE_TAU   = 0.859e-6,  // s
   parameter real TIME_STEP    = 20e-9      // s
 ) (
   input  real        vdd,                  // V

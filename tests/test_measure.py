@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from stavra_measure import (  # noqa: E402
-    MeasureError, box_tempco_ppm, code_bits, fit_polynomial, largest_difference, read_figures, read_model_points,
+    MeasureError, box_tempco_ppm, code_bits, fit_polynomial, largest_difference, nearest_code, read_figures,
+    read_model_points, read_transfer,
     search_done, settle_tau, start_fit, step_error_lsb)
 
 CASES = Path(__file__).parent / "cases"
@@ -296,3 +297,37 @@ def test_model_points_follow_the_temperature_order():
 def test_short_or_garbled_model_points_fail(case):
     with pytest.raises(MeasureError):
         read_model_points((CASES / case).read_text(), TEMPERATURES)
+
+
+# TRIM TRANSFER
+
+def test_transfer_points_read_back():
+    points = read_transfer((CASES / "transfer_good.log").read_text())
+    assert len(points) == 4 * 32
+    assert points[(1.6, -20, 0)] == pytest.approx(0.5520)
+    assert points[(2.0, 85, 31)] == pytest.approx(0.5520 + 0.0031 * 31 + 0.0003)
+
+
+@pytest.mark.parametrize("case", ["transfer_short.log", "transfer_garbled.log"])
+def test_short_or_garbled_transfer_fails(case):
+    with pytest.raises(MeasureError):
+        read_transfer((CASES / case).read_text())
+
+
+def test_empty_transfer_fails():
+    with pytest.raises(MeasureError):
+        read_transfer("$finish called\n")
+
+
+def test_nearest_code_rounds_both_ways():
+    levels = [0.552 + 0.0031 * code for code in range(32)]
+    assert nearest_code(levels, 0.6000) == 15       # 1.5 mV above code 15, 1.6 mV below code 16
+    assert nearest_code(levels, 0.6002) == 16
+    assert nearest_code(levels, 0.40) == 0
+    assert nearest_code(levels, 0.70) == 31
+    assert nearest_code(levels[::-1], 0.70) == 0
+
+
+def test_nearest_code_needs_32_levels():
+    with pytest.raises(MeasureError):
+        nearest_code([0.6] * 31, 0.6)
