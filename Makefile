@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds
 
-.PHONY: all rtl layout layout-png crossings trim sim unit signoff test clean
+.PHONY: all rtl layout layout-png crossings trim sim flow unit signoff test clean
 
 all: rtl
 
@@ -38,6 +38,10 @@ trim: rtl
 # Any bench at one corner: make sim BENCH=psrr CORNER=ss_cold
 sim: rtl
 	$(SIGNOFF) sim signoff/stavra.toml $(BENCH) --corner $(CORNER)
+
+# Stock OpenROAD flow of the trim logic, run by hand into build/flow
+flow:
+	bash flow/run.sh
 
 unit:
 	python3 -m pytest -q tests
