@@ -7,11 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from stavra_measure import (MeasureError, fit_polynomial, largest_difference, read_figures,  # noqa: E402
-                            read_model_points, settle_tau, start_fit)
+                            netlist_kinds, read_model_points, settle_tau, start_fit)
 from stavra_runs import (ROOT, TEMPERATURES, ngspice, search_code, signoff_includes,  # noqa: E402
                          sweep_trimmed, write_deck)
 
 RAMPS = [10e-6, 40e-6]
+CELLS = ["stavra_bias", "stavra_core", "stavra_ladder", "stavra_buffer", "stavra_comparator"]
 
 
 def block_deck(folder, name, title, common, body, **fields):
@@ -95,7 +96,10 @@ def main():
         for temperature, level, predicted in zip(TEMPERATURES, transistors, model):
             points.write(f"{temperature},{level:.9f},{predicted:.9f}\n")
 
+    kinds = netlist_kinds(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), CELLS)
+    print("transistors: " + ", ".join(f"{cell} {kind}" for cell, kind in kinds.items()))
     print(f"model_error_mv = {error * 1000:.4f}")
+    print(f"extracted_blocks = {sum(kind == 'extracted' for kind in kinds.values())}")
     print(f"model_error_temp_c = {TEMPERATURES[index]}")
     print(f"model_code = {code}")
     print(f"vx_27_mv = {parameters['VX_27'] * 1000:.4f}")

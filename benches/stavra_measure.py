@@ -189,3 +189,17 @@ def nearest_code(levels, target):
     if len(levels) != 32 or any(not math.isfinite(level) for level in levels):
         raise MeasureError("need 32 finite levels")
     return min(range(32), key=lambda code: abs(levels[code] - target))
+
+
+def netlist_kinds(text, cells):
+    """'extracted' or 'schematic' for each cell, from the comment line that signoff writes above its subcircuit."""
+    kinds = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = re.match(r"(?i)^\.subckt\s+(\S+)", line)
+        if match and match[1] in cells:
+            above = lines[index - 1] if index else ""
+            kinds[match[1]] = "extracted" if "extracted" in above.lower() else "schematic"
+    if missing := [cell for cell in cells if cell not in kinds]:
+        raise MeasureError(f"no subcircuit for {', '.join(missing)} in the netlist")
+    return kinds

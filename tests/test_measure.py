@@ -10,10 +10,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from stavra_measure import (  # noqa: E402
     MeasureError, box_tempco_ppm, code_bits, fit_polynomial, largest_difference, nearest_code, read_figures,
-    read_model_points, read_transfer,
+    netlist_kinds, read_model_points, read_transfer,
     search_done, settle_tau, start_fit, step_error_lsb)
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 TEMPERATURES = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85]
 
 
@@ -331,3 +332,20 @@ def test_nearest_code_rounds_both_ways():
 def test_nearest_code_needs_32_levels():
     with pytest.raises(MeasureError):
         nearest_code([0.6] * 31, 0.6)
+
+
+# NETLIST KINDS
+
+BLOCKS = ["stavra_bias", "stavra_core", "stavra_ladder", "stavra_buffer", "stavra_comparator"]
+
+
+def test_netlist_kinds_from_signoff_cells():
+    kinds = netlist_kinds((FIXTURES / "cells_two_extracted.spice").read_text(), BLOCKS)
+    assert kinds == {"stavra_bias": "schematic", "stavra_core": "extracted", "stavra_ladder": "extracted",
+                     "stavra_buffer": "schematic", "stavra_comparator": "schematic"}
+
+
+def test_netlist_without_a_block_fails():
+    text = (FIXTURES / "cells_two_extracted.spice").read_text().replace("stavra_buffer", "other_block")
+    with pytest.raises(MeasureError):
+        netlist_kinds(text, BLOCKS)
