@@ -58,9 +58,12 @@ results; "not yet run" means the bench or case does not exist yet.
        released on a clock edge, COMP_EN raised on the first edge with the
        first decision one and a half periods later, the SR latch cleared while
        COMP_EN is low, CODE following TRIM combinationally in normal mode.
-     - trim (TEST raised in the CLK-low half); the logic bench with TEST and
-       RST_N edges at several phases and the Icarus reset test
-     - trim run; logic bench and reset test not yet run
+     - trim (TEST raised in the CLK-low half); the logic bench with TEST
+       rising at four phases of CLK, RST_N asserted in a search, TEST dropped
+       and raised again in a search, the clock stopped high and low in a
+       search, and the Icarus reset test at both levels of TEST
+     - run: trim, logic_bench and logic_reset in the CI run named in the
+       README
    * - R5
      - Half a clock period (5 us) is too short to settle 50 mV to 0.1 mV, which
        takes 4.9 us at tt, 6 us at ss_cold and 10.4 us at 50 degrees of margin.

@@ -230,6 +230,44 @@ Whole circuit and benches
      - The taps are printed with numdgt set to 9.
      - 1
 
+Model and planted faults
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - The model's start-up fit gave a start supply of 0.42 V and a negative
+       bias delay at tt
+     - Early in the ramp, before the hold stage can act, VREF of the bias and
+       buffer follows part of the supply to about 0.18 V, and the first 10 %
+       crossing caught that bump.
+     - The fit takes the last crossings of 10 %, 20 %, 80 %, 90 % and 99 %.
+       The start supply became 1.41 V and the delay 5.5 us at tt.
+     - 1
+   * - The resistor fault, drawn as a one-letter slip in the R1 and R2 order
+       of the core layout (BA to AA, then BA to DA), was not a clean wrong
+       size
+     - The string joins alternate ends by each unit's place in its string, so
+       a string with an odd count ends on the wrong side and leaves a unit
+       hanging. LVS saw 4 or 5 resistors against 3.
+     - Dropped as a fault. It also showed that LVS compares the merged length
+       of series resistors (L = 1500 against 1350), so a layout slip in R1 or
+       R2 is the layout's to catch.
+     - 2
+   * - The resistor fault with R1 and R2 counts swapped (18 and 20) in both
+       schematic and layout failed no row
+     - b rose only from 0.90 to 1.11. tempco read 116 ppm/C to 166 ppm/C,
+       under 200 ppm/C, and the search still reached code 2.
+     - R2 entered and drawn with 8 units (b = 0.4). LVS and DRC pass, VX at
+       27 C falls from 845.3 mV to 697.1 mV at tt with its slope from -10 to
+       -320 uV/C, and tempco reads 421 ppm/C to 470 ppm/C.
+     - 2
+
 Layout
 ------
 
