@@ -64,7 +64,7 @@ def main(folder):
             f"{corner}: code 0 to 31 at 27 C and {vdd:g} V spans {at_27[0] * 1000:.2f} mV to {at_27[31] * 1000:.2f} mV "
             f"in steps of {step_mv:.3f} mV, with 600 mV {(TARGET - at_27[0]) * 1000 / step_mv:.1f} steps above code 0 "
             f"and {(at_27[31] - TARGET) * 1000 / step_mv:.1f} below code 31",
-            f"{corner}: every code rises with the code at every point: {'yes' if monotonic else 'NO'}, "
+            f"{corner}: VREF rises with the code at every temperature and supply: {'yes' if monotonic else 'NO'}, "
             f"largest step error {worst_step:.4f} LSB",
             f"{corner}: trimmed code {code} gives {min(trimmed) * 1000:.2f} mV to {max(trimmed) * 1000:.2f} mV over "
             f"{temperatures[0]} C to {temperatures[-1]} C and {supplies[0]:g} V to {supplies[-1]:g} V, "
