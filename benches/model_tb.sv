@@ -3,17 +3,17 @@
 `timescale 1ns / 1ps
 
 module stavra_model_tb #(
-  parameter real VX_27        = 0.8455,
-  parameter real VX_SLOPE     = 0.0,
-  parameter real VX_CURVATURE = 0.0,
-  parameter real VX_SUPPLY    = 0.0,
+  parameter real VX_27        = 0.84532,
+  parameter real VX_SLOPE     = -10.45e-6,
+  parameter real VX_CURVATURE = 0.714e-6,
+  parameter real VX_SUPPLY    = 1.07e-3,
   parameter real VDD_FIT      = 1.8,
-  parameter real OFFSET_27    = 0.0,
-  parameter real OFFSET_SLOPE = 0.0,
-  parameter real VDD_START    = 1.2,
-  parameter real BIAS_DELAY   = 2e-6,
-  parameter real SLEW_RATE    = 0.3e6,
-  parameter real SETTLE_TAU   = 1e-6,
+  parameter real OFFSET_27    = -0.2e-6,
+  parameter real OFFSET_SLOPE = -0.358e-6,
+  parameter real VDD_START    = 1.408,
+  parameter real BIAS_DELAY   = 5.52e-6,
+  parameter real SLEW_RATE    = 0.214e6,
+  parameter real SETTLE_TAU   = 0.859e-6,
   parameter real VDD          = 1.8,       // V, corner supply
   parameter int  CODE         = 16
 );
@@ -31,6 +31,7 @@ module stavra_model_tb #(
   real        settle_ns;
   real        error_pct;
   int         temperatures [13] = '{-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85};
+  int         trace_file;
 
   stavra_model #(
     .VX_27(VX_27), .VX_SLOPE(VX_SLOPE), .VX_CURVATURE(VX_CURVATURE), .VX_SUPPLY(VX_SUPPLY),
@@ -55,6 +56,13 @@ module stavra_model_tb #(
         trace[sample] = vref;
       end
     join
+
+    trace_file = $fopen("model_startup.csv", "w");
+    $fdisplay(trace_file, "time_us,vdd_v,vref_v");
+    for (int sample = 0; sample < SAMPLES; sample++)
+      $fdisplay(trace_file, "%.3f,%.6f,%.9f", 0.1 * (sample + 1),
+                VDD * ((sample + 1) * 100.0 < RAMP_NS ? (sample + 1) * 100.0 / RAMP_NS : 1.0), trace[sample]);
+    $fclose(trace_file);
 
     final_level = trace[SAMPLES - 1];
     settle_ns = 0.0;

@@ -3,13 +3,13 @@
 `timescale 1ns / 1ps
 
 module stavra_transfer_tb #(
-  parameter real VX_27        = 0.8455,
-  parameter real VX_SLOPE     = 0.0,
-  parameter real VX_CURVATURE = 0.0,
-  parameter real VX_SUPPLY    = 0.0,
+  parameter real VX_27        = 0.84532,
+  parameter real VX_SLOPE     = -10.45e-6,
+  parameter real VX_CURVATURE = 0.714e-6,
+  parameter real VX_SUPPLY    = 1.07e-3,
   parameter real VDD_FIT      = 1.8,
-  parameter real OFFSET_27    = 0.0,
-  parameter real OFFSET_SLOPE = 0.0
+  parameter real OFFSET_27    = -0.2e-6,
+  parameter real OFFSET_SLOPE = -0.358e-6
 );
 
   real        vref;
