@@ -70,10 +70,12 @@ set ybelow 0.5
 # UNIT CELLS
 
 generate core_p416 sky130_fd_pr__pfet_01v8_lvt {w 4 l 16 guard 0}
+generate core_p216 sky130_fd_pr__pfet_01v8_lvt {w 2 l 16 guard 0}
 generate core_p123 sky130_fd_pr__pfet_01v8_lvt {w 12 l 3 guard 0}
 generate core_n254 sky130_fd_pr__nfet_01v8 {w 2.5 l 4 guard 0}
 generate core_nl50 sky130_fd_pr__nfet_01v8_lvt {w 50 l 0.5 guard 0}
 generate core_n48 sky130_fd_pr__nfet_01v8 {w 4 l 8 guard 0}
+generate core_n28 sky130_fd_pr__nfet_01v8 {w 2 l 8 guard 0}
 generate core_r75 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 75 nx 40 guard 0}
 generate core_r50 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 50 guard 0}
 generate core_cc sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
@@ -83,6 +85,9 @@ generate core_cc sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
 # in first metal. S/D nets get one m2 track each across the row, gates a track over the top or
 # bottom gate contacts, and every net a riser to the bus. A row above the bus has its risers at
 # the right end, and a row below it at the left end.
+# A narrower unit of the same L adds its cell and width, {left right gate cell width}. It is
+# centred on the row, so its S/D nets must sit on the inner tracks, and a first-metal strap takes
+# its gate out to the row's gate track.
 
 proc mos_row {cell kind w l x0 units sd gtop gbot well {below 0}} {
     set pitch [expr {$l + 1.2}]
@@ -102,18 +107,30 @@ proc mos_row {cell kind w l x0 units sd gtop gbot well {below 0}} {
     # units
     set i 0
     foreach unit $units {
-        lassign $unit left right gate
+        lassign $unit left right gate narrow width
         set xc [expr {$xfirst + $i * $pitch}]
-        place $cell $xc $y0
         set xl [expr {$xc - $l / 2.0 - 0.145}]
         set xr [expr {$xc + $l / 2.0 + 0.145}]
+        if {$narrow eq ""} {
+            place $cell $xc $y0
+        } else {
+            place $narrow $xc $y0
+            foreach net [list $left $right] {
+                if {abs([dict get $sd $net]) > $width / 2.0 - 0.13} { error "$net is off the S/D contacts of $narrow" }
+            }
+        }
         via1 $xl [expr {$y0 + [dict get $sd $left]}]
         if {$gate eq ""} {
             rect m1 [expr {$xl - 0.115}] [expr {$y0 + $w / 2.0 - 0.3}] [expr {$xc - $l / 2.0 + 0.3}] [expr {$y0 + $gc + 0.115}]
             rect m1 [expr {$xc + $l / 2.0 - 0.3}] [expr {$y0 + $w / 2.0 - 0.3}] [expr {$xr + 0.115}] [expr {$y0 + $gc + 0.115}]
         } else {
             via1 $xr [expr {$y0 + [dict get $sd $right]}]
-            if {$gate eq $gtop} { via1 $xc [expr {$y0 + $gc}] } else { via1 $xc [expr {$y0 - $gc}] }
+            if {$gate eq $gtop} { set side 1 } else { set side -1 }
+            via1 $xc [expr {$y0 + $side * $gc}]
+            if {$narrow ne ""} {
+                set ys [lsort -real [list [expr {$y0 + $side * ($width / 2.0 + $gc - $w / 2.0)}] [expr {$y0 + $side * $gc}]]]
+                rect m1 [expr {$xc - 0.13}] [lindex $ys 0] [expr {$xc + 0.13}] [lindex $ys 1]
+            }
         }
         incr i
     }
@@ -161,12 +178,16 @@ box values 0 0 0 0
 
 # MIRROR ROW
 # Below the bus, with its six risers at the left end, clear of those of the rows above.
-# Reference in the middle, MH and ML feeds beside it, tail and output source units mirrored.
+# Reference and MH and ML feeds as 2/16 halves in the order H L R R L H, tail and output source
+# units mirrored around them. The four nets of the halves take the inner tracks.
 set d {VDD VDD ""}
 set o {VDD VX IB}
 set t {VDD TAIL IB}
-set units [list $d $o $o $o $t {VDD VH IB} {VDD IB IB} {VDD VL IB} $t $o $o $o $d]
-mos_row core_p416 p 4 16 9.0 $units {VDD -1.5 IB -0.9 VH -0.3 VL 0.3 TAIL 0.9 VX 1.5} IB "" VDD 1
+set h {VDD VH IB core_p216 2}
+set r {VDD IB IB core_p216 2}
+set l {VDD VL IB core_p216 2}
+set units [list $d $o $o $o $t $h $l $r $r $l $h $t $o $o $o $d]
+mos_row core_p416 p 4 16 9.0 $units {TAIL -1.375 VDD -0.825 IB -0.275 VH 0.275 VL 0.825 VX 1.375} IB "" VDD 1
 set x 2.0
 
 # INPUT PAIR
@@ -186,10 +207,12 @@ set m {VSS VL VL}
 set x [mos_row core_nl50 n 50 0.5 $x [list $d $m $m $m $m $m $m $m $m $d] {VSS -10.0 VL 10.0} VL "" VSS]
 
 # A1 LOADS AND OUTPUT STAGE
-# n6 units around the n3, n4 pair
+# n6 units around the n3 and n4 halves, which are 2/8 in the order A B B A
 set six {VSS VX OUT1}
-set units [list $d $six $six {VSS D1 D1} {VSS OUT1 D1} $six $six $d]
-set x [mos_row core_n48 n 4 8 $x $units {VSS -1.5 VX -0.5 D1 0.5 OUT1 1.5} D1 OUT1 VSS]
+set a {VSS D1 D1 core_n28 2}
+set b {VSS OUT1 D1 core_n28 2}
+set units [list $d $six $six $a $b $b $a $six $six $d]
+set x [mos_row core_n48 n 4 8 $x $units {VX -0.825 VSS -0.275 D1 0.275 OUT1 0.825} D1 OUT1 VSS]
 
 # R1 AND R2
 # 40 units from one generator call, 0.83 um apart, dummies at both ends. R1 units (A) and R2
