@@ -1,13 +1,13 @@
 .subckt stavra_core VDD VSS IB VX FB
 
 * CURRENT REFERENCE AND MIRRORS
-* The reference and both feeds are 4/16 at 0.5 uA, and the tail and output source are 4/16
-* units, repeated for the ratios. The large area holds the VT sigma of the MH and ML feeds to
-* 1.4 mV, and the long L keeps the output conductance low. The IB pin then sits 0.77 V below
-* VDD at tt and 0.87 V below at ss_cold.
-* The reference and feeds are split into 2/16 halves so that the layout can interleave them
-* common-centroid. A half needs about 8 mV less VSG than a 4/16 unit at the same density, so
-* the tail and output source units carry about 5 % less than their nominal 1 uA and 3 uA.
+* The reference and both feeds are 4/16 at 0.5 uA, each split into two 2/16 halves that the
+* layout interleaves common-centroid. The tail and output source are 4/16 units, repeated for
+* the ratios. The large area holds the VT sigma of the MH and ML feeds to 1.4 mV, and the long
+* L keeps the output conductance low. The IB pin then sits 0.76 V below VDD at tt and 0.86 V
+* below at ss_cold.
+* A half needs about 8 mV less VSG than a 4/16 unit at the same density, so the tail and
+* output source run about 5 % below 1 uA and 3 uA.
 xpref1 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of the 4/16 reference
 xpref2 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xph1 VH IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ MH feed 0.5 uA in two halves
@@ -95,8 +95,8 @@ xpb1 OUT1 VH TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=2
 xpb2 OUT1 VH TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpb3 OUT1 VH TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpb4 OUT1 VH TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Each load is 4/8 for area, and the VGS leaves 0.18 V on the pair at ff_hot. Both are split
-* into 2/8 halves so that the layout can interleave them common-centroid.
+* Each load is 4/8 for area, in two 2/8 halves that the layout interleaves common-centroid.
+* Its VGS leaves 0.18 V on the pair at ff_hot.
 xn3a D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3b D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4a OUT1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -251,14 +251,19 @@ Layout
      - The columns start at the strip's edge, with their li run into the
        strip's.
      - 2
-   * - stavra_core: the MH and ML feeds (xph, xpl) are not common-centroid
-       with each other (read from the mirror row order D O O O T H R L T O O O D)
-     - Each feed and the reference is a single 4/16 unit, and a single unit
-       cannot share a centroid with another. Splitting them into 2/16 halves
-       needs six m2 tracks over a 2 um device, which the row's track scheme
-       cannot carry.
-     - None yet. Open in signoff/pending.
-     - 0
+   * - stavra_core: the MH and ML feeds (xph, xpl) were not common-centroid
+       with each other (mirror row D O O O T H R L T O O O D), and the A1
+       loads n3 and n4 sat side by side
+     - Each feed, the reference and each load was a single unit, and a single
+       unit cannot share a centroid with another. Six m2 tracks at 0.6 um do
+       not fit over the contacts of a 2 um half.
+     - The reference and both feeds as two 2/16 halves each (H L R R L H),
+       and the loads as two 2/8 halves each (n3 n4 n4 n3). The nets of the
+       halves take the inner tracks of their row at 0.55 um, which a 2 um
+       device reaches, and a first-metal strap takes each half's gate out to
+       the row's gate track. The tail and output source units now run about
+       5 % low, from the halves' narrower width.
+     - 1
    * - stavra_ladder: LVS found 149 nets in the layout against 144
      - The PMOS gate tracks of CODE0 to CODE4 were not joined to their NMOS
        gate tracks. Only HALF had its join.

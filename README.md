@@ -38,10 +38,12 @@ The core and the ladder are drawn. layout/stavra_core.tcl and layout/stavra_ladd
 
 | block | size | matching |
 |---|---|---|
-| stavra_core | 255.8 um x 99.8 um | mirror row D O O O T H R L T O O O D, A1 pair D A B B A B A A B D in its own n-well on TAIL, MH and ML each in a row with end dummies, R1 and R2 interleaved D (AB)x9 AA (BA)x9 D, 1.8 pF MIM beside Rz |
+| stavra_core | 284.4 um x 99.8 um | mirror row D O O O T H L R R L H T O O O D, A1 pair D A B B A B A A B D in its own n-well on TAIL, A1 loads D n6 n6 n3 n4 n4 n3 n6 n6 D, MH and ML each in a row with end dummies, R1 and R2 interleaved D (AB)x9 AA (BA)x9 D, 1.8 pF MIM beside Rz |
 | stavra_ladder | 282.4 um x 101.8 um | three rows of 133 identical units with dummy ends, the tree in two rows under the taps, every first-level gate under its own tap |
 
-In the orders, D is a dummy with every terminal on its rail, which LVS drops. In the mirror row, R is the reference on IB, H and L feed MH and ML, T is the A1 tail and O the A1 output source. In the pair, A is the P side and B the VH side, and both centroids sit at the middle of the row. H, R and L are one unit each, so the MH and ML feeds sit either side of the reference, symmetric about the row's middle but not common-centroid with each other, and the A1 load pair n3 and n4 sits side by side in the middle of its row. Both are open items in signoff/pending.
+In the orders, D is a dummy with every terminal on its rail, which LVS drops. In the mirror row, R is the reference on IB, H and L feed MH and ML, T is the A1 tail and O the A1 output source. In the pair, A is the P side and B the VH side, and both centroids sit at the middle of the row.
+
+The reference and both feeds are each drawn as two 2/16 halves, so that R, H and L share the middle of the mirror row as their centroid. A 2 um device cannot reach the outer tracks of the row, so the four nets of the halves (VDD, IB, VH, VL) take the inner tracks, 0.55 um apart, and TAIL and VX the outer ones. The A1 loads n3 and n4 are split the same way into 2/8 halves, with their nets on the inner tracks of the load row. Note that a 2/16 half needs about 8 mV less VSG than a 4/16 unit at the same current density, so the A1 tail and output source, which are still 4/16 units, run about 5 % below 1 uA and 3 uA. The two rows gained five slots between them, and stavra_core now covers 28,389 um2, 11 % more than with single units.
 
 ![stavra_core](doc/stavra_core_layout.png)
 ![stavra_ladder](doc/stavra_ladder_layout.png)
