@@ -2,7 +2,7 @@
 
 `timescale 1ns / 1ps
 
-// The defaults are the model bench's fit at the typical corner.
+// The defaults are the model bench's fit at tt on the circuit of commit cf59dca.
 module stavra_model #(
   // CORE, VX = VX_27 + VX_SLOPE dT + VX_CURVATURE dT^2 + VX_SUPPLY (VDD - VDD_FIT)
   parameter real VX_27        = 0.84532,   // V
