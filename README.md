@@ -43,7 +43,7 @@ The core and the ladder are drawn. layout/stavra_core.tcl and layout/stavra_ladd
 
 In the orders, D is a dummy with every terminal on its rail, which LVS drops. In the mirror row, R is the reference on IB, H and L feed MH and ML, T is the A1 tail and O the A1 output source. In the pair, A is the P side and B the VH side, and both centroids sit at the middle of the row.
 
-The reference and both feeds are each drawn as two 2/16 halves, so that R, H and L share the middle of the mirror row as their centroid. A 2 um device cannot reach the outer tracks of the row, so the four nets of the halves (VDD, IB, VH, VL) take the inner tracks, 0.55 um apart, and TAIL and VX the outer ones. The A1 loads n3 and n4 are split the same way into 2/8 halves, with their nets on the inner tracks of the load row. Note that a 2/16 half needs about 8 mV less VSG than a 4/16 unit at the same current density, so the A1 tail and output source, which are still 4/16 units, run about 5 % below 1 uA and 3 uA. The two rows gained five slots between them, and stavra_core now covers 28,389 um2, 11 % more than with single units.
+The reference and both feeds are each drawn as two 2/16 halves, so that R, H and L share the middle of the mirror row as their centroid. A 2 um device cannot reach the outer tracks of the row, so the four nets of the halves (VDD, IB, VH, VL) take the inner tracks, 0.55 um apart, and TAIL and VX the outer ones. The A1 loads n3 and n4 are split the same way into 2/8 halves, with their nets on the inner tracks of the load row. Note that in the kit's models a 2/16 half needs about 8 mV less VSG than a 4/16 unit at the same current density, so the A1 tail and output source, which are still 4/16 units, run about 5 % below 1 uA and 3 uA. The two rows gained five slots between them, and stavra_core now covers 28,389 um2, 11 % more than with single units.
 
 ![stavra_core](doc/stavra_core_layout.png)
 ![stavra_ladder](doc/stavra_ladder_layout.png)
