@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds
 
-.PHONY: all rtl layout layout-png crossings trim sim unit signoff test clean
+.PHONY: all rtl layout layout-png crossings curves trim sim unit signoff test clean
 
 all: rtl
 
@@ -30,6 +30,11 @@ layout-png: layout
 # Crossing runs outside CI, logged under build/crossings
 crossings: rtl layout
 	crossings/run.sh
+
+# Datasheet curves outside CI, run into build/curves and plotted into doc/
+curves: rtl layout
+	doc/curves/run.sh
+	python3 doc/plot_curves.py
 
 # Whole-circuit trim at one corner, the main job while designing
 trim: rtl

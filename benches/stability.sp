@@ -44,6 +44,7 @@ let ti = (1 - ix)/ix
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+wrdata loop_gain.dat loop_db loop_deg
 
 * MARGINS
 * The gain margin takes the highest loop gain at any frequency where the phase is at or

@@ -29,13 +29,14 @@ xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 10p
 
 .control
-save v(vref)
+save v(vref) v(vdd)
 
 * RUN LENGTH
 let t_check = t_ramp + 50u
 let t_stop = t_ramp + 390u
 let t_average = t_stop - 20u
 tran 20n $&t_stop 0 100n
+wrdata startup.dat v(vref) v(vdd)
 
 * SETTLING
 meas tran vref_check find v(vref) at=$&t_check

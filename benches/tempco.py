@@ -22,9 +22,8 @@ def ngspice(deck, folder, log_name):
     return done.stdout
 
 
-def main():
-    root = Path(__file__).resolve().parent.parent
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def prepare(root, folder):
+    """Writes the top and the logic into the run folder and returns the include lines of every deck."""
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
@@ -37,16 +36,26 @@ def main():
     if "./stavra_trim_cosim.vvp" not in logic:
         raise MeasureError("benches/trim_logic.spice no longer names $ROOT/build/rtl/stavra_trim_cosim.vvp")
     (folder / "trim_logic.spice").write_text(logic)
-    common = [f'.include "{header}"', f'.include "{netlist}"', '.include "analog_top.spice"',
-              f'.include "{os.environ["PDK_ROOT"]}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"',
-              f".param vdd={os.environ['SIGNOFF_VDD']}"]
+    return [f'.include "{header}"', f'.include "{netlist}"', '.include "analog_top.spice"',
+            f'.include "{os.environ["PDK_ROOT"]}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"',
+            f".param vdd={os.environ['SIGNOFF_VDD']}"]
 
+
+def search_code(root, folder, common):
+    """On-chip search at 27 C. Returns the code shifted out and the DONE level."""
     search = folder / "tempco_search.sp"
     search.write_text("\n".join(["Stavra tempco: search at 27 C", *common, '.include "trim_logic.spice"', ".temp 27",
                                  (root / "benches/tempco_search.spice").read_text(), ".end", ""]))
     figures = read_figures(ngspice(search, folder, "search.log"), ["found_code", "done_v"])
     search_done(figures["done_v"][-1], float(os.environ["SIGNOFF_VDD"]))
-    code = int(figures["found_code"][-1])
+    return int(figures["found_code"][-1]), figures["done_v"][-1]
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    common = prepare(root, folder)
+    code, done_v = search_code(root, folder, common)
 
     bits = code_bits(code)
     sweep = folder / "tempco_sweep.sp"
@@ -60,7 +69,7 @@ def main():
 
     print(f"tempco_ppm = {box_tempco_ppm(TEMPERATURES, volts):.4f}")
     print(f"tempco_code = {code}")
-    print(f"done_v = {figures['done_v'][-1]:.4f}")
+    print(f"done_v = {done_v:.4f}")
     print(f"vref_min_mv = {min(volts) * 1000:.4f}")
     print(f"vref_max_mv = {max(volts) * 1000:.4f}")
 

@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Kept out of CI. The runs land in build/curves, which doc/plot_curves.py reads.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+config=doc/curves/stavra_curves.toml
+corners=tt,ss_cold,ff_hot
+
+run() {
+  local bench=$1; shift
+  echo "== signoff sim $config $bench $* -j 2 --out build/curves/$bench" | tee "build/curves/$bench.log"
+  signoff sim "$config" "$bench" "$@" -j 2 --out "build/curves/$bench" 2>&1 | tee -a "build/curves/$bench.log"
+}
+
+rm -rf build/curves
+mkdir -p build/curves
+git describe --always --dirty > build/curves/commit
+
+run tempco --corner "$corners"
+run supply --corner "$corners"
+run trim_transfer --corner tt
+run startup --corner "$corners"
+run stability --corner "$corners" --at iload=0,10u,100u --at cload=1p,20p
+run psrr_ac --corner "$corners"
+run noise --corner tt
