@@ -190,7 +190,12 @@ def noise_by_device(totals):
         if name == "onoise_total" or NOISE_PART.search(name):
             continue
         parts = name[len("onoise_total") + 1:].split(".")
-        device = ".".join(parts[1:-1]) if len(parts) > 2 else parts[0]
+        if len(parts) < 3:
+            device = parts[0]
+        elif parts[0] == "m":
+            device = f"{'.'.join(parts[1:-1])} ({parts[-1].removeprefix('msky130_fd_pr__')})"
+        else:
+            device = f"{'.'.join(parts[1:-1])} (resistor)"
         power[device] = power.get(device, 0.0) + value * value
         if parts[0] == "r":
             resistor_power += value * value

@@ -1,4 +1,4 @@
-"""Curve benches on the trimmed part: on-chip search at 27 C, then one normal-mode deck at the corner."""
+"""Curve benches on the trimmed part, searched at 27 C and then run in normal mode at the corner."""
 
 import os
 import sys

@@ -1,3 +1,5 @@
+import cmath
+import math
 import os
 import shutil
 import subprocess
@@ -8,7 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from stavra_measure import (  # noqa: E402
-    MeasureError, box_tempco_ppm, code_bits, read_figures, search_done, step_error_lsb)
+    MeasureError, box_tempco_ppm, code_bits, integrated_rms, loop_margin, lowest, noise_by_device, read_columns,
+    read_figures, read_noise_totals, search_done, step_error_lsb, value_at)
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURES = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85]
@@ -197,3 +200,177 @@ def test_printed_taps_give_a_small_error():
 def test_short_or_garbled_tap_logs_fail(case):
     with pytest.raises(MeasureError):
         step_error_lsb(read_figures((CASES / case).read_text(), ["tap_v"])["tap_v"])
+
+
+# CURVE FILES
+
+def test_columns_read_in_order():
+    frequency, psrr_db = read_columns(CASES / "columns_good.dat", 2)
+    assert frequency == [10.0, 100.0, 1000.0]
+    assert psrr_db == [61.222, 61.2, 43.528]
+
+
+@pytest.mark.parametrize("case, columns", [
+    ("columns_garbled.dat", 2), ("columns_ragged.dat", 2), ("columns_short.dat", 2), ("columns_good.dat", 4),
+    ("no_such_file.dat", 2),
+])
+def test_bad_column_files_fail(case, columns):
+    with pytest.raises(MeasureError):
+        read_columns(CASES / case, columns)
+
+
+def test_value_between_points_is_straight_on_a_log_axis():
+    assert value_at([10.0, 1000.0], [60.0, 20.0], 100.0) == pytest.approx(40.0)
+    assert value_at([10.0, 1000.0], [60.0, 20.0], 1000.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("frequencies, values, frequency", [
+    ([10.0, 1000.0], [60.0, 20.0], 5.0),
+    ([10.0, 1000.0], [60.0, 20.0], 2000.0),
+    ([1000.0, 10.0], [20.0, 60.0], 100.0),
+    ([10.0, 1000.0], [60.0], 100.0),
+])
+def test_value_outside_or_on_a_bad_axis_fails(frequencies, values, frequency):
+    with pytest.raises(MeasureError):
+        value_at(frequencies, values, frequency)
+
+
+# INTEGRATED NOISE
+
+def decades(low, high, per_decade):
+    count = round(math.log10(high / low) * per_decade)
+    return [low * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def test_white_noise_integrates_to_density_times_root_bandwidth():
+    frequencies = decades(10.0, 1e7, 20)
+    assert integrated_rms(frequencies, [1e-6] * len(frequencies)) == pytest.approx(1e-6 * math.sqrt(1e7 - 10), rel=1e-6)
+
+
+def test_flicker_noise_integrates_to_the_log_of_the_band():
+    frequencies = decades(10.0, 1e7, 1)
+    density = [1e-5 / math.sqrt(frequency) for frequency in frequencies]
+    assert integrated_rms(frequencies, density) == pytest.approx(1e-5 * math.sqrt(math.log(1e6)), rel=1e-6)
+
+
+def test_rising_noise_integrates_exactly():
+    frequencies = decades(10.0, 1e4, 2)
+    density = [1e-9 * frequency for frequency in frequencies]
+    assert integrated_rms(frequencies, density) == pytest.approx(1e-9 * math.sqrt((1e12 - 1e3) / 3), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequencies, density", [
+    ([10.0, 100.0, 1000.0], [1e-6, float("nan"), 1e-6]),
+    ([10.0, 100.0, 1000.0], [1e-6, -1e-6, 1e-6]),
+    ([10.0, 100.0, 1000.0], [1e-6, 0.0, 1e-6]),
+    ([10.0, 1000.0, 100.0], [1e-6, 1e-6, 1e-6]),
+    ([10.0, 100.0], [1e-6, 1e-6, 1e-6]),
+    ([10.0], [1e-6]),
+])
+def test_bad_noise_curves_fail(frequencies, density):
+    with pytest.raises(MeasureError):
+        integrated_rms(frequencies, density)
+
+
+# LOOP MARGIN
+
+def two_pole_loop(gain, pole1, pole2, frequencies):
+    loop = [gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in frequencies]
+    return [20 * math.log10(abs(value)) for value in loop], [math.degrees(cmath.phase(value)) for value in loop]
+
+
+def test_two_pole_loop_gives_its_margin_and_crossing():
+    frequencies = decades(10.0, 1e9, 40)
+    gain_db, phase_deg = two_pole_loop(1e4, 10.0, 1e5, frequencies)
+    # |T| = 1 where (f/10)^2 (1 + (f/1e5)^2) = 1e8, so (f/1e5)^2 = (sqrt(5) - 1) / 2
+    ugf = 1e5 * math.sqrt((math.sqrt(5) - 1) / 2)
+    margin = 180 - math.degrees(math.atan(ugf / 10.0)) - math.degrees(math.atan(ugf / 1e5))
+    found_margin, found_ugf = loop_margin(frequencies, gain_db, phase_deg)
+    assert found_margin == pytest.approx(margin, abs=0.2)
+    assert found_ugf == pytest.approx(ugf, rel=0.01)
+    assert 50 < found_margin < 53
+
+
+def test_margin_is_taken_at_the_last_fall_through_0_db():
+    frequencies = [10.0, 100.0, 1e3, 1e4, 1e5]
+    gain_db = [20.0, -10.0, 10.0, 10.0, -10.0]
+    phase_deg = [-90.0, -100.0, -110.0, -120.0, -140.0]
+    margin, ugf = loop_margin(frequencies, gain_db, phase_deg)
+    assert ugf == pytest.approx(10 ** 4.5, rel=1e-9)
+    assert margin == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("gain_db, phase_deg", [
+    ([20.0, 10.0, 5.0], [-90.0, -100.0, -110.0]),
+    ([20.0, -10.0], [-90.0, -100.0, -110.0]),
+    ([20.0, float("nan"), -5.0], [-90.0, -100.0, -110.0]),
+])
+def test_loop_without_a_crossing_or_garbled_fails(gain_db, phase_deg):
+    with pytest.raises(MeasureError):
+        loop_margin([10.0, 100.0, 1000.0], gain_db, phase_deg)
+
+
+def test_lowest_margin_is_found_in_either_order():
+    assert lowest({("1p", "0"): 95.5, ("20p", "0"): 72.8, ("20p", "10u"): 94.5}) == ("20p", "0")
+    assert lowest({("20p", "10u"): 94.5, ("20p", "0"): 72.8, ("1p", "0"): 95.5}) == ("20p", "0")
+
+
+@pytest.mark.parametrize("figures", [{}, {"a": 72.8, "b": float("nan")}])
+def test_lowest_of_nothing_or_nan_fails(figures):
+    with pytest.raises(MeasureError):
+        lowest(figures)
+
+
+# NOISE BY DEVICE
+
+def test_noise_totals_add_up_by_device():
+    total, devices, resistors = noise_by_device(read_noise_totals(CASES / "noise_totals_good.txt"))
+    assert total == pytest.approx(5e-6)
+    assert devices[0] == ("xanalog.xladder.xr1 (resistor)", pytest.approx(4e-6))
+    assert devices[1] == ("xanalog.xbuffer.xn1 (nfet_01v8)", pytest.approx(3e-6))
+    assert devices[2] == ("rforce", 0.0)
+    assert resistors == pytest.approx(4e-6)
+
+
+def test_largest_device_leads_in_either_order():
+    totals = read_noise_totals(CASES / "noise_totals_good.txt")
+    swapped = dict(totals)
+    swapped["onoise_total.m.xanalog.xbuffer.xn1.msky130_fd_pr__nfet_01v8"] = 4e-6
+    swapped["onoise_total_r.xanalog.xladder.xr1.rbody"] = 3e-6
+    _, devices, resistors = noise_by_device(swapped)
+    assert [device for device, _ in devices[:2]] == ["xanalog.xbuffer.xn1 (nfet_01v8)", "xanalog.xladder.xr1 (resistor)"]
+    assert resistors == pytest.approx(3e-6)
+
+
+def test_devices_that_miss_the_total_fail():
+    totals = read_noise_totals(CASES / "noise_totals_good.txt")
+    totals["onoise_total"] = 1e-5
+    with pytest.raises(MeasureError):
+        noise_by_device(totals)
+
+
+@pytest.mark.parametrize("case", [
+    "noise_totals_nan.txt", "noise_totals_negative.txt", "noise_totals_no_total.txt", "no_such_file.txt"])
+def test_bad_noise_totals_fail(case):
+    with pytest.raises(MeasureError):
+        read_noise_totals(CASES / case)
+
+
+# CURVE PLOTS
+
+def test_plot_without_runs_names_the_missing_folder(tmp_path):
+    script = Path(__file__).resolve().parent.parent / "doc" / "plot_curves.py"
+    done = subprocess.run([sys.executable, str(script), str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert f"{tmp_path}/tempco/spec/tempco/tt" in done.stderr
+
+
+def test_plot_with_a_garbled_sweep_names_the_log(tmp_path):
+    folder = tmp_path / "tempco/spec/tempco/tt"
+    folder.mkdir(parents=True)
+    (folder / "tempco_sweep.sp").write_text("foreach temperature -20 27 85\n")
+    shutil.copy(CASES / "sweep_garbled.log", folder / "sweep.log")
+    script = Path(__file__).resolve().parent.parent / "doc" / "plot_curves.py"
+    done = subprocess.run([sys.executable, str(script), str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert f"{folder}/sweep.log" in done.stderr
