@@ -91,10 +91,10 @@ def main():
         table.write("name,value\n")
         for name, value in parameters.items():
             table.write(f"{name},{value:.9g}\n")
-    with open(folder / "model_points.csv", "w") as points:
-        points.write("temp_c,transistors_v,model_v\n")
+    # Temperature, transistors' VREF and the model's VREF, one row a temperature
+    with open(folder / "model_points.dat", "w") as points:
         for temperature, level, predicted in zip(TEMPERATURES, transistors, model):
-            points.write(f"{temperature},{level:.9f},{predicted:.9f}\n")
+            points.write(f"{temperature} {level:.9f} {predicted:.9f}\n")
 
     kinds = netlist_kinds(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), CELLS)
     print("transistors: " + ", ".join(f"{cell} {kind}" for cell, kind in kinds.items()))

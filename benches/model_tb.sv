@@ -57,10 +57,10 @@ module stavra_model_tb #(
       end
     join
 
-    trace_file = $fopen("model_startup.csv", "w");
-    $fdisplay(trace_file, "time_us,vdd_v,vref_v");
+    // Time in us, VDD and VREF, one row a sample
+    trace_file = $fopen("model_startup.dat", "w");
     for (int sample = 0; sample < SAMPLES; sample++)
-      $fdisplay(trace_file, "%.3f,%.6f,%.9f", 0.1 * (sample + 1),
+      $fdisplay(trace_file, "%.3f %.6f %.9f", 0.1 * (sample + 1),
                 VDD * ((sample + 1) * 100.0 < RAMP_NS ? (sample + 1) * 100.0 / RAMP_NS : 1.0), trace[sample]);
     $fclose(trace_file);
 

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from stavra_measure import (  # noqa: E402
-    MeasureError, integrated_rms, loop_margin, lowest, read_columns, read_figures, value_at)
+    MeasureError, box_tempco_ppm, integrated_rms, loop_margin, lowest, read_columns, read_figures, value_at)
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -93,20 +93,18 @@ def run_note(runs, bench, extra, netlist):
 # READING THE RUNS
 
 def tempco_series(runs):
+    """Transistors and model from the model bench, which searches at 27 C and sweeps the trimmed part."""
     series, netlists = {}, set()
     for corner in CORNERS:
-        folder = run_folder(runs, "tempco", corner)
-        sweep = text_of(folder / "sweep.sp")
-        match = re.search(r"(?m)^foreach temperature ((?:-?\d+ ?)+)$", sweep)
-        if not match:
-            raise MeasureError(f"{folder / 'sweep.sp'}: no temperature list")
-        temperatures = [float(value) for value in match[1].split()]
-        volts = figures_of(folder / "sweep.log", ["vref_at_temp"])["vref_at_temp"]
-        if len(volts) != len(temperatures):
-            raise MeasureError(f"{folder / 'sweep.log'}: {len(volts)} voltages for {len(temperatures)} temperatures")
-        figures = figures_of(folder / "command.log", ["tempco_ppm", "tempco_code"])
-        label = f"{corner}, code {figures['tempco_code'][-1]:.0f}, {figures['tempco_ppm'][-1]:.1f} ppm/C"
-        series[label] = [(temperature, volt * 1000) for temperature, volt in zip(temperatures, volts)]
+        folder = run_folder(runs, "model", corner)
+        path = folder / "model_points.dat"
+        temperatures, transistors, model = read_columns(path, 3)
+        figures = figures_of(folder / "command.log", ["model_code", "model_error_mv"])
+        tempco = named(path, box_tempco_ppm, temperatures, transistors)
+        label = f"{corner}, code {figures['model_code'][-1]:.0f}, {tempco:.1f} ppm/C"
+        series[label] = [(temperature, volt * 1000) for temperature, volt in zip(temperatures, transistors)]
+        series[f"{corner} model, within {figures['model_error_mv'][-1]:.2f} mV"] = [
+            (temperature, volt * 1000) for temperature, volt in zip(temperatures, model)]
         netlists.add(netlist_of(folder))
     return series, netlists
 
@@ -139,7 +137,8 @@ def startup_waves(runs):
         time, vref, _, vdd = columns_of(folder / "startup.dat", 4)
         if time[-1] * 1e6 < STARTUP_WINDOW_US:
             raise MeasureError(f"{folder / 'startup.dat'}: ends at {time[-1] * 1e6:g} us")
-        waves[corner] = ([value * 1e6 for value in time], vref, vdd)
+        model_time, _, model_vref = read_columns(run_folder(runs, "model", corner) / "model_startup.dat", 3)
+        waves[corner] = ([value * 1e6 for value in time], vref, vdd, model_time, model_vref)
         netlists.add(netlist_of(folder))
     return waves, netlists
 
@@ -232,8 +231,11 @@ def plot_tempco(series, note, name="stavra_vref_temp.png"):
     """series: label to list of (temperature in C, VREF in mV)."""
     figure, panel = axes()
     for label, points in series.items():
-        corner = label.split(",")[0]
-        panel.plot(*zip(*points), marker="o", markersize=3, label=label, color=COLOURS.get(corner))
+        corner = label.split(",")[0].split(" ")[0]
+        if " model" in label.split(",")[0]:
+            panel.plot(*zip(*points), linestyle="--", linewidth=1, label=label, color=COLOURS.get(corner))
+        else:
+            panel.plot(*zip(*points), marker="o", markersize=3, linewidth=0, label=label, color=COLOURS.get(corner))
     panel.set_xlabel("temperature (C)")
     panel.set_ylabel("VREF (mV)")
     panel.grid(alpha=0.3)
@@ -266,11 +268,14 @@ def plot_transfer(levels, temperature, note):
 
 def plot_startup(waves, note):
     figure, panel = axes()
-    for corner, (time, vref, vdd) in waves.items():
+    for corner, (time, vref, vdd, model_time, model_vref) in waves.items():
         shown = [index for index, value in enumerate(time) if value <= STARTUP_WINDOW_US]
         panel.plot([time[i] for i in shown], [vdd[i] for i in shown], color=COLOURS[corner], linestyle="--",
                    linewidth=1, label=f"VDD, {corner}")
         panel.plot([time[i] for i in shown], [vref[i] for i in shown], color=COLOURS[corner], label=f"VREF, {corner}")
+        shown = [index for index, value in enumerate(model_time) if value <= STARTUP_WINDOW_US]
+        panel.plot([model_time[i] for i in shown], [model_vref[i] for i in shown], color=COLOURS[corner],
+                   linestyle=":", linewidth=1.5, label=f"model, {corner}")
     panel.set_xlabel("time (us)")
     panel.set_ylabel("voltage (V)")
     panel.set_xlim(0, STARTUP_WINDOW_US)
@@ -330,10 +335,10 @@ def main():
     psrr, psrr_netlists = psrr_curves(runs)
     frequency, density, total, noise_netlist = noise_curve(runs)
     notes = {
-        "tempco": run_note(runs, "tempco", corners, one_netlist(tempco_netlists)),
+        "tempco": run_note(runs, "model", corners, one_netlist(tempco_netlists)),
         "supply": run_note(runs, "supply", corners, one_netlist(supply_netlists)),
         "transfer": run_note(runs, "trim_transfer", " --corner tt", transfer_netlist),
-        "startup": run_note(runs, "startup", corners, one_netlist(startup_netlists)),
+        "startup": run_note(runs, "startup model", corners, one_netlist(startup_netlists)),
         "loop": run_note(runs, "stability", corners + " --at iload=0,10u,100u --at cload=1p,20p",
                          one_netlist(loop_netlists).replace("buffer and bias schematics", "schematics")),
         "psrr": run_note(runs, "psrr_ac", corners, one_netlist(psrr_netlists)),

@@ -510,15 +510,14 @@ def test_plot_without_runs_names_the_missing_folder(tmp_path):
     script = Path(__file__).resolve().parent.parent / "doc" / "plot_curves.py"
     done = subprocess.run([sys.executable, str(script), str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
-    assert f"{tmp_path}/tempco/spec/tempco/tt" in done.stderr
+    assert f"{tmp_path}/model/spec/model/tt" in done.stderr
 
 
-def test_plot_with_a_garbled_sweep_names_the_log(tmp_path):
-    folder = tmp_path / "tempco/spec/tempco/tt"
+def test_plot_with_garbled_model_points_names_the_file(tmp_path):
+    folder = tmp_path / "model/spec/model/tt"
     folder.mkdir(parents=True)
-    (folder / "sweep.sp").write_text("foreach temperature -20 27 85\n")
-    shutil.copy(CASES / "sweep_garbled.log", folder / "sweep.log")
+    shutil.copy(CASES / "model_points_garbled.dat", folder / "model_points.dat")
     script = Path(__file__).resolve().parent.parent / "doc" / "plot_curves.py"
     done = subprocess.run([sys.executable, str(script), str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
-    assert f"{folder}/sweep.log" in done.stderr
+    assert f"{folder}/model_points.dat" in done.stderr

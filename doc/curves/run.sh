@@ -15,7 +15,7 @@ rm -rf build/curves
 mkdir -p build/curves
 git describe --always --dirty > build/curves/commit
 
-run tempco --corner "$corners"
+run model --corner "$corners"
 run supply --corner "$corners"
 run trim_transfer --corner tt
 run startup --corner "$corners"
