@@ -29,8 +29,43 @@ Stavra is a trimmed 600 mV voltage reference for a 2.4 GHz transceiver SoC on SK
 | stavra_comparator | cells/stavra_comparator.spice | pfet_01v8_lvt preamplifier, second gain stage, StrongARM latch and NAND SR latch, all current removed when COMP_EN is low |
 | stavra_analog | cells/stavra_analog.spice | the blocks wired together, with sky130_fd_sc_hd__buf_2 drivers between the logic and the analog blocks |
 | stavra_trim | rtl/stavra_trim.sv | TEST and reset synchronisers, CODE = TRIM in normal mode, rounding search with two clock periods a trial, MSB-first shift-out |
+| stavra_model | model/stavra_model.sv | real-number model of VREF against code, temperature and supply, with its start-up |
+| flow | flow/ | stock OpenROAD flow of stavra_trim on sky130hd, slow and fast corners, 5 % derate |
 
 The cells are hand-written SPICE, except stavra_ladder.spice, which cells/stavra_ladder_gen.py types out. The reasons for the sizes sit beside the devices, and the core's weights, N and divider ratio are written out as equations beside MH and ML. In normal mode (TEST low) CODE follows TRIM combinationally, so VREF needs neither clock nor reset. In test mode the search compares the half tap below each trial code with VFORCE, so the result is the code nearest 600 mV rather than the one below it.
+
+### Model
+
+model/stavra_model.sv gives VREF as
+
+    VX   = VX_27 + VX_SLOPE (T - 27) + VX_CURVATURE (T - 27)^2 + VX_SUPPLY (VDD - VDD_FIT)
+    VREF = VX (178 + CODE - HALF / 2) / 272.67 + OFFSET_27 + OFFSET_SLOPE (T - 27)
+
+The ladder ratio is the count of units below the tap over the 272.67 units of the string. After a supply ramp, VREF stays low until VDD has been above VDD_START for BIAS_DELAY, then moves towards its level with a first-order step of time constant SETTLE_TAU, limited to SLEW_RATE.
+
+The model bench (benches/model.py) fits every parameter at the corner it runs. VX comes from the bias, core and ladder with the buffer and comparator as their load, swept over 13 temperatures from -20 C to 85 C and at a second supply. The offset comes from the bias and buffer with a 0.6 V input behind 250 kOhm. The start-up comes from two copies of the bias and buffer under a 10 us and a 40 us ramp: the release times give VDD_START and BIAS_DELAY, the 20 % to 80 % rise gives SLEW_RATE and the 90 % to 99 % rise SETTLE_TAU. The bench then runs the whole circuit's search at 27 C, sweeps the trimmed part over the same temperatures, runs the model in Icarus at the found code, and prints the largest difference as model_error_mv. It also prints which blocks it simulated as extracted layout. `make transfer` runs the model bench at the three corners and then the model over all 32 codes, 23 temperatures and three supplies (benches/transfer.py), into build/transfer.
+
+### Logic and flow
+
+benches/logic_tb.sv runs stavra_trim around the model, with a comparator that decides on the falling edge of CLK and is cleared while COMP_EN is low. It checks:
+
+- the found code against the model's nearest code, for 106 targets a third of a step apart, from about two steps below code 0 to about two steps above code 31
+- the five SDO bits against the found code, and HALF and COMP_EN low once DONE is high
+- CODE following TRIM in normal mode for all 32 codes, in reset without a clock, out of reset without a clock and with the clock running
+- TEST rising at 0.05, 0.3, 0.55 and 0.8 of a period, RST_N asserted in a search, TEST dropped in a search and raised again, and the clock stopped high and stopped low in a search
+
+benches/logic_reset_tb.sv holds every input at X before and during reset, drives known levels with TEST low and then high, and counts the output bits that are unknown at any edge after RST_N is released. benches/logic.py runs both in Icarus and prints bench_failures and reset_unknown_outputs.
+
+flow/run.sh runs the kit's stock OpenROAD flow for stavra_trim on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate, with CLK timed at 100 ns, and prints the worst setup and hold slack and the router's violations. It also checks the routed netlist against the RTL with a bounded yosys proof over 38 cycles after reset.
+
+### Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| start-up switch with its gate on the wrong bias line | tests/faults/bias_startup_wrong_gate.patch | bias_startup |
+| R2 of the core entered and drawn with 8 units instead of 18, so LVS still matches | tests/faults/core_resistor_size.patch | tempco |
+| two tail units of the core's mirror drawn onto VX | tests/faults/core_lvs_swap.patch | LVS of stavra_core |
+| search that keeps the trial bit on the wrong comparator polarity | tests/faults/search_polarity.patch | logic_bench |
 
 ### Layout
 
@@ -111,7 +146,7 @@ The planted fault bias_startup_wrong_gate is caught: with it bias_startup reads 
 
 ## Running it
 
-The tools are ngspice (with d_cosim and Icarus's libvvp), Icarus Verilog, Magic, Netgen, KLayout with its Python module, Python 3 with pytest, GNU make, and `signoff`, the project's sign-off command. The kit is sky130A under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is in signoff/pending.
+The tools are ngspice (with d_cosim and Icarus's libvvp), Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD with the stock flow under `$FLOW_HOME` and yosys, Python 3 with pytest, GNU make, and `signoff`, the project's sign-off command. The datasheet curves also need matplotlib and pillow. The kit is sky130A under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is in signoff/pending.
 
 The main job, the whole-circuit trim at the typical corner:
 
@@ -121,7 +156,7 @@ The tests, which are also what CI runs (unit tests of our own measurements, the 
 
     make test
 
-`make sim BENCH=psrr CORNER=ss_cold` runs any one bench at one corner. `make layout` draws the core and the ladder into build/gds, and `make layout-png` renders them for the docs. `make crossings` repeats the crossing runs of doc/crossings.rst, which are kept out of CI.
+`make sim BENCH=psrr CORNER=ss_cold` runs any one bench at one corner. `make logic` runs the logic testbench and reset test, and `make flow` the OpenROAD flow into build/flow. `make layout` draws the core and the ladder into build/gds, and `make layout-png` renders them for the docs. These targets are kept out of CI: `make crossings` repeats the crossing runs of doc/crossings.rst, `make transfer` runs the full trim transfer on the model, and `make curves` runs the datasheet's curves into build/curves and plots them into doc/.
 
 ## Open items
 
