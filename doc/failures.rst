@@ -267,6 +267,15 @@ Model and planted faults
        27 C falls from 845.3 mV to 697.1 mV at tt with its slope from -10 to
        -320 uV/C, and tempco reads 421 ppm/C to 470 ppm/C.
      - 2
+   * - The first clean-clone CI run after the common-centroid core was merged
+       ended SIGNOFF FAIL on faults, because the resistor fault's patch did
+       not apply
+     - Its layout hunk had been made against the core layout before the
+       merge, and the dry run of the patch had been made on a clone that did
+       not yet hold the merge.
+     - The patch was made again against the merged layout. With it LVS
+       passes and tempco reads 454 ppm/C at tt.
+     - 1
 
 Layout
 ------
