@@ -98,7 +98,232 @@ Operating conditions
      - 100
      - kHz
 
-@ELECTRICAL@
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the three corners of the sign-off runs, and
+typical is tt. The corners are tt (1.8 V, 27 C), ss_cold (ss with high
+resistors and capacitors, 1.6 V, -20 C) and ff_hot (ff with low resistors
+and capacitors, 2.0 V, 85 C). Rows at 27 C run each corner's process and
+supply at 27 C. Unless a row says otherwise, its figures come from the
+clean-clone CI run of commit a8eaabf (``.ci/run``, which runs ``signoff run``
+on signoff/stavra.toml and signoff/stavra_drawn.toml), on the extracted core
+and ladder with the bias, buffer and comparator as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 8 16
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - bench
+   * - VREF after the on-chip search
+     - 27 C, VFORCE 600 mV
+     - 600.47
+     - 601.37
+     - 601.37
+     - mV
+     - trim
+   * - searched code against the nearest code
+     - 27 C
+     - 0
+     - 0
+     - 0
+     - LSB
+     - trim
+   * - VREF after the search, 10 mismatch samples
+     - tt, 27 C
+     - 597.60
+     -
+     - 602.82
+     - mV
+     - trim
+   * - searched code against the nearest code, 10 mismatch samples
+     - tt, 27 C
+     - 0
+     -
+     - 1
+     - LSB
+     - trim
+   * - untrimmed VREF, code 16
+     - 27 C
+     - 600.47
+     - 601.37
+     - 603.87
+     - mV
+     - trim
+   * - untrimmed VREF, mismatch sigma
+     - tt, 27 C, 10 samples
+     -
+     - 6.56
+     -
+     - mV
+     - trim
+   * - trim range, code 0 to code 31
+     - tt, 27 C
+     - 551.78
+     -
+     - 647.95
+     - mV
+     - trim_transfer (curves run)
+   * - trim step
+     - tt, 27 C
+     -
+     - 3.10
+     -
+     - mV
+     - trim_transfer (curves run)
+   * - temperature coefficient, box method
+     - -20 C to 85 C, searched at 27 C
+     - 25.28
+     - 25.28
+     - 37.56
+     - ppm/C
+     - tempco
+   * - trimmed VREF over temperature
+     - -20 C to 85 C, searched at 27 C
+     - 600.41
+     -
+     - 602.96
+     - mV
+     - model (transistor side)
+   * - line regulation, trimmed
+     - 1.6 V to 2.0 V
+     - 0.92
+     - 0.92
+     - 1.02
+     - mV/V
+     - supply (curves run)
+   * - DC supply rejection
+     -
+     - 59.43
+     - 60.86
+     - 61.05
+     - dB
+     - psrr
+   * - supply rejection at 1 kHz
+     - 10 pF
+     - 41.5
+     - 43.5
+     - 45.6
+     - dB
+     - psrr_ac (curves run)
+   * - supply rejection, lowest from 10 Hz to 10 MHz
+     - 10 pF, near 300 kHz
+     - 0.92
+     - 1.17
+     - 1.27
+     - dB
+     - psrr_ac (curves run)
+   * - supply current, normal mode, no load
+     - tt
+     -
+     - 15.86
+     -
+     - uA
+     - idd
+   * - VREF error 50 us after a 10 us supply ramp
+     - mid code, 10 pF
+     -
+     - 1.7e-5
+     - 1.7e-5
+     - %
+     - startup
+   * - VREF above its final value during and after the ramp
+     - 10 us ramp, mid code, 10 pF
+     - 0
+     - 5.0e-5
+     - 5.0e-5
+     - %
+     - startup
+   * - bias start time from the zero-current state
+     - bias alone
+     - 1.21
+     - 1.44
+     - 2.05
+     - us
+     - bias_start (schematic)
+   * - buffer phase margin, worst load
+     - 0 to 100 uA, 1 pF to 20 pF (worst at 20 pF, 0 uA)
+     - 70.2
+     - 72.8
+     - 75.5
+     - deg
+     - stability (schematic)
+   * - buffer unity-gain frequency at the worst load
+     - 20 pF, 0 uA
+     - 123
+     - 153
+     - 195
+     - kHz
+     - stability (curves run, schematic)
+   * - core amplifier A1 phase margin
+     - with the ladder and R1, R2
+     - 56.6
+     - 61.0
+     - 64.5
+     - deg
+     - core_loop
+   * - output noise density
+     - tt, 1 kHz, normal mode
+     -
+     - 1.08
+     -
+     - uV/rtHz
+     - noise (curves run)
+   * - output noise, integrated
+     - tt, 10 Hz to 10 MHz
+     -
+     - 244
+     -
+     - uV rms
+     - noise (curves run)
+   * - model against transistors, trimmed VREF
+     - -20 C to 85 C
+     - 0.098
+     - 0.111
+     - 0.111
+     - mV
+     - model
+   * - area, stavra_core and stavra_ladder
+     - drawn
+     -
+     - 57,142
+     -
+     - um2
+     - drawn configuration
+
+Rows marked "curves run" come from ``make curves`` on commit 02bc914,
+whose circuit is the same as that of a8eaabf, with the same netlists. The
+mismatch samples and the noise are at tt alone.
+
+The trim logic, from the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - bench
+   * - testbench failures, of 668 checks
+     - 0
+     - logic (Icarus, around the model)
+   * - unknown outputs after reset, TEST low and high
+     - 0
+     - logic (Icarus reset test)
+   * - worst setup slack, slow and fast corners, 5 % derate, CLK at 100 ns
+     - 8.82 ns (slow)
+     - flow (OpenROAD, sky130hd)
+   * - worst hold slack, same
+     - 0.124 ns (fast)
+     - flow
+   * - detailed routing violations
+     - 0
+     - flow
 
 Test mode
 ---------
@@ -174,17 +399,193 @@ Curves
    Output noise density at VREF at tt in normal mode, from .noise.
    ``noise`` bench, commit 02bc914, extracted core and ladder.
 
-@CURVE_FIGURES@
+Two curves show what no row of the specification sets, and the start-up
+curve shows more than its rows.
+
+- Supply rejection is 59 dB to 61 dB up to about 100 Hz and falls steadily
+  above that, to 3.7 dB to 6.7 dB at 100 kHz and a lowest of
+  0.9 dB to 1.3 dB near 300 kHz, where the buffer loop (123 kHz to 195 kHz
+  unity gain) no longer holds VREF. Ripple on VDD in that band reaches VREF
+  almost whole. The rejection rises again to 22 dB to 24 dB at 10 MHz. A load
+  that needs a quiet reference in that band must filter VREF or VDD.
+- The noise is 7.1 uV/rtHz at 10 Hz, 1.08 uV/rtHz at 1 kHz and 359 nV/rtHz at
+  100 kHz, 244 uV rms from 10 Hz to 10 MHz. The largest contributors are the
+  beta multiplier's nfet_01v8 xbias.xn1 (106 uV rms, 18.7 % of the noise
+  power), the buffer's bias diode xbuffer.xnb (55 uV, 5.1 %), and the bias
+  devices xbias.xo2 (52 uV, 4.5 %), xbias.xp2 (49 uV, 4.0 %) and xbias.xp1
+  (48 uV, 3.9 %). The poly resistors make 90 uV rms. These figures are from
+  .noise in normal mode, where nothing is clocked.
+- During the supply ramp, before the buffer's hold stage can act, VREF
+  follows part of VDD to 0.14 V to 0.29 V and falls back to 0 V. It then
+  rises with the bias and settles without overshoot. The model leaves this
+  bump out and releases VREF up to about 1 us early, because it models the
+  bias and buffer and not the core's own start-up.
 
 Layout
 ------
 
 .. figure:: stavra_core_layout.png
 
-   stavra_core, @CORE_SIZE@.
+   stavra_core, 284.4 um x 99.8 um, 28,389 um2.
 
 .. figure:: stavra_ladder_layout.png
 
    stavra_ladder, 282.4 um x 101.8 um, 28,753 um2.
 
-@MODEL@
+Model
+-----
+
+model/stavra_model.sv gives VREF against code, temperature and supply:
+
+.. code-block:: text
+
+   VX   = VX_27 + VX_SLOPE (T - 27) + VX_CURVATURE (T - 27)^2 + VX_SUPPLY (VDD - VDD_FIT)
+   VREF = VX (178 + CODE - HALF / 2) / 272.67 + OFFSET_27 + OFFSET_SLOPE (T - 27)
+
+The ladder ratio is the count of units below the selected tap over the
+272.67 units of the string. After a supply ramp VREF stays low until VDD has
+been above VDD_START for BIAS_DELAY, then moves towards its level with a
+first-order step of time constant SETTLE_TAU that SLEW_RATE limits. The model
+bench fits each parameter from block runs at its own corner (bias, core and
+ladder for VX, bias and buffer for the offset and the start-up) and compares
+the model with the whole circuit's trimmed VREF over 13 temperatures. The
+fits of the CI run of commit a8eaabf, on the extracted core and ladder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+   * - VX_27
+     - 845.20
+     - 848.74
+     - 843.90
+     - mV
+   * - VX_SLOPE
+     - -11.08
+     - -27.76
+     - 13.29
+     - uV/C
+   * - VX_CURVATURE
+     - 0.706
+     - 0.681
+     - 0.773
+     - uV/C2
+   * - VX_SUPPLY
+     - 1.13
+     - 1.27
+     - 1.06
+     - mV/V
+   * - OFFSET_27
+     - -0.0002
+     - -0.0081
+     - 0.0056
+     - mV
+   * - OFFSET_SLOPE
+     - -0.36
+     - -0.31
+     - -0.47
+     - uV/C
+   * - VDD_START
+     - 1.408
+     - 1.439
+     - 1.383
+     - V
+   * - BIAS_DELAY
+     - 5.52
+     - 9.74
+     - 3.07
+     - us
+   * - SLEW_RATE
+     - 0.214
+     - 0.157
+     - 0.305
+     - V/us
+   * - SETTLE_TAU
+     - 0.86
+     - 1.15
+     - 0.62
+     - us
+   * - searched code
+     - 16
+     - 15
+     - 16
+     -
+   * - largest model error, at -20 C
+     - 0.111
+     - 0.103
+     - 0.098
+     - mV
+   * - model's VREF within 1 % after the end of a 10 us ramp
+     - 8.2
+     - 15.3
+     - 3.4
+     - us
+
+The error is largest at -20 C, where the quadratic fit departs most from
+the simulated VX. At tt that departure is 0.08 mV of the 0.11 mV, read from
+the run's model_core.log and model_points.dat. The planted fault core_resistor_size (R2 of the core entered
+and drawn with 8 units in place of 18) moves the fitted VX_27 at tt from
+845.3 mV to 697.1 mV and VX_SLOPE from -10 uV/C to -320 uV/C, and tempco
+then reads 421 ppm/C to 470 ppm/C (``signoff sim signoff/stavra.toml tempco
+model --corner tt,ss_cold,ff_hot`` on a copy of commit e477863 with the
+patch applied, before the core's mirror was made common-centroid).
+
+Trim transfer on the model
+--------------------------
+
+``make transfer`` on commit a8eaabf fits the model at the three corners and
+runs it at every code, at 23 temperatures from -20 C to 85 C and at 1.6 V,
+1.8 V and 2.0 V (benches/transfer.py, written to build/transfer). At supplies
+other than the corner's own the level is extrapolated by VX_SUPPLY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code 0 to code 31 at 27 C, corner supply
+     - 551.76 mV to 647.85 mV
+     - 554.06 mV to 650.55 mV
+     - 550.91 mV to 646.86 mV
+   * - step
+     - 3.100 mV
+     - 3.113 mV
+     - 3.095 mV
+   * - 600 mV above code 0, below code 31
+     - 15.6, 15.4 steps
+     - 14.8, 16.2 steps
+     - 15.9, 15.1 steps
+   * - code nearest 600 mV at 27 C
+     - 16
+     - 15
+     - 16
+   * - VREF at that code over temperature and supply
+     - 601.16 mV to 603.01 mV
+     - 600.54 mV to 603.11 mV
+     - 600.10 mV to 602.80 mV
+
+No case failed. VREF rises with the code at every temperature and supply,
+and none of the 69 points of temperature and supply at each corner leaves
+594 mV to 606 mV. The model's ladder is the unit count, so its steps are
+exactly equal. The drawn ladder's largest step error is 2.0e-4 LSB
+(ladder_step_error in the drawn configuration).
+
+Limits of this release
+----------------------
+
+- Supply rejection falls to about 1 dB near 300 kHz (see the curve). No row
+  of the specification sets it.
+- The output noise is 244 uV rms from 10 Hz to 10 MHz. No row sets it.
+- The mismatch sigma of the untrimmed level, 6.56 mV from ten samples in the
+  CI run, is above the plan's budget of 1 % of VCORE (6 mV at VREF). Every
+  sample still trims to 597.6 mV to 602.8 mV within 1 LSB. Ten samples fix
+  sigma only to about 40 %, and an earlier 30-sample run on the circuit
+  before the common-centroid mirror gave 8.99 mV.
+- The model leaves out the start-up bump during the ramp and the core's own
+  start-up.

@@ -9,7 +9,7 @@ come from the section "Review of the first circuit" of the same review, which
 read the first circuit's netlists, a clean clone's CI run and runs outside CI
 at more ramps, loads, crossings and seeds. "Run" means the covering
 bench has been run on the current circuit by the run named in the README's
-results; "not yet run" means the bench or case does not exist yet.
+results.
 
 .. list-table::
    :header-rows: 1
@@ -137,16 +137,18 @@ results; "not yet run" means the bench or case does not exist yet.
      - minor
      - None in this release. The datasheet plots PSRR against frequency at
        the three corners.
-     - datasheet PSRR curve
-     - not yet run: the datasheet and its curves are not built yet
+     - datasheet PSRR curve (psrr_ac bench of doc/curves/stavra_curves.toml)
+     - run: ``make curves`` on commit 02bc914, 0.9 dB to 1.3 dB at worst near
+       300 kHz, in doc/datasheet.rst
    * - R13
      - Output noise is about 1.1 uV/rtHz at 1 kHz and 246 uV rms from 10 Hz
        to 10 MHz at tt, from .noise in normal mode. No row sets it.
      - minor
      - None in this release. The datasheet gives the density, the integrated
        figure and the largest contributors.
-     - datasheet noise curve
-     - not yet run: the datasheet and its curves are not built yet
+     - datasheet noise curve (noise bench of doc/curves/stavra_curves.toml)
+     - run: ``make curves`` on commit 02bc914, 1.08 uV/rtHz at 1 kHz and
+       244 uV rms at tt, contributors in doc/datasheet.rst
    * - R14
      - doc/failures.rst named temporary folders of the machine that ran it.
      - minor

@@ -93,6 +93,9 @@ Core
        samples, and the extraction has the same devices and sizes.
      - None yet. Every sample still trims to within 597.1 mV to 602.6 mV and
        1 LSB, and a part 3 sigma low at sf keeps about 1 mV of trim range.
+       After the mirror's reference and feeds were split into halves, the
+       CI run of commit a8eaabf gave 6.56 mV over its ten samples, which ten
+       samples cannot tell from 8.99 mV.
      - 0
    * - Loop gain 5 dB and tempco 157 ppm/C at ff_hot (scratch)
      - A 1/16 load needed 0.78 V of VGS against a tail at 0.81 V, which
