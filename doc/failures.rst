@@ -280,6 +280,44 @@ Model and planted faults
        passes and tempco reads 454 ppm/C at tt.
      - 1
 
+Curves and flow
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - The noise bench stopped before its analysis, then saved no noise data
+     - .noise needs an input source with an AC value, and a save of v(vref)
+       leaves the noise vectors out.
+     - ac 1 on the supply source and no save line.
+     - 2
+   * - No noise by device
+     - ngspice writes the contributions only with one summary point a decade,
+       into the noise2 plot.
+     - noise ... 1 and print all of that plot, read by read_noise_totals.
+     - 1
+   * - The PSRR measure at 10 MHz failed out of its interval
+     - The last point of the sweep lands a rounding error short of 10 MHz.
+     - The deck takes the last point by its index.
+     - 1
+   * - The 32 levels of trim_transfer reached signoff as no figures
+     - The names were echoed with quotes in them.
+     - Names vref_mv_code0 to vref_mv_code31.
+     - 1
+   * - The flow's equivalence proof could not find the netlist module, then
+       found a mismatch at cycle 7
+     - Flattening dropped the netlist module, and with one reset cycle the
+       registers behind the reset synchroniser started from different free
+       states on the two sides.
+     - The netlist is read before the RTL, and the proof holds two reset
+       cycles, starts from zero and skips them.
+     - 3
+
 Layout
 ------
 
