@@ -9,10 +9,10 @@ crossing became a row of its own.
 
 The crossing corners are in crossings/stavra_crossings.toml, and `make
 crossings` (crossings/run.sh) runs every case below into build/crossings. The
-runs were made on commit 1bcea14, whose cells and benches are the ones
-committed here. The core and the ladder are the extracted layouts in every run
-and the bias, buffer and comparator are schematics. The last table was run on
-commit 64c3950, whose cells and benches are the same.
+runs were made on commit a8eaabf, whose cells and benches are the ones
+committed here. The core and the ladder are the extracted layouts in every run,
+with the core's reference, MH and ML feeds and A1 loads n3 and n4 drawn as
+common-centroid halves, and the bias, buffer and comparator are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -91,28 +91,28 @@ with the search at the corner's own temperature, not at 27 C as its rows do.
      - 4.7e-6
    * - VX tempco, ppm/C (core_alone)
      - 200
+     - 43.4
+     - 27.9
      - 43.8
-     - 27.6
-     - 43.1
-     - 22.0
-     - 26.1
-     - 35.7
+     - 22.1
+     - 26.2
+     - 23.5
    * - VX at 27 C, mV (core_alone)
      -
-     - 869.1
-     - 832.5
-     - 824.3
-     - 858.2
-     - 820.1
-     - 870.6
+     - 869.0
+     - 832.4
+     - 824.2
+     - 858.0
+     - 820.0
+     - 870.3
    * - A1 phase margin, deg (core_loop)
      - 50
-     - 59.0
-     - 59.2
-     - 61.9
-     - 58.6
+     - 59.1
+     - 59.7
+     - 62.3
+     - 58.8
+     - 61.0
      - 60.9
-     - 60.6
    * - ladder step error, LSB (ladder_alone)
      - 1
      - 1.3e-4
@@ -131,41 +131,47 @@ with the search at the corner's own temperature, not at 27 C as its rows do.
      - 71.8
    * - DC PSRR, dB (psrr)
      - 26
-     - 60.7
+     - 60.4
+     - 59.6
      - 60.1
-     - 60.7
-     - 61.5
-     - 60.6
-     - 61.7
+     - 61.2
+     - 60.2
+     - 61.3
    * - VREF after the search, mV (trim)
      - 594 to 606
-     - 599.73
      - 599.63
-     - 598.93
-     - 599.38
-     - 601.56
-     - 600.28
+     - 599.39
+     - 601.72
+     - 599.27
+     - 601.51
+     - 600.12
    * - found code (best code) (trim)
      - 1 LSB
      - 10 (10)
      - 18 (18)
-     - 20 (20)
+     - 21 (20)
      - 12 (12)
      - 22 (21)
      - 10 (10)
    * - untrimmed VREF at code 16, mV (trim)
      -
-     - 618.87
-     - 593.51
-     - 586.83
-     - 612.00
-     - 583.52
-     - 619.43
+     - 618.77
+     - 593.28
+     - 586.60
+     - 611.88
+     - 583.47
+     - 619.27
 
-The search at sf lands one code above the best one, which the 1 LSB row
-allows. Code 22 gives 601.56 mV, and with a step near 3.1 mV code 21 lies
-near 598.5 mV, so 600 mV falls within about 0.05 mV of the half tap that the
-comparator judges and either code is as good.
+The search lands one code above the best one at sf and at ff_hot_high_rc,
+which the 1 LSB row allows. At sf code 22 gives 601.51 mV, and with a step
+near 3.0 mV code 21 lies near 598.5 mV, so 600 mV falls within about
+0.01 mV of the half tap that the comparator judges and either code is as
+good. At ff_hot_high_rc code 21 gives 601.72 mV and code 20 lies near
+598.7 mV, so the half tap is about 0.2 mV above 600 mV, yet the comparator
+judged it below. Both codes are inside 594 mV to 606 mV there. In the
+earlier runs on commit 1bcea14, with single mirror units in the core, the
+search at ff_hot_high_rc found code 20 (598.93 mV) and the VX tempco at fs
+was 35.7 ppm/C.
 
 Start-up ramps
 --------------
@@ -194,13 +200,13 @@ the whole run, both against the final VREF at mid code.
      - error 50 us after the ramp, %
      - 1
      - 0
-     - 1.7e-5
-     - 1.7e-5
+     - 0
+     - 5.0e-5
    * - 1 ms
      - overshoot, %
      - 5
-     - 0.31
-     - 0.45
+     - 0.32
+     - 0.44
      - 0.27
    * - 1 ms
      - error 50 us after the ramp, %
@@ -227,15 +233,15 @@ resistors and capacitors.
      - ss_cold_low_rc
      - ss_cold_high_rc
    * - VREF at code 31, mV
-     - 666.71
-     - 652.93
+     - 666.61
+     - 652.82
    * - VREF after the search, mV
-     - 650.76
-     - 649.81
+     - 650.66
+     - 649.70
    * - found code (best code)
      - 26 (26)
      - 30 (30)
 
 Both searches land on the best code, and the buffer follows the top tap at
-both resistor corners. With high resistors the top tap is 652.9 mV, so 650 mV
+both resistor corners. With high resistors the top tap is 652.8 mV, so 650 mV
 is close to the highest level that the search can reach there.
