@@ -1,15 +1,14 @@
 """Model bench: block runs for the model's parameters, the model in Icarus, and the whole circuit's trimmed VREF."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from stavra_measure import (MeasureError, fit_polynomial, largest_difference, read_figures,  # noqa: E402
                             netlist_kinds, read_model_points, settle_tau, start_fit)
-from stavra_runs import (ROOT, TEMPERATURES, ngspice, search_code, signoff_includes,  # noqa: E402
-                         sweep_trimmed, write_deck)
+from stavra_runs import (ROOT, TEMPERATURES, icarus, ngspice, run_bench, search_code,  # noqa: E402
+                         signoff_includes, sweep_trimmed, write_deck)
 
 RAMPS = [10e-6, 40e-6]
 CELLS = ["stavra_bias", "stavra_core", "stavra_ladder", "stavra_buffer", "stavra_comparator"]
@@ -61,19 +60,9 @@ def run_model(folder, parameters, vdd, code):
     """The model in Icarus at the code: its start-up figures and VREF at each temperature."""
     overrides = [f"-Pstavra_model_tb.{name}={value:.9g}" for name, value in parameters.items()]
     overrides += [f"-Pstavra_model_tb.VDD={vdd:.9g}", f"-Pstavra_model_tb.CODE={code}"]
-    compiled = folder / "model_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *overrides,
-                            str(ROOT / "model/stavra_model.sv"), str(ROOT / "benches/model_tb.sv")],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog failed on the model: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(compiled)], cwd=folder, capture_output=True, text=True)
-    (folder / "model_tb.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "$finish called" not in run.stdout + run.stderr:
-        raise MeasureError(f"the model run did not finish, see {folder / 'model_tb.log'}")
-
-    figures = read_figures(run.stdout, ["model_settle_us", "model_startup_error_pct"])
-    return figures, read_model_points(run.stdout, TEMPERATURES)
+    printed = icarus(folder, "model_tb", ["model/stavra_model.sv", "benches/model_tb.sv"], overrides)
+    figures = read_figures(printed, ["model_settle_us", "model_startup_error_pct"])
+    return figures, read_model_points(printed, TEMPERATURES)
 
 
 def main():
@@ -117,8 +106,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

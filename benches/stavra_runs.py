@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from stavra_measure import MeasureError, code_bits, read_figures, search_done
@@ -68,3 +69,28 @@ def sweep_trimmed(folder, common, code, temperatures=TEMPERATURES):
     if len(volts) != len(temperatures):
         raise MeasureError(f"the sweep printed {len(volts)} voltages for {len(temperatures)} temperatures")
     return volts
+
+
+def icarus(folder, name, sources, overrides=()):
+    """Compiles the sources with Icarus, runs them in the folder, and returns what they printed."""
+    folder = Path(folder).resolve()
+    compiled = folder / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(compiled), *overrides,
+                            *[str(ROOT / source) for source in sources]], capture_output=True, text=True)
+    (folder / f"{name}.build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog failed on {name}: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(compiled)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "$finish called" not in run.stdout + run.stderr:
+        raise MeasureError(f"{name} did not finish, see {folder / (name + '.log')}")
+    return run.stdout
+
+
+def run_bench(main, *arguments):
+    """Runs a bench's main, and turns a failed measurement into an error line and exit status 1."""
+    try:
+        main(*arguments)
+    except MeasureError as error:
+        print(f"Error: {error}")
+        sys.exit(1)

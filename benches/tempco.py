@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from stavra_measure import MeasureError, box_tempco_ppm  # noqa: E402
-from stavra_runs import TEMPERATURES, search_code, signoff_includes, sweep_trimmed  # noqa: E402
+from stavra_measure import box_tempco_ppm  # noqa: E402
+from stavra_runs import TEMPERATURES, run_bench, search_code, signoff_includes, sweep_trimmed  # noqa: E402
 
 
 def main():
@@ -23,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)

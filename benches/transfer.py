@@ -1,14 +1,13 @@
 """Full trim transfer on the model: every code, temperature and supply at each corner's fitted parameters."""
 
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from stavra_measure import MeasureError, nearest_code, read_transfer, step_error_lsb  # noqa: E402
+from stavra_runs import ROOT, icarus, run_bench  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORNER_VDD = {"tt": 1.8, "ss_cold": 1.6, "ff_hot": 2.0}
 TARGET = 0.6
@@ -28,17 +27,9 @@ def fitted(folder, corner):
 
 
 def run_transfer(folder, corner, parameters):
-    compiled = folder / f"transfer_{corner}.vvp"
     overrides = [f"-Pstavra_transfer_tb.{name}={value:.9g}" for name, value in parameters.items()]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *overrides,
-                            str(ROOT / "model/stavra_model.sv"), str(ROOT / "benches/transfer_tb.sv")],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
-    if run.returncode != 0 or "$finish called" not in run.stdout + run.stderr:
-        raise MeasureError(f"the transfer run at {corner} did not finish")
-    return read_transfer(run.stdout)
+    return read_transfer(icarus(folder, f"transfer_{corner}", ["model/stavra_model.sv", "benches/transfer_tb.sv"],
+                                overrides))
 
 
 def main(folder):
@@ -80,8 +71,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/transfer")
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main, Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/transfer")

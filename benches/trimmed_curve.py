@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from stavra_measure import (  # noqa: E402
     MeasureError, code_bits, noise_by_device, read_columns, read_figures, read_noise_totals, value_at)
-from stavra_runs import ngspice, search_code, signoff_includes  # noqa: E402
+from stavra_runs import ngspice, run_bench, search_code, signoff_includes  # noqa: E402
 
 DECKS = {
     "supply": ("Stavra VREF against supply at the trimmed code", "benches/supply_sweep.spice",
@@ -66,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    run_bench(main)
