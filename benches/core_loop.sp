@@ -57,17 +57,8 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 let loop_deg = loop_deg - 360*floor((loop_deg[0] + 180)/360)
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_at_ugf find loop_deg at=ugf_hz
-
-* FIGURES
-let pm_deg = 180 + phase_at_ugf
-let ugf_khz = ugf_hz/1000
-let dc_gain_db = loop_db[0]
+wrdata loop_gain.dat loop_db loop_deg
 echo "vx_mv = $&op1.vx_mv"
-echo "pm_deg = $&pm_deg"
-echo "ugf_khz = $&ugf_khz"
-echo "dc_gain_db = $&dc_gain_db"
 .endc
 
 .end

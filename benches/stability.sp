@@ -3,6 +3,9 @@ Stavra buffer loop gain with Tian's probe
 .include ../cells/stavra_buffer.spice
 .param vdd=1.8
 .param iload=0 cload=20p vtap=0.6
+.param t_step=20u t_stop=60u
+.csparam t_step={t_step}
+.csparam t_stop={t_stop}
 
 VDD vdd 0 {vdd}
 
@@ -13,8 +16,9 @@ XLCOMP ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.
 CWBUF ib_buf 0 20f $ wire estimate, bias line across the macro
 
 * LADDER TAP
-* The tap sees the string and the transmission-gate tree, tens of kOhm in all.
-VTAP tap_src 0 {vtap}
+* The tap sees the string and the transmission-gate tree, tens of kOhm in all. In the
+* transient it steps by 10 mV with a 100 ns edge for the small-step response.
+VTAP tap_src 0 dc {vtap} pwl(0 {vtap} {t_step} {vtap} {t_step+100n} {vtap+0.01})
 RTAP tap_src inp 50k
 CWTAP inp 0 10f $ wire estimate
 
@@ -46,22 +50,11 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 wrdata loop_gain.dat loop_db loop_deg
 
-* MARGINS
-* The gain margin takes the highest loop gain at any frequency where the phase is at or
-* past -180 degrees. Where the phase never gets there, it is the margin at 1 GHz.
-meas ac ugf when loop_db=0 fall=last
-meas ac phase_ugf find loop_deg at=ugf
-let pm_deg = 180 + phase_ugf
-let ugf_khz = ugf/1e3
-let past = loop_deg le -180
-let gm_db = -vecmax(loop_db*past - 1000*(1 - past))
-if gm_db > 900
-  let gm_db = -loop_db[length(loop_db) - 1]
-end
-
-print pm_deg
-print ugf_khz
-print gm_db
+* SMALL STEP
+tran 5n $&t_stop 0 10n
+wrdata small_step.dat v(out)
+echo "step_s = $&t_step"
+echo "stop_s = $&t_stop"
 .endc
 
 .end

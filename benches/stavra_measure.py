@@ -203,6 +203,8 @@ def netlist_kinds(text, cells):
     if missing := [cell for cell in cells if cell not in kinds]:
         raise MeasureError(f"no subcircuit for {', '.join(missing)} in the netlist")
     return kinds
+
+
 def read_columns(path, columns):
     """The columns of a wrdata file as lists of floats. A missing, short, ragged or non-finite file raises."""
     try:
@@ -335,3 +337,103 @@ def noise_by_device(totals):
         raise MeasureError(f"the devices add up to {summed:g} V rms, not the total {total:g} V rms")
     ranked = sorted(((device, math.sqrt(value)) for device, value in power.items()), key=lambda item: -item[1])
     return total, ranked, math.sqrt(resistor_power)
+
+
+def _waveform(times, values):
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError(f"need one value for each of two or more time points, got {len(times)} and {len(values)}")
+    if any(not math.isfinite(value) for value in [*times, *values]):
+        raise MeasureError("a time or value is not finite")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the time points do not rise")
+
+
+def _window(times, start, end):
+    if not times[0] <= start < end <= times[-1]:
+        raise MeasureError(f"the window {start:g} s to {end:g} s lies outside the run, {times[0]:g} s to {times[-1]:g} s")
+    return [index for index, time in enumerate(times) if start <= time <= end]
+
+
+def mean_level(times, values, start, end):
+    """Time average of a waveform from start to end, by the trapezoid rule on its own points."""
+    _waveform(times, values)
+    inside = _window(times, start, end)
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start:g} s and {end:g} s")
+    area = sum((times[b] - times[a]) * (values[a] + values[b]) / 2 for a, b in zip(inside, inside[1:]))
+    return area / (times[inside[-1]] - times[inside[0]])
+
+
+def largest_departure(times, values, start, end, level):
+    """Signed value of the largest departure from level between start and end."""
+    _waveform(times, values)
+    inside = _window(times, start, end)
+    return max((values[index] - level for index in inside), key=abs)
+
+
+def settle_time(times, values, edge, end, final, band):
+    """Time from edge until the waveform stays within final +- band up to end, 0 where it never leaves."""
+    _waveform(times, values)
+    if band <= 0:
+        raise MeasureError("the band must be positive")
+    inside = _window(times, edge, end)
+    if abs(values[inside[-1]] - final) > band:
+        raise MeasureError(f"the waveform ends {values[inside[-1]] - final:+g} from its final level, outside +-{band:g}")
+    last_out = [index for index in inside if abs(values[index] - final) > band]
+    if not last_out:
+        return 0.0
+    index = last_out[-1]
+    # The crossing back into the band lies between the last point outside and the next one.
+    a, b = values[index] - final, values[index + 1] - final
+    limit = band if a > 0 else -band
+    share = (a - limit) / (a - b)
+    return times[index] + share * (times[index + 1] - times[index]) - edge
+
+
+def peak_above_pct(times, values, start, end, final):
+    """Highest point between start and end above final, in percent of final (negative when it never gets there)."""
+    _waveform(times, values)
+    if final <= 0:
+        raise MeasureError("the final level is not positive")
+    inside = _window(times, start, end)
+    return (max(values[index] for index in inside) - final) / final * 100
+
+
+def step_overshoot_pct(times, values, start, end, before, final):
+    """Overshoot of a step from before to final, in percent of the step, beyond final in the step's direction."""
+    _waveform(times, values)
+    size = final - before
+    if size == 0 or not math.isfinite(size):
+        raise MeasureError("the step has no size")
+    inside = _window(times, start, end)
+    extreme = max(values[index] for index in inside) if size > 0 else min(values[index] for index in inside)
+    return (extreme - final) / size * 100
+
+
+def worst_over_band(frequencies, values, low, high):
+    """Lowest value between low and high, with both ends taken on the log axis, and its frequency."""
+    at_low, at_high = value_at(frequencies, values, low), value_at(frequencies, values, high)
+    points = [(at_low, low), *[(value, frequency) for frequency, value in zip(frequencies, values)
+                                if low < frequency < high], (at_high, high)]
+    if any(not math.isfinite(value) for value, _ in points):
+        raise MeasureError("a value in the band is not finite")
+    return min(points)
+
+
+def gain_margin_db(frequencies, gain_db, phase_deg):
+    """Gain margin in dB: minus the highest loop gain where the phase reaches or passes -180 degrees.
+
+    Where the phase never gets there, the margin is taken at the last frequency, which bounds it from below.
+    """
+    if not len(frequencies) == len(gain_db) == len(phase_deg):
+        raise MeasureError("gain, phase and frequency differ in length")
+    value_at(frequencies, gain_db, frequencies[0])
+    if any(not math.isfinite(value) for value in [*gain_db, *phase_deg]):
+        raise MeasureError("a gain or phase is not finite")
+    past = [gain_db[index] for index in range(len(phase_deg)) if phase_deg[index] <= -180]
+    for index in range(1, len(phase_deg)):
+        before, after = phase_deg[index - 1], phase_deg[index]
+        if (before > -180) != (after > -180):
+            share = (before + 180) / (before - after)
+            past.append(gain_db[index - 1] + share * (gain_db[index] - gain_db[index - 1]))
+    return -max(past) if past else -gain_db[-1]

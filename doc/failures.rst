@@ -357,3 +357,57 @@ Layout
        gate tracks. Only HALF had its join.
      - Five metal2 joins at the left end of the tree.
      - 1
+
+Supply and load edges
+---------------------
+
+The benches supply_step, load_step, brownout and psrr_ac and the 100 pF cases
+of stability were first run on the circuit of commit d85e8b5, the signed-off
+first release, with ``signoff sim signoff/stavra.toml BENCH --corner
+tt,ss_cold,ff_hot``. The core and ladder are the extracted layouts there, and
+the bias, buffer and comparator are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - supply_step: VREF moved 111.8 mV and 121.3 mV at tt (20 pF, 1 pF),
+       119.3 mV and 131.8 mV at ss_cold, 105.8 mV and 109.6 mV at ff_hot,
+       against at most 6 mV
+     - XCC1 to XCC4 hold X1 to VREF, so the output device's VSG takes the
+       whole step, and 2 uA moves X1 back at about 0.27 V/us.
+     - See the attempts that follow.
+     - 1
+   * - load_step_settle: 7.2 us at tt, 8.9 us at ss_cold and 5.1 us at
+       ff_hot with 20 pF, 5.0 us, 6.2 us and 3.9 us with 1 pF, against at
+       most 5 us. VREF fell 307 mV to 369 mV on the step and rose 271 mV to
+       386 mV on the release.
+     - The Miller capacitor holds X1 to VREF, so VREF must move by the
+       output device's change of VSG, and the 3 uA class-A sink discharges a
+       released load at 0.15 V/us with 20 pF.
+     - See the attempts that follow.
+     - 1
+   * - brownout_overshoot: VREF peaked 43.3 % and 59.6 % above its final
+       level at tt after dips to 0.5 V and 1.2 V, 15.9 % and 42.5 % at
+       ss_cold, 61.9 % and 71.4 % at ff_hot, against at most 5 %
+     - HOLD has no discharge path, so XCH keeps it high through a dip and XPH
+       no longer holds the output device off when VDD returns. The 1.2 V dip
+       leaves the bias running, so its return edge is a supply step.
+     - See the attempts that follow.
+     - 1
+   * - psrr_worst: 1.0 dB and 1.2 dB at tt (20 pF, 1 pF), 0.8 dB and 1.3 dB
+       at ss_cold, 1.1 dB and 1.0 dB at ff_hot, against at least 20 dB
+     - Above the buffer's unity-gain frequency the supply reaches VREF
+       through the Miller capacitor's hold on X1.
+     - See the attempts that follow.
+     - 1
+   * - buffer_pm_bypass: 40.1 deg at tt, 42.9 deg at ss_cold and 38.1 deg
+       at ff_hot with 100 pF and no load, against at least 45 deg
+     - The output pole at 3 uA and 100 pF falls near the unity-gain
+       frequency of the Miller loop.
+     - See the attempts that follow.
+     - 1

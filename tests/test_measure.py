@@ -13,6 +13,8 @@ from stavra_measure import (  # noqa: E402
     MeasureError, box_tempco_ppm, code_bits, fit_polynomial, integrated_rms, largest_difference, loop_margin, lowest,
     nearest_code, netlist_kinds, noise_by_device, read_columns, read_figures, read_model_points, read_noise_totals,
     read_transfer, search_done, settle_tau, start_fit, step_error_lsb, value_at)
+from stavra_measure import (  # noqa: E402
+    gain_margin_db, largest_departure, mean_level, peak_above_pct, settle_time, step_overshoot_pct, worst_over_band)
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -521,3 +523,204 @@ def test_plot_with_garbled_model_points_names_the_file(tmp_path):
     done = subprocess.run([sys.executable, str(script), str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
     assert f"{folder}/model_points.dat" in done.stderr
+
+
+# EDGES
+# A step at 10 us to a level 0.6 V with a first-order settle of tau = 1 us, on a 10 ns grid
+
+TAU = 1e-6
+GRID = [index * 10e-9 for index in range(3001)]
+
+
+def first_order(start_level, final_level, edge=10e-6):
+    return [start_level if time < edge else final_level + (start_level - final_level) * math.exp(-(time - edge) / TAU)
+            for time in GRID]
+
+
+def test_settle_time_of_a_first_order_step():
+    values = first_order(0.5, 0.6)
+    # within 1 % of 0.6 V once the 0.1 V error has fallen to 6 mV: tau ln(0.1 / 0.006)
+    expected = TAU * math.log(0.1 / 0.006)
+    assert settle_time(GRID, values, 10e-6, 30e-6, 0.6, 0.006) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_from_above_and_below_alike():
+    rising = settle_time(GRID, first_order(0.5, 0.6), 10e-6, 30e-6, 0.6, 0.006)
+    falling = settle_time(GRID, first_order(0.7, 0.6), 10e-6, 30e-6, 0.6, 0.006)
+    assert rising == pytest.approx(falling, rel=1e-3)
+
+
+def test_settle_time_counts_from_the_edge_given():
+    values = first_order(0.5, 0.6)
+    assert settle_time(GRID, values, 8e-6, 30e-6, 0.6, 0.006) == pytest.approx(
+        2e-6 + TAU * math.log(0.1 / 0.006), rel=1e-3)
+
+
+def test_settle_time_sees_a_late_excursion():
+    values = first_order(0.5, 0.6)
+    values = [value + (0.02 if 20e-6 <= time <= 21e-6 else 0.0) for time, value in zip(GRID, values)]
+    assert settle_time(GRID, values, 10e-6, 30e-6, 0.6, 0.006) == pytest.approx(11e-6, abs=20e-9)
+
+
+def test_settle_time_is_zero_when_it_never_leaves():
+    assert settle_time(GRID, [0.6] * len(GRID), 10e-6, 30e-6, 0.6, 0.006) == 0.0
+
+
+@pytest.mark.parametrize("times, values, edge, end, band", [
+    (GRID, first_order(0.5, 0.6)[:-1], 10e-6, 30e-6, 0.006),
+    (GRID, first_order(0.5, 0.7), 10e-6, 30e-6, 0.006),
+    (GRID, first_order(0.5, 0.6), 10e-6, 31e-6, 0.006),
+    (GRID, first_order(0.5, 0.6), 10e-6, 30e-6, 0.0),
+    (GRID, [float("nan")] + first_order(0.5, 0.6)[1:], 10e-6, 30e-6, 0.006),
+    (GRID[::-1], first_order(0.5, 0.6), 10e-6, 30e-6, 0.006),
+])
+def test_bad_settling_input_fails(times, values, edge, end, band):
+    with pytest.raises(MeasureError):
+        settle_time(times, values, edge, end, 0.6, band)
+
+
+def test_mean_level_of_a_ramp():
+    values = [0.5 + 1e4 * time for time in GRID]
+    assert mean_level(GRID, values, 10e-6, 20e-6) == pytest.approx(0.5 + 1e4 * 15e-6, rel=1e-9)
+
+
+def test_mean_level_needs_points_inside():
+    with pytest.raises(MeasureError):
+        mean_level(GRID, [0.6] * len(GRID), 10.001e-6, 10.002e-6)
+
+
+def test_largest_departure_keeps_its_sign_in_either_order():
+    up_then_down = [0.6 + (0.004 if 12e-6 < time < 13e-6 else -0.007 if 15e-6 < time < 16e-6 else 0.0) for time in GRID]
+    down_then_up = [0.6 + (-0.004 if 12e-6 < time < 13e-6 else 0.007 if 15e-6 < time < 16e-6 else 0.0) for time in GRID]
+    assert largest_departure(GRID, up_then_down, 10e-6, 30e-6, 0.6) == pytest.approx(-0.007)
+    assert largest_departure(GRID, down_then_up, 10e-6, 30e-6, 0.6) == pytest.approx(0.007)
+
+
+def test_largest_departure_looks_only_inside_its_window():
+    values = [0.6 + (0.05 if time < 5e-6 else 0.001 if 12e-6 < time < 13e-6 else 0.0) for time in GRID]
+    assert largest_departure(GRID, values, 10e-6, 30e-6, 0.6) == pytest.approx(0.001)
+
+
+def test_peak_above_final_in_percent():
+    values = first_order(0.5, 0.6)
+    values = [value + (0.03 if 14e-6 < time < 14.5e-6 else 0.0) for time, value in zip(GRID, values)]
+    assert peak_above_pct(GRID, values, 10e-6, 30e-6, 0.6) == pytest.approx(
+        (0.03 - 0.1 * math.exp(-4.49)) / 0.6 * 100, rel=1e-3)
+
+
+def test_peak_below_final_is_negative():
+    assert peak_above_pct(GRID, first_order(0.5, 0.6), 10e-6, 12e-6, 0.6) < 0
+
+
+def test_peak_needs_a_positive_final():
+    with pytest.raises(MeasureError):
+        peak_above_pct(GRID, first_order(0.5, 0.6), 10e-6, 30e-6, 0.0)
+
+
+def ringing(before, final):
+    """A step at 10 us that rings 20 % past its final level, decaying with tau."""
+    return [before if time < 10e-6 else final + (before - final) * math.exp(-(time - 10e-6) / TAU)
+            * math.cos(2 * math.pi * (time - 10e-6) / 4e-6) for time in GRID]
+
+
+def test_overshoot_of_a_rising_and_a_falling_step_alike():
+    rising = step_overshoot_pct(GRID, ringing(0.59, 0.6), 10e-6, 30e-6, 0.59, 0.6)
+    falling = step_overshoot_pct(GRID, ringing(0.61, 0.6), 10e-6, 30e-6, 0.61, 0.6)
+    # exp(-t / tau) cos(w t) has its first extreme past final where tan(w t) = -1 / (w tau)
+    omega = 2 * math.pi / 4e-6
+    peak = (math.pi - math.atan(1 / (omega * TAU))) / omega
+    assert rising == pytest.approx(-100 * math.exp(-peak / TAU) * math.cos(omega * peak), rel=1e-3)
+    assert rising == pytest.approx(16.38, abs=0.01)
+    assert falling == pytest.approx(rising, rel=1e-9)
+
+
+def test_overshoot_of_a_clean_step_is_zero():
+    assert step_overshoot_pct(GRID, first_order(0.59, 0.6), 10e-6, 30e-6, 0.59, 0.6) == pytest.approx(0, abs=1e-4)
+
+
+def test_overshoot_of_no_step_fails():
+    with pytest.raises(MeasureError):
+        step_overshoot_pct(GRID, [0.6] * len(GRID), 10e-6, 30e-6, 0.6, 0.6)
+
+
+# SUPPLY REJECTION OVER A BAND
+
+FREQUENCIES = [10 ** (1 + index / 10) for index in range(61)]
+
+
+def test_worst_over_band_picks_the_lower_dip_in_either_order():
+    dips = [60 - 40 * math.exp(-(math.log10(f) - 3) ** 2 / 0.02) - 45 * math.exp(-(math.log10(f) - 5) ** 2 / 0.02)
+            for f in FREQUENCIES]
+    value, frequency = worst_over_band(FREQUENCIES, dips, 10, 1e7)
+    assert value == pytest.approx(15.0, abs=0.01) and frequency == pytest.approx(1e5)
+    mirrored = [60 - 45 * math.exp(-(math.log10(f) - 3) ** 2 / 0.02) - 40 * math.exp(-(math.log10(f) - 5) ** 2 / 0.02)
+                for f in FREQUENCIES]
+    value, frequency = worst_over_band(FREQUENCIES, mirrored, 10, 1e7)
+    assert value == pytest.approx(15.0, abs=0.01) and frequency == pytest.approx(1e3)
+
+
+def test_worst_over_band_ends_at_the_band_edges():
+    falling = [80 - 10 * math.log10(f) for f in FREQUENCIES]
+    value, frequency = worst_over_band(FREQUENCIES, falling, 10, 1e5)
+    assert value == pytest.approx(30.0) and frequency == 1e5
+
+
+def test_worst_over_band_outside_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        worst_over_band(FREQUENCIES, [60.0] * len(FREQUENCIES), 1, 1e7)
+
+
+# LOOP MARGINS
+
+def pole_loop(gain, first, second, third=None):
+    """dB and phase (degrees, falling from 0) of gain / ((1 + s/p1)(1 + s/p2)(1 + s/p3))."""
+    decibels, degrees = [], []
+    for frequency in FREQUENCIES:
+        value = gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+        if third:
+            value /= 1 + 1j * frequency / third
+        decibels.append(20 * math.log10(abs(value)))
+        degrees.append(math.degrees(-math.atan(frequency / first) - math.atan(frequency / second)
+                                    - (math.atan(frequency / third) if third else 0)))
+    return decibels, degrees
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    # three poles at 1 kHz: the phase reaches -180 deg at sqrt(3) kHz, where |T| = gain / 8
+    decibels, degrees = pole_loop(100.0, 1e3, 1e3, 1e3)
+    assert gain_margin_db(FREQUENCIES, decibels, degrees) == pytest.approx(-20 * math.log10(100 / 8), abs=0.2)
+
+
+def test_gain_margin_of_a_stable_loop_is_positive():
+    decibels, degrees = pole_loop(4.0, 1e3, 1e3, 1e3)
+    assert gain_margin_db(FREQUENCIES, decibels, degrees) == pytest.approx(20 * math.log10(2), abs=0.2)
+
+
+def test_gain_margin_where_the_phase_never_reaches_minus_180():
+    decibels, degrees = pole_loop(100.0, 1e2, 1e4)
+    assert gain_margin_db(FREQUENCIES, decibels, degrees) == pytest.approx(-decibels[-1])
+
+
+def test_gain_margin_takes_the_higher_of_two_peaks_in_either_order():
+    # a resonance that lifts the loop back towards 0 dB where the phase is past -180 deg
+    decibels = [-40.0] * len(FREQUENCIES)
+    degrees = [-200.0] * len(FREQUENCIES)
+    decibels[20], decibels[50] = -12.0, -3.0
+    assert gain_margin_db(FREQUENCIES, decibels, degrees) == pytest.approx(3.0)
+    assert gain_margin_db(FREQUENCIES, decibels[::-1], degrees[::-1]) == pytest.approx(3.0)
+
+
+def test_gain_margin_fails_on_nan():
+    decibels, degrees = pole_loop(100.0, 1e3, 1e3, 1e3)
+    degrees[30] = float("nan")
+    with pytest.raises(MeasureError):
+        gain_margin_db(FREQUENCIES, decibels, degrees)
+
+
+def test_phase_margin_takes_the_last_of_two_crossings():
+    # the loop falls through 0 dB at 1 kHz, comes back above it at 10 kHz, and falls again at 35 kHz
+    decibels = [20 - 20 * (math.log10(f) - 2) if f <= 1e3 else -5 if f < 1e4 else 11 - 20 * (math.log10(f) - 4)
+                for f in FREQUENCIES]
+    degrees = [-90.0 if f < 1e4 else -150.0 for f in FREQUENCIES]
+    margin, ugf = loop_margin(FREQUENCIES, decibels, degrees)
+    assert ugf == pytest.approx(10 ** 4.55, rel=1e-6) and margin == pytest.approx(30.0)

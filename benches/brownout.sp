@@ -1,0 +1,41 @@
+Stavra brown-out: VREF after VDD dips for 10 us with 1 us edges
+
+.include ../cells/stavra_analog.spice
+.include trim_logic.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=1.8
+.param vforce=0.6
+.param vdip=0.5
+.param cload=10p
+.param t_dip=150u
+.param t_stop=462u
+.csparam t_dip={t_dip}
+.csparam t_stop={t_stop}
+
+* SUPPLY AND PINS
+* Every block, the drivers and the fused TRIM bits hang on the one supply node behind 1 Ohm.
+* VDD reaches the dip level 1 us after t_dip, stays 10 us, and is back 12 us after t_dip.
+vsupply vdd_src 0 pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip+1u} {vdip} {t_dip+11u} {vdip} {t_dip+12u} {vdd})
+rsupply vdd_src vdd 1
+vforce_src force_src 0 {vforce}
+rforce force_src vforce 1k
+vlow low_src 0 0
+rlow low_src pin_low 50
+rhigh vdd_src pin_high 50
+
+* DEVICE UNDER TEST
+xlogic pin_low pin_high pin_low pin_high pin_low pin_low pin_low pin_low comp
++ code4 code3 code2 code1 code0 half comp_en sdo done stavra_logic
+xanalog vdd 0 vref vforce pin_low comp_en code4 code3 code2 code1 code0 half comp stavra_analog
+xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
+cload vref 0 {cload}
+
+.control
+save v(vref) v(vdd)
+tran 20n $&t_stop 0 50n
+wrdata brownout.dat v(vref) v(vdd)
+echo "dip_s = $&t_dip"
+echo "stop_s = $&t_stop"
+.endc
+.end
