@@ -12,8 +12,6 @@ from stavra_runs import ngspice, run_bench, search_code, signoff_includes  # noq
 DECKS = {
     "supply": ("Stavra VREF against supply at the trimmed code", "benches/supply_sweep.spice",
                ["vref_min_mv", "vref_max_mv", "vref_slope_mv_per_v"]),
-    "psrr_ac": ("Stavra supply rejection against frequency at the trimmed code", "benches/psrr_ac.spice",
-                ["psrr_10_db", "psrr_1k_db", "psrr_100k_db", "psrr_1meg_db", "psrr_10meg_db", "psrr_min_db"]),
     "noise": ("Stavra output noise at the trimmed code", "benches/noise.spice", ["noise_total_uv"]),
 }
 NOISE_POINTS = {"10": 10.0, "1k": 1e3, "100k": 1e5}

@@ -7,9 +7,14 @@ parameters and no simulation. The table keeps each finding with its failing
 case, the fix now in the design, and what covers it. Findings R11 to R14
 come from the section "Review of the first circuit" of the same review, which
 read the first circuit's netlists, a clean clone's CI run and runs outside CI
-at more ramps, loads, crossings and seeds. "Run" means the covering
-bench has been run on the current circuit by the run named in the README's
-results.
+at more ramps, loads, crossings and seeds. Findings R15 to R21 come from its
+section "Review of the signed-off circuit", which read the circuit of commit
+d85e8b5 under supply steps, brown-outs, load steps and larger load
+capacitors, and R22 to R26 from its section "Review of the second plan",
+which read the plan of the second release with short trial runs of the
+buffer. R27 comes from its section "Runs after the review". "Run" means the
+covering bench has been run on the current circuit by the run named in the
+README's results.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +160,124 @@ results.
      - The note now describes the case, a clone under a path with capitals.
      - doc/failures.rst
      - run: the note was rewritten
+   * - R15
+     - VDD from 1.8 V to 0.5 V and back with 1 us edges and 10 pF on VREF
+       takes VREF to 1.042 V at tt (+73 %) and 1.221 V at ff_hot (+103 %),
+       because HOLD has no discharge path and XPH no longer holds the output
+       device off when VDD returns.
+     - serious
+     - HOLD is discharged whenever VDD falls below the level at which the
+       beta multiplier stops.
+     - brownout (rows brownout_overshoot and brownout_settle, dips to 0.5 V
+       and 1.2 V at every corner)
+     - not yet run
+   * - R16
+     - A 0.2 V supply step in 1 us moves VREF by about 115 mV at tt, because
+       the Miller capacitor holds X1 to VREF and XPO's VSG takes the step.
+     - serious
+     - Indirect compensation into the source of the NMOS cascode XNCR, so
+       that X1 follows VDD.
+     - supply_step (row supply_step at most 6 mV, 1 pF and 20 pF), psrr_ac
+       (row psrr_worst at least 20 dB from 10 Hz to 10 MHz), planted fault
+       buffer_comp_to_x1
+     - not yet run
+   * - R17
+     - A 0 to 100 uA load step in 100 ns with 20 pF moves VREF by about
+       330 mV at tt and takes 5 us to 9 us to recover, because the Miller
+       capacitor holds X1 to VREF and the 3 uA class-A sink discharges
+       slowly.
+     - serious
+     - Indirect compensation and a class-AB sink that reaches at least
+       30 uA while VREF is above its target.
+     - load_step (row load_step_settle at most 5 us, 1 pF and 20 pF, peaks
+       printed)
+     - not yet run
+   * - R18
+     - 100 pF on VREF leaves 40 deg of phase margin at tt, and 1 nF 14 deg.
+     - serious
+     - Stable to 100 pF at every corner, and the datasheet gives the series
+       resistor for a larger capacitor.
+     - stability at 100 pF (row buffer_pm_bypass at least 45 deg)
+     - not yet run
+   * - R19
+     - The model moves 0.15 mV under the supply step that moves the
+       transistors about 115 mV, and has no brown-out threshold and no load
+       input.
+     - serious
+     - VDD_STOP, a high-pass supply term and a load input, each fitted at the
+       same corner.
+     - row model_supply_step and the logic bench's brown-out and EN cases,
+       which the power-down mode brings
+     - not yet run, listed in signoff/pending
+   * - R20
+     - At sf with high resistors the untrimmed level at mid code is
+       577.3 mV, so the top code leaves about 2.9 sigma of the mismatch sigma
+       of 8.99 mV.
+     - minor
+     - The matched devices grow when the core is redrawn, or the sigma stays
+       listed with its yield at that crossing.
+     - untrimmed sigma printed beside the ten-sample row, crossing runs
+     - not yet run on a redrawn core, the sigma is listed in the datasheet
+   * - R21
+     - The 0 dB crossing of the loop-gain decks took the last crossing for
+       the buffer and the first for the core, and several figures were worked
+       out in .control blocks that no test reaches.
+     - minor
+     - The margins, settling times, departures, peaks and the worst supply
+       rejection are worked out by benches/edge_figures.py with the functions
+       of benches/stavra_measure.py, which take the last fall through 0 dB
+       for both loops and have known-answer tests. The document repairs
+       follow with the power-down mode.
+     - unit tests in CI
+     - run for the measurements, the document repairs not yet
+   * - R22
+     - Indirect compensation as first written gives -2.8 dB of gain margin at
+       tt with 1 pF and no load, and VREF oscillates at 11 MHz to 15 MHz.
+     - serious
+     - A series RC from X1 to VDD damps the local loop through Cc, FR, XNCR
+       and X1.
+     - stability (rows buffer_pm and buffer_gain_margin from 1 pF to 100 pF,
+       small-step response printed)
+     - not yet run
+   * - R23
+     - With the damped output stage alone a 0.2 V step still moves VREF by
+       12 mV to 15 mV, and the tap alone by 6 mV to 10 mV.
+     - serious
+     - Mirror gate lines of the bias and the buffer decoupled to their own
+       rails, an RC-filtered rail for the ladder's inverters, switch wells
+       and code drivers, and a capacitor on VCORE.
+     - supply_step, psrr_ac, supply_step_tap (printed)
+     - not yet run
+   * - R24
+     - A dip to 1.2 V leaves the bias running, so a hold that re-arms when
+       the bias stops never fires, and VREF overshoots 5.3 % to 7.9 %.
+     - serious
+     - The hold re-arms below the level at which the bias stops, and the dip
+       to 1.2 V is a supply step that the supply-path measures cover.
+     - brownout at 1.2 V
+     - not yet run
+   * - R25
+     - The buffer draws 9.13 uA at tt, so a 5 uA standing output current
+       would leave 0.1 uA of the 18 uA budget.
+     - serious
+     - The standing output current stays at 3 uA, and the buffer at or below
+       10 uA.
+     - idd (row idd_normal)
+     - not yet run
+   * - R26
+     - With EN low and VGN at VSS the start-up pull-up stack draws 108 nA at
+       tt against 50 nA for the whole part.
+     - serious
+     - Both start-up paths cut in series by EN.
+     - row idd_off and the planted fault on the pull-up PMOS, which come with
+       the power-down mode
+     - not yet run, listed in signoff/pending
+   * - R27
+     - The trim bench reads the decisions and SDO at fixed times, so a TEST
+       edge on a CLK rising edge shifts the search by one period and the bench
+       reads a code 15 to 16 LSB off while the product trims right.
+     - minor
+     - Time the reads from COMP_EN's and DONE's rise, and run the trim bench
+       at four TEST phases.
+     - trim bench
+     - not yet run, the trim bench still reads at fixed times

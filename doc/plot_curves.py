@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from stavra_measure import (  # noqa: E402
-    MeasureError, box_tempco_ppm, integrated_rms, loop_margin, lowest, read_columns, read_figures, value_at)
+    MeasureError, box_tempco_ppm, integrated_rms, loop_margin, lowest, read_columns, read_figures, value_at,
+    worst_over_band)
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -18,7 +19,8 @@ SIZE = (6.4, 4.0)
 DPI = 100
 PNG_LIMIT = 60_000
 STARTUP_WINDOW_US = 40.0
-LOADS = [(cload, iload) for cload in ["1p", "20p"] for iload in ["0.0", "10u", "100u"]]
+LOADS = [(cload, iload) for cload in ["1p", "20p", "100p"] for iload in ["0.0", "10u", "100u"]]
+EDGE_LOADS = ["1p", "20p"]
 
 
 # RUN FOLDERS
@@ -166,14 +168,26 @@ def worst_loops(runs):
 def psrr_curves(runs):
     curves, netlists = {}, set()
     for corner in CORNERS:
-        folder = run_folder(runs, "psrr_ac", corner)
-        code = figures_of(folder / "command.log", ["trimmed_code"])["trimmed_code"][-1]
-        frequency, psrr_db = columns_of(folder / "psrr_ac.dat", 2)
-        named(folder / "psrr_ac.dat", value_at, frequency, psrr_db, 10.0)
-        named(folder / "psrr_ac.dat", value_at, frequency, psrr_db, 9.99e6)
-        curves[f"{corner}, {temperature_of(folder):g} C, code {code:.0f}"] = (frequency, psrr_db)
-        netlists.add(netlist_of(folder))
+        for cload in EDGE_LOADS:
+            folder = run_folder(runs, "psrr_ac", f"{corner}_cload_{cload}")
+            frequency, psrr_db = columns_of(folder / "psrr_ac.dat", 2)
+            worst, where = named(folder / "psrr_ac.dat", worst_over_band, frequency, psrr_db, 10.0, frequency[-1])
+            label = f"{corner}, {cload.replace('p', ' pF')}: worst {worst:.1f} dB at {where / 1e3:.0f} kHz"
+            curves[label] = (frequency, psrr_db)
+            netlists.add(netlist_of(folder))
     return curves, netlists
+
+
+def edge_waves(runs, bench, columns):
+    """VREF against time in us for each corner and load, and the supply where the bench writes it."""
+    waves, netlists = {}, set()
+    for corner in CORNERS:
+        for cload in EDGE_LOADS:
+            folder = run_folder(runs, bench, f"{corner}_cload_{cload}")
+            data = columns_of(folder / f"{bench}.dat", 2 * columns)
+            waves[(corner, cload)] = ([value * 1e6 for value in data[0]], *data[1::2])
+            netlists.add(netlist_of(folder))
+    return waves, netlists
 
 
 def noise_curve(runs):
@@ -309,7 +323,40 @@ def plot_psrr(curves, note):
     panel.set_ylabel("supply rejection (dB)")
     panel.grid(alpha=0.3, which="both")
     panel.legend(fontsize=8)
-    save(figure, "stavra_psrr.png", "Supply rejection at VREF, normal mode, 10 pF", note)
+    save(figure, "stavra_psrr.png", "Supply rejection at VREF, normal mode, mid code", note)
+
+
+def plot_supply_step(waves, note):
+    figure, (supply_panel, vref_panel) = axes(rows=2)
+    for (corner, cload), (time, vref, vdd) in waves.items():
+        style = "-" if cload == "20p" else ":"
+        start = next(index for index, value in enumerate(time) if value >= 140)
+        before = vref[start]
+        if cload == EDGE_LOADS[0]:
+            supply_panel.plot(time[start:], vdd[start:], color=COLOURS[corner], label=corner)
+        vref_panel.plot(time[start:], [(value - before) * 1000 for value in vref[start:]], color=COLOURS[corner],
+                        linestyle=style, label=f"{corner}, {cload.replace('p', ' pF')}")
+    supply_panel.set_ylabel("VDD (V)")
+    vref_panel.set_ylabel("VREF change (mV)")
+    vref_panel.set_xlabel("time (us)")
+    for panel in (supply_panel, vref_panel):
+        panel.grid(alpha=0.3)
+    vref_panel.legend(fontsize=7, ncol=3)
+    save(figure, "stavra_supply_step.png", "VREF through a 0.2 V supply step with 1 us edges, mid code", note)
+
+
+def plot_load_step(waves, note):
+    figure, panel = axes()
+    for (corner, cload), (time, vref) in waves.items():
+        shown = [index for index, value in enumerate(time) if 95 <= value <= 160]
+        panel.plot([time[i] for i in shown], [vref[i] * 1000 for i in shown], color=COLOURS[corner],
+                   linestyle="-" if cload == "20p" else ":", label=f"{corner}, {cload.replace('p', ' pF')}")
+    panel.set_xlabel("time (us)")
+    panel.set_ylabel("VREF (mV)")
+    panel.grid(alpha=0.3)
+    panel.legend(fontsize=7, ncol=3)
+    save(figure, "stavra_load_step.png", "VREF through a 0 to 100 uA load step with 100 ns edges at 100 us and 140 us",
+         note)
 
 
 def plot_noise(frequency, density, total, note):
@@ -333,15 +380,19 @@ def main():
     waves, startup_netlists = startup_waves(runs)
     loops, loop_netlists = worst_loops(runs)
     psrr, psrr_netlists = psrr_curves(runs)
+    supply_steps, supply_step_netlists = edge_waves(runs, "supply_step", 2)
+    load_steps, load_step_netlists = edge_waves(runs, "load_step", 1)
     frequency, density, total, noise_netlist = noise_curve(runs)
     notes = {
         "tempco": run_note(runs, "model", corners, one_netlist(tempco_netlists)),
         "supply": run_note(runs, "supply", corners, one_netlist(supply_netlists)),
         "transfer": run_note(runs, "trim_transfer", " --corner tt", transfer_netlist),
         "startup": run_note(runs, "startup model", corners, one_netlist(startup_netlists)),
-        "loop": run_note(runs, "stability", corners + " --at iload=0,10u,100u --at cload=1p,20p",
+        "loop": run_note(runs, "stability", corners + " --at iload=0,10u,100u --at cload=1p,20p,100p",
                          one_netlist(loop_netlists).replace("buffer and bias schematics", "schematics")),
-        "psrr": run_note(runs, "psrr_ac", corners, one_netlist(psrr_netlists)),
+        "psrr": run_note(runs, "psrr_ac", corners + " --at cload=1p,20p", one_netlist(psrr_netlists)),
+        "supply_step": run_note(runs, "supply_step", corners + " --at cload=1p,20p", one_netlist(supply_step_netlists)),
+        "load_step": run_note(runs, "load_step", corners + " --at cload=1p,20p", one_netlist(load_step_netlists)),
         "noise": run_note(runs, "noise", " --corner tt", noise_netlist),
     }
 
@@ -351,6 +402,8 @@ def main():
     plot_startup(waves, notes["startup"])
     plot_loop(loops, notes["loop"])
     plot_psrr(psrr, notes["psrr"])
+    plot_supply_step(supply_steps, notes["supply_step"])
+    plot_load_step(load_steps, notes["load_step"])
     plot_noise(frequency, density, total, notes["noise"])
 
 

@@ -19,6 +19,8 @@ run model --corner "$corners"
 run supply --corner "$corners"
 run trim_transfer --corner tt
 run startup --corner "$corners"
-run stability --corner "$corners" --at iload=0,10u,100u --at cload=1p,20p
-run psrr_ac --corner "$corners"
+run stability --corner "$corners" --at iload=0,10u,100u --at cload=1p,20p,100p
+run psrr_ac --corner "$corners" --at cload=1p,20p
+run supply_step --corner "$corners" --at cload=1p,20p
+run load_step --corner "$corners" --at cload=1p,20p
 run noise --corner tt
