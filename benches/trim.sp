@@ -46,7 +46,7 @@ xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 10p
 
 .control
-save v(vref) v(sdo) v(done)
+save v(vref) v(sdo) v(done) v(comp_en)
 tran 20n 625u 0 100n
 
 * Normal-mode sweep, best code nearest the forced level
@@ -67,11 +67,15 @@ while code < 32
   let code = code + 1
 end
 
-* Search decisions fall at 465, 485, 505, 525 and 545 us
+* The reads are timed from COMP_EN and DONE as a tester times them, so a TEST edge at
+* any CLK phase is read right. The first decision falls 1.5 periods after COMP_EN rises,
+* and every trial takes two periods.
+meas tran t_enable when v(comp_en)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
 let residual_max = 0
 let trial = 0
 while trial < 5
-  let t_decide = 465u + trial * 20u
+  let t_decide = t_enable + 15u + trial * 20u
   let t_end = t_decide + 4.9u
   meas tran v_decide find v(vref) at=$&t_decide
   meas tran v_end find v(vref) at=$&t_end
@@ -82,11 +86,11 @@ while trial < 5
   let trial = trial + 1
 end
 
-* Shift-out: SDO carries bits 4 to 0 from 560 us, sampled on falling edges
+* Shift-out: SDO carries bits 4 to 0 from the edge after DONE, sampled on falling edges
 let found_code = 0
 let bit = 0
 while bit < 5
-  let t_sample = 565u + bit * 10u
+  let t_sample = t_done + 15u + bit * 10u
   meas tran sdo_level find v(sdo) at=$&t_sample
   let found_code = 2 * found_code + (sdo_level gt 0.9)
   let bit = bit + 1

@@ -277,7 +277,9 @@ README's results.
        edge on a CLK rising edge shifts the search by one period and the bench
        reads a code 15 to 16 LSB off while the product trims right.
      - minor
-     - Time the reads from COMP_EN's and DONE's rise, and run the trim bench
-       at four TEST phases.
+     - The trim bench times its reads from COMP_EN's and DONE's rise, as a
+       tester does.
      - trim bench
-     - not yet run, the trim bench still reads at fixed times
+     - run at tt with TEST at 427 us and at 420 us, on a CLK rising edge:
+       COMP_EN rose at 450 us and 440 us, and both read code 16, the best
+       code. The other two phases and corners are not run.
