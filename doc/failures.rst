@@ -411,3 +411,45 @@ the bias, buffer and comparator are schematics.
        frequency of the Miller loop.
      - See the attempts that follow.
      - 1
+   * - Indirect compensation with the plan's damping of X1 (19 kOhm and
+       1 pF to VDD): a released load at ss_cold with 20 pF settled in 4.1 us
+       to 4.7 us (scratch decks of bias and buffer)
+     - The extra capacitance on X1 slows the output device's gate. With no
+       damping at all the gain margin was 4.1 dB at ss_cold and a load step
+       rang for 20 us.
+     - 38 kOhm and 0.3 pF, 1.3 us, gain margin at least 14.5 dB.
+     - 4
+   * - Class-AB sink driven from X1 through a capacitor: load-on settling
+       3.7 us to 4.5 us, about 1.8 mV added to the supply step, 1.46 V of
+       release overshoot at 1 pF and 12 dB of gain margin (scratch decks)
+     - X1's DC level moves with the load, so the sink's gate recovered
+       slowly after a step and dragged X1 with it, and X1 follows VDD.
+     - The sink's gate NAB takes its AC drive from FR, whose level depends
+       neither on the load nor on VDD, with its DC from NBIAS through
+       2 MOhm. The sink then peaks at 10 uA to 16 uA, not the 30 uA the plan
+       asks for.
+     - 6
+   * - Overshoot after a dip to 0.5 V stayed high with a hold discharge
+       alone (scratch decks)
+     - HOLD already followed VDD down through XPS conducting in reverse. On
+       the return XPH was too weak with HOLD at 0.5 V, and XPS, driven by
+       the lagging IB line, recharged HOLD in about 0.5 us.
+     - A dip detector with no standing current: a 1 pF node MEM remembers
+       the supply, and when VDD falls about a threshold below it, DET
+       discharges HOLD. XPS is halved and XCH made 0.5 pF for about 3 us of
+       hold, and XPI made weak so that OUT is released before X1. The tries
+       met a detector node that drained at ff_hot (19.5 %), a 0.3 us hold
+       (121 %), a hold that released X1 before OUT (12 % at tt), a node that
+       drained in 100 us dips (11.7 % at ff_hot), and an operating point at
+       VDD = 0 that failed at ss_cold with w=0.42, l=20 devices.
+     - 6
+   * - The buffer alone moved VREF 5.8 mV to 7.4 mV on the supply step with
+       the first release's bias (scratch decks, 1.4 mV to 1.8 mV with an
+       ideal bias current)
+     - The bias's IB_BUF current swung 9 % to 16 % on a 1 us edge, and the
+       weak NCAS diode turned that into a 20 mV to 25 mV move of NCAS, which
+       reaches VREF through FR and the Miller capacitor.
+     - Decoupling of the bias's own gate lines and outputs (next rows).
+       Larger NCAS capacitors, an RC filter on IB and stacked diodes were
+       tried in the buffer first and fell short.
+     - 4
