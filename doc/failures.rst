@@ -453,3 +453,39 @@ the bias, buffer and comparator are schematics.
        Larger NCAS capacitors, an RC filter on IB and stacked diodes were
        tried in the buffer first and fell short.
      - 4
+   * - The ladder's tap moved 13.0 mV at tt, 13.8 mV at ss_cold and 11.9 mV
+       at ff_hot on the 0.2 V step with the bias, core and ladder alone
+       (supply_step_tap)
+     - Split in a scratch deck at tt: the ladder's own VDD (inverters and
+       switch wells) moved the tap 9.0 mV, the bias and core 4.9 mV and the
+       code drivers 0.16 mV.
+     - The ladder's VDD port and the code drivers take a rail filtered by
+       530 kOhm, the bias's gate lines and outputs are decoupled to their
+       rails, and 8.9 pF of MIM holds VCORE. The tap then moves 1.09 mV to
+       1.12 mV. Without the VCORE capacitor it moved 1.82 mV to 1.98 mV.
+     - 1
+   * - The bias's output currents bumped 12 % to 16 % on the step
+     - The start-up pull-up stack had its gates on VGN, and its 350 fF of
+       gate area over channels tied to VDD coupled the edge into VGN. MIM
+       decoupling of 20 pF on each line still left 2.9 %.
+     - The stack's gates go to VSS. It then supplies 108 nA at tt
+       (172 nA at ff_hot) into XSC, which holds VSTART_OFF 10 mV to 16 mV
+       above VSS, so XSW stays off. The bump falls to 1.2 %.
+     - 2
+   * - With the planned 11 pF on the filtered rail, trim at tt read a code
+       error of 1 LSB: the normal-mode sweep chose code 15, the search 16
+     - A code change draws about 1.6 pC from the rail as four complement
+       lines rise, so the rail drooped 150 mV and the tap was still 0.28 mV
+       off when the sweep read it 9.8 us later.
+     - 22 pF at the same resistance. The tap is 0.12 mV off at 10 us and
+       0.08 mV at 15 us.
+     - 1
+   * - IB_BUF still moved 1.6 % at ss_cold with 4 decoupling units
+     - The buffer's reference diode has the least gate area of the three
+       lines.
+     - 8 units, 1.2 %.
+     - 1
+   * - stavra_ladder: DRC capm.2b_a and capm.11 on the new VCORE capacitors
+     - The MIM row sat 1.1 um from the VCORE lane in metal3.
+     - The row moved up 0.5 um.
+     - 1
