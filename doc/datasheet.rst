@@ -37,7 +37,7 @@ Ports
    * - VREF
      - analog out
      - 600 mV
-     - 0 to 100 uA sourced, 1 pF to 20 pF
+     - 0 to 100 uA sourced, 1 pF to 100 pF
    * - VFORCE
      - analog in
      - 600 mV
@@ -91,8 +91,12 @@ Operating conditions
      - uA
    * - VREF load capacitance
      - 1
-     - 20
+     - 100
      - pF
+   * - VREF bypass capacitance above 100 pF, behind 1 kOhm in series
+     -
+     - 1
+     - nF
    * - CLK in test mode
      -
      - 100
