@@ -489,3 +489,50 @@ the bias, buffer and comparator are schematics.
      - The MIM row sat 1.1 um from the VCORE lane in metal3.
      - The row moved up 0.5 um.
      - 1
+   * - Class-AB sink: the plan's 30 uA while VREF is above its target was not
+       reached. The sink driven from FR peaked at 10 uA to 16 uA on a
+       released 100 uA load
+     - At 1 pF the release overshoot is a spike of about 100 ns, which only
+       a capacitive drive is fast enough to follow, and a stronger sink
+       shortens the spike, so its own peak stays near 20 uA. A drive with
+       gain comes from X1, and X1 follows VDD.
+     - The sinks run in weak inversion (w=8, l=1) with their gate driven from
+       OUT through 3.2 pF and biased from a replica through 2 MOhm: 17.9 uA
+       to 25.8 uA, with the release peak down from 125 mV to 149 mV to
+       87 mV to 106 mV. Tried and dropped: a sink switched by XPO's current,
+       which ran in a 1 MHz limit cycle at 20 pF; a comparator on a copy of
+       the load current, which tripped at idle or, cascoded, never at
+       ff_hot; a separate comparator of OUT against INP, which never switched
+       at 1 pF; 0.5 pF from X1, which reached 32 uA to 38 uA but took
+       psrr_worst to 13.4 dB and supply_step to 5.1 mV; an NMOS follower of
+       X1 (psrr_worst 17.1 dB); and a faster restore of the sink gate, which
+       slowed settling to 3.4 us to 4.3 us. The 30 uA stays open in
+       signoff/pending.
+     - 8
+   * - Dips of medium depth (0.8 V to 1.1 V for 10 us, 10 pF) overshoot 6 %
+       to 10.7 % at ss_cold and up to 6.2 % at tt and 5.9 % at ff_hot, on the
+       brownout bench with --at vdip (no row sets these depths)
+     - The bias keeps running, so the dip detector does not trip, or only
+       pulses, and the loop pulls X1 down at full current while VREF droops
+       20 mV to 60 mV. On the 1 us return X1 follows about 75 % of the rise,
+       so the output device is overdriven. At ss_cold MEM sits 0.3 V below
+       VDD and the detector never trips above about 0.8 V.
+     - Not fixed. A clamp from VDD to X1 behind an RC changed nothing, since
+       the overshoot starts within 0.3 us of the return, and a stronger
+       detector with a slower HOLD recharge left HOLD 0.6 V below VDD after
+       every dip. A detector against a fixed level, or a limit on how fast
+       the first stage pulls X1 down, are the next steps. Open in
+       signoff/pending.
+     - 2
+   * - startup_overshoot with a 1 ms ramp: 6.4 % at tt (limit 5 %, 0.32 %
+       on the first release), with the first and second output stages alike
+       (scratch copy of the startup deck with more nodes saved)
+     - The 8.9 pF on VCORE. The bias now starts near VDD = 0.96 V on a slow
+       ramp, and there A1 charges VX with VCORE's capacitor behind 250 kOhm
+       of the string, so VX overshot to 0.92 V (final 0.845 V) for about
+       15 us and the buffer followed the tap. Without the capacitor the peak
+       is the final level, and with 2.6 pF it was 1 %.
+     - The VCORE capacitor is taken out, and the ladder is drawn as in the
+       first release. The tap then moves 1.8 mV to 2.0 mV on the supply step
+       of supply_step_tap, against its 2 mV share.
+     - 1
