@@ -24,8 +24,8 @@ Stavra is a trimmed 600 mV voltage reference for a 2.4 GHz transceiver SoC on SK
 |---|---|---|
 | stavra_bias | cells/stavra_bias.spice | cascoded constant-gm beta multiplier (nfet_01v8 1:4, res_high_po source resistor, pfet_01v8_lvt mirrors), start-up diode in series with a switch that a copy of the bias current turns off, three cascoded 0.5 uA sinks, every gate line and output decoupled to its rail, and the filtered rail VDD_FILTERED (530 kOhm, 22 pF) |
 | stavra_core | cells/stavra_core.spice | MH (nfet_01v8) and ML (nfet_01v8_lvt) at a density ratio of 460, A1 with R1 and R2 forming VX = 1.9 VGS_H - 0.9 VGS_L = 845 mV at tt |
-| stavra_ladder | cells/stavra_ladder.spice | 371 equal res_high_po units, 272.7 in series from VX to ground (1.08 MOhm), VCORE = 0.769 VX held by 8.9 pF of MIM, taps T0 to T31 and half taps H0 to H31, six-level transmission-gate tree |
-| stavra_buffer | cells/stavra_buffer.spice | unity-gain buffer, folded-cascode first stage with a degenerated pfet_01v8_lvt pair, PMOS output stage, 7.3 pF MIM Miller capacitor with a 40 kOhm nulling resistor |
+| stavra_ladder | cells/stavra_ladder.spice | 371 equal res_high_po units, 272.7 in series from VX to ground (1.08 MOhm), VCORE = 0.769 VX, taps T0 to T31 and half taps H0 to H31, six-level transmission-gate tree |
+| stavra_buffer | cells/stavra_buffer.spice | unity-gain buffer, folded-cascode first stage with a degenerated pfet_01v8_lvt pair, PMOS output stage, 7.3 pF MIM capacitor into the source of the NMOS cascode (indirect compensation) with X1 damped to VDD by 38 kOhm and 0.3 pF, class-AB sink driven from VREF, output hold with a supply-dip detector, bias lines decoupled to their rails |
 | stavra_comparator | cells/stavra_comparator.spice | pfet_01v8_lvt preamplifier, second gain stage, StrongARM latch and NAND SR latch, all current removed when COMP_EN is low |
 | stavra_analog | cells/stavra_analog.spice | the blocks wired together, with sky130_fd_sc_hd__buf_2 drivers between the logic and the analog blocks, the ladder and its code drivers on VDD_FILTERED |
 | stavra_trim | rtl/stavra_trim.sv | TEST and reset synchronisers, CODE = TRIM in normal mode, rounding search with two clock periods a trial, MSB-first shift-out |
@@ -75,7 +75,7 @@ The core and the ladder are drawn. layout/stavra_core.tcl and layout/stavra_ladd
 | block | size | matching |
 |---|---|---|
 | stavra_core | 284.4 um x 99.8 um | mirror row D O O O T H L R R L H T O O O D, A1 pair D A B B A B A A B D in its own n-well on TAIL, A1 loads D n6 n6 n3 n4 n4 n3 n6 n6 D, MH and ML each in a row with end dummies, R1 and R2 interleaved D (AB)x9 AA (BA)x9 D, 1.8 pF MIM beside Rz |
-| stavra_ladder | 282.4 um x 124.8 um | three rows of 133 identical units with dummy ends, the tree in two rows under the taps, every first-level gate under its own tap, the seven VCORE capacitors in a row above |
+| stavra_ladder | 282.4 um x 101.8 um | three rows of 133 identical units with dummy ends, the tree in two rows under the taps, every first-level gate under its own tap |
 
 In the orders, D is a dummy with every terminal on its rail, which LVS drops. In the mirror row, R is the reference on IB, H and L feed MH and ML, T is the A1 tail and O the A1 output source. In the pair, A is the P side and B the VH side, and both centroids sit at the middle of the row.
 
