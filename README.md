@@ -58,6 +58,17 @@ benches/logic_reset_tb.sv holds every input at X before and during reset, drives
 
 flow/run.sh runs the kit's stock OpenROAD flow for stavra_trim on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate, with CLK timed at 100 ns, and prints the worst setup and hold slack and the router's violations. It also checks the routed netlist against the RTL with a bounded yosys proof over 38 cycles after reset.
 
+### Supply and load edges
+
+The output stage and the supply paths hold VREF through the supply and load edges of a transceiver.
+
+- The Miller capacitor feeds FR, the source of the NMOS cascode XNCR (indirect compensation), so X1, the gate of the output device, follows VDD instead of VREF. 38 kOhm and 0.3 pF from X1 to VDD damp the local loop through the capacitor and XNCR, which otherwise rings near 40 MHz at 1 pF.
+- The six output sinks stand at about 3 uA in weak inversion, with their gate driven from VREF through 3.2 pF, so they pull harder while VREF is above its level.
+- Every mirror gate line of the bias and the buffer is decoupled to the rail that its sources sit on. The ladder's inverters and switch wells and the code drivers run from VDD_FILTERED, which the bias makes through 530 kOhm and 22 pF. The bias's start-up pull-up stack has its gates on VSS, because on VGN its gate area coupled every supply edge into the bias current.
+- The output hold re-arms after a supply dip. MEM keeps the supply level, and once VDD falls about a threshold below it, DET discharges HOLD, so the output device is held off again as at power-up.
+
+supply_step, brownout and psrr_ac hold the whole circuit at mid code, VDD behind 1 Ohm. supply_step steps VDD by 0.2 V in 1 us and back (down and back at ff_hot), brownout dips it to 0.5 V or 1.2 V for 10 us with 1 us edges, and psrr_ac sweeps 10 Hz to 10 MHz. load_step steps a 0 to 100 uA load with 100 ns edges on the analog blocks. The stability bench runs the buffer to 100 pF, prints the gain margin and a 10 mV step response, and takes a series resistor for larger bypass capacitors. supply_step_tap steps the supply of the bias, core and ladder alone and prints the tap's move. benches/edge_figures.py works the figures out from the waveforms with the functions of benches/stavra_measure.py, which take one rule for the 0 dB crossing of both loops (the last fall).
+
 ### Planted faults
 
 | fault | patch | caught by |
