@@ -48,37 +48,63 @@ XPLR PR ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 * XPH holds X1 at VDD, and so XPO off, until a copy of the bias current has charged XCH.
 * XNH holds OUT low over the same time, because XPO conducts before XPH early in the ramp
 * and X1 rising with VDD would lift OUT through the Miller capacitor.
-XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, idle once HOLD reaches VDD
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF outweighs the coupling of HOLD to VDD
+XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, idle once HOLD reaches VDD
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.2 pF outweighs the coupling of HOLD to VDD
 XPH X1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not lvt, which leaks tens of nA into X1 at ff_hot
-XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so HOLD_B follows VDD early in the ramp
+XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so HOLD_B follows VDD early in the ramp
 XNI HOLD_B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XNH OUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps OUT below 0.3 V against XPO in a 1 us ramp
 
+* SUPPLY DIP DETECTOR
+XPM VDD MEM MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCM MEM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XPD DET VDD MEM MEM sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND1 DET VDD DETN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XND2 DETN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * OUTPUT STAGE
 XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot
-XNO1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units for 3 uA
-XNO2 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO3 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO4 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO5 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO1 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units for 3 uA
+XNO2 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO3 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO4 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO5 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO6 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CLASS-AB SINK
+XCAB NAB FR sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.5 pF
+XRAB1 NBIAS RAB1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB2 RAB1 RAB2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB3 RAB2 RAB3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB4 RAB3 RAB4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB5 RAB4 RAB5 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB6 RAB5 RAB6 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB7 RAB6 RAB7 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB8 RAB7 NAB VSS sky130_fd_pr__res_high_po w=0.35 l=250
 
 * COMPENSATION
-* RZ is about 2/gm of XPO at ss_cold (49 uS at 3 uA). A larger RZ lifts the loop gain
-* above the zero towards 1 at 100 uA and 1 pF, where it then loses its gain margin.
-XRZ X1 CZ VSS sky130_fd_pr__res_high_po w=0.69 l=85 $ 40 kOhm
-XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units, 7.3 pF in all
-XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC1 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units, 7.3 pF in all
+XCC2 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC3 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC4 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRD X1 XD VSS sky130_fd_pr__res_high_po w=0.69 l=80 $ 38 kOhm
+XCD XD VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 1 pF
+
+* BIAS DECOUPLING
+XCIB IB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCPC PCAS VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCNC NCAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * WIRE LOADS
 CWX1 X1 VSS 5f $ wire estimate
-CWCZ CZ VSS 3f $ wire estimate
+CWFR FR VSS 3f $ wire estimate
+CWNAB NAB VSS 2f $ wire estimate
 CWOUT OUT VSS 10f $ wire estimate
 CWTAIL TAIL VSS 3f $ wire estimate
 CWHOLD HOLD VSS 2f $ wire estimate
 CWHOLDB HOLD_B VSS 2f $ wire estimate
+CWDET DET VSS 1f $ wire estimate
 
 .ends stavra_buffer
