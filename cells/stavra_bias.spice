@@ -1,4 +1,4 @@
-.subckt stavra_bias VDD VSS IB_CORE IB_BUF IB_COMP
+.subckt stavra_bias VDD VSS IB_CORE IB_BUF IB_COMP VDD_FILTERED
 
 * PMOS MIRROR
 XP1 NP1 VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long L for output resistance, VSG 0.70 V at ss_cold
@@ -32,19 +32,21 @@ XNB2B NB2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78
 XPB VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VCP about 0.25 V below VGP
 
 * START-UP
-* The pull-up stack conducts fully only while VGN is low. Once the loop runs, XSC sinks far
-* more than the stack supplies, so VSTART_OFF sits within 5 mV of VSS and XSW leaks picoamps.
+* Once the loop runs, XSC sinks several times what the pull-up stack supplies, so VSTART_OFF
+* sits within 20 mV of VSS and XSW leaks picoamps.
 * XSC senses through a cascode on VCN: a supply ramp can couple VGN up to 0.47 V while VCN,
 * VGP and VCP keep every cascode off, and an uncascoded XSC then read that as a running loop.
 XSD VGP VGP NSU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode limits the kick on VGP
 XSW NSU VSTART_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up switch
 XSC SC VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy of the branch current
 XSCC VSTART_OFF VCN SC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts only once VCN is up
-XPU1 VDD VGN PU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ five in series for a weak pull-up
-XPU2 PU1 VGN PU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU3 PU2 VGN PU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU4 PU3 VGN PU4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU5 PU4 VGN VSTART_OFF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The stack's gates are on VSS, not VGN. Its 350 fF of gate area sits on channels that follow
+* VDD, and on VGN it turned a 0.2 V supply edge into a 15 % bump of every output current.
+XPU1 VDD VSS PU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ five in series for a weak pull-up, 0.1 uA at tt
+XPU2 PU1 VSS PU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU3 PU2 VSS PU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU4 PU3 VSS PU4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPU5 PU4 VSS VSTART_OFF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUTS
 XO1 O1 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, same VDS as XN1
@@ -53,6 +55,54 @@ XO2 O2 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 XOC2 IB_BUF VCN O2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 XO3 O3 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
 XOC3 IB_COMP VCN O3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+
+* MIRROR LINE DECOUPLING
+* Each gate line is held to the rail that its mirror's sources sit on, so a supply edge
+* leaves VSG and VGS where they were. The PMOS lines of the core, buffer and comparator are
+* decoupled here at the outputs, because the drawn core already holds its end of IB_CORE.
+XDGP1 VDD VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.5 pF at tt, half of Cox at 0.54 V of VSG
+XDGP2 VDD VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDGP3 VDD VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDGP4 VDD VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDCP1 VDD VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.6 pF, a cascode gate needs less
+XDGN1 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.7 pF
+XDGN2 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDGN3 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDGN4 VSS VGN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDCN1 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.7 pF
+XDIC1 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 pF beside the core's own 6 pF of mirror gates
+XDIC2 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIC3 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIC4 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIC5 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIC6 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIC7 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIC8 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIB1 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 pF
+XDIB2 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIB3 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIB4 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIM1 VDD IB_COMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.3 pF
+XDIM2 VDD IB_COMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* FILTERED RAIL
+* The ladder's inverters and switch wells and the code drivers run from this rail. It is
+* made here, with the other supply-side devices of the macro, so that the drawn ladder
+* keeps its VDD port. The rail carries only leakage, 0.1 uA at ff_hot.
+XRF1 VDD RF1 VSS sky130_fd_pr__res_high_po w=0.35 l=75 $ seven 75 kOhm units, 525 kOhm and 5.5 us with XCF
+XRF2 RF1 RF2 VSS sky130_fd_pr__res_high_po w=0.35 l=75
+XRF3 RF2 RF3 VSS sky130_fd_pr__res_high_po w=0.35 l=75
+XRF4 RF3 RF4 VSS sky130_fd_pr__res_high_po w=0.35 l=75
+XRF5 RF4 RF5 VSS sky130_fd_pr__res_high_po w=0.35 l=75
+XRF6 RF5 RF6 VSS sky130_fd_pr__res_high_po w=0.35 l=75
+XRF7 RF6 VDD_FILTERED VSS sky130_fd_pr__res_high_po w=0.35 l=75
+XCF1 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.58 pF each in inversion, 11 pF in all
+XCF2 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF3 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF4 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF5 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF6 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF7 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * WIRE LOADS
 CWGP VGP VSS 5f $ wire estimate
