@@ -46,22 +46,26 @@ XPLR PR ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 
 * OUTPUT HOLD
 * XPH holds X1 at VDD, and so XPO off, until a copy of the bias current has charged XCH.
-* XNH holds OUT low over the same time, because XPO conducts before XPH early in the ramp
-* and X1 rising with VDD would lift OUT through the Miller capacitor.
-XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, idle once HOLD reaches VDD
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.2 pF outweighs the coupling of HOLD to VDD
+* XNH holds OUT low over the same time, because XPO conducts before XPH early in the ramp.
+* XNI must release OUT before XPH releases X1. In the other order the first stage winds up
+* against the clamp and VREF overshoots by more than 100 % after a supply dip.
+XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, idle once HOLD reaches VDD
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 3 us of hold, longer than the decoupled bias lines take to settle
 XPH X1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not lvt, which leaks tens of nA into X1 at ff_hot
-XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so HOLD_B follows VDD early in the ramp
+XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so XNI pulls HOLD_B low while XPH still conducts
 XNI HOLD_B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XNH OUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps OUT below 0.3 V against XPO in a 1 us ramp
 
 * SUPPLY DIP DETECTOR
-XPM VDD MEM MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCM MEM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XPD DET VDD MEM MEM sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND1 DET VDD DETN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XND2 DETN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MEM keeps the supply level through a dip. Once VDD falls about a threshold below MEM, under
+* 0.7 V to 1.0 V depending on the corner, XPD outruns XND and DET discharges HOLD, so the hold
+* starts again as at power-up. Nothing conducts while VDD is steady.
+XPM VDD MEM MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode with its well on MEM, so MEM cannot discharge into VDD
+XCM MEM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XPD DET VDD MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loses to XND with VDD at 1.2 V at ff_hot
+XND1 DET VDD DETN VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two long devices keep MEM up through 100 us at 0.5 V at ff_hot
+XND2 DETN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ w=0.42 stopped the ss_cold operating point at VDD = 0
+XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH within 1 us
 
 * OUTPUT STAGE
 XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot
@@ -73,8 +77,11 @@ XNO5 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 XNO6 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLASS-AB SINK
-XCAB NAB FR sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.5 pF
-XRAB1 NBIAS RAB1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* The sinks take their AC drive from FR rather than X1. FR follows OUT only once XNCR cuts off
+* on an overshoot, and its level does not move with the load or with VDD. Driven from X1, the
+* sinks moved VREF on every supply step and left a slow tail after a load step.
+XCAB NAB FR sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against about 0.6 pF of sink gates
+XRAB1 NBIAS RAB1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ eight units, 2 MOhm, about 3 us with the gates
 XRAB2 RAB1 RAB2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XRAB3 RAB2 RAB3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XRAB4 RAB3 RAB4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
@@ -84,12 +91,15 @@ XRAB7 RAB6 RAB7 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XRAB8 RAB7 NAB VSS sky130_fd_pr__res_high_po w=0.35 l=250
 
 * COMPENSATION
+* Cc feeds FR, the source of XNCR (indirect compensation), which leaves X1 free to follow VDD.
+* XRD and XCD damp the local loop from OUT through Cc, XNCR and X1 back to XPO. Without them it
+* rings near 40 MHz at 1 pF and 100 uA. A larger XCD slows X1 and the load step.
 XCC1 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units, 7.3 pF in all
 XCC2 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC3 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC4 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRD X1 XD VSS sky130_fd_pr__res_high_po w=0.69 l=80 $ 38 kOhm
-XCD XD VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 1 pF
+XCD XD VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, gain margin 14 dB at ff_hot
 
 * BIAS DECOUPLING
 XCIB IB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
