@@ -57,9 +57,9 @@ XNI HOLD_B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XNH OUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps OUT below 0.3 V against XPO in a 1 us ramp
 
 * SUPPLY DIP DETECTOR
-* MEM keeps the supply level through a dip. Once VDD falls about a threshold below MEM, under
-* 0.7 V to 1.0 V depending on the corner, XPD outruns XND and DET discharges HOLD, so the hold
-* starts again as at power-up. Nothing conducts while VDD is steady.
+* MEM keeps the supply level through a dip. Once VDD falls about a threshold below MEM, below
+* 0.6 V (ss_cold) to 1.0 V (ff_hot), XPD outruns XND and DET discharges HOLD, so the hold starts
+* again as at power-up. Nothing conducts while VDD is steady.
 XPM VDD MEM MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode with its well on MEM, so MEM cannot discharge into VDD
 XCM MEM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XPD DET VDD MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loses to XND with VDD at 1.2 V at ff_hot
