@@ -5,7 +5,7 @@ bias_start
 .option method=gear
 
 VDD vdd 0 {vdd}
-XDUT vdd 0 ib_core ib_buf ib_comp stavra_bias
+XDUT vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
 
 * BLOCK REFERENCE LOADS
 VMCORE vdd sc 0

@@ -33,7 +33,7 @@ xr16 n15 bottom sub sky130_fd_pr__res_high_po w=1.41 l=16
 vsupply vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xbias vdd 0 ib_core ib_buf ib_comp stavra_bias
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
 xcore vdd 0 ib_core vx vx stavra_core
 
 * LADDER RESISTANCE

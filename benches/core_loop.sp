@@ -11,9 +11,9 @@ Stavra core_loop: loop gain of A1 with its ladder and resistor load
 vsupply vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xbias vdd 0 ib_core ib_buf ib_comp stavra_bias
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
 xcore vdd 0 ib_core vx fb stavra_core
-xladder vdd 0 vx vtap code4 code3 code2 code1 code0 half stavra_ladder
+xladder vdd_filtered 0 vx vtap code4 code3 code2 code1 code0 half stavra_ladder
 
 * LOOP PROBE
 * Tian's method breaks the loop between A1's output and the top of R2. Neither probe
@@ -23,12 +23,12 @@ iprobe 0 vx dc 0 ac 0
 
 * MID CODE
 * CODE = 10000 and HALF = 0, held by the drivers that serve the ladder in the full circuit
-xdrv4 vdd 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
-xdrv3 0 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
-xdrv2 0 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
-xdrv1 0 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
-xdrv0 0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
-xdrvh 0 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
+xdrv4 vdd 0 0 vdd_filtered vdd_filtered code4 sky130_fd_sc_hd__buf_2
+xdrv3 0 0 0 vdd_filtered vdd_filtered code3 sky130_fd_sc_hd__buf_2
+xdrv2 0 0 0 vdd_filtered vdd_filtered code2 sky130_fd_sc_hd__buf_2
+xdrv1 0 0 0 vdd_filtered vdd_filtered code1 sky130_fd_sc_hd__buf_2
+xdrv0 0 0 0 vdd_filtered vdd_filtered code0 sky130_fd_sc_hd__buf_2
+xdrvh 0 0 0 vdd_filtered vdd_filtered half sky130_fd_sc_hd__buf_2
 
 * NEIGHBOUR LOADS
 * The buffer input gate on VTAP (about 100 fF) and the reference diodes of the buffer

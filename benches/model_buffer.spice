@@ -10,7 +10,7 @@ vforce_src force_src 0 0.6
 rforce force_src vforce 1k
 
 * BIAS AND BUFFER
-xbias vdd 0 ib_core ib_buf ib_comp stavra_bias
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
 xbuffer vdd 0 ib_buf vtap vref vref stavra_buffer
 
 * LOADS

@@ -10,9 +10,9 @@ vforce_src force_src 0 0.6
 rforce force_src vforce 1k
 
 * BIAS, CORE AND LADDER
-xbias vdd 0 ib_core ib_buf ib_comp stavra_bias
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
 xcore vdd 0 ib_core vx vx stavra_core
-xladder vdd 0 vx vtap code_high code_low code_low code_low code_low code_low stavra_ladder
+xladder vdd_filtered 0 vx vtap code_high code_low code_low code_low code_low code_low stavra_ladder
 
 * NEXT STAGES
 xbuffer vdd 0 ib_buf vtap vref vref stavra_buffer

@@ -14,14 +14,14 @@ vforce_src force_src 0 0.6
 rforce force_src vforce 1k
 
 * BIAS AND BUFFER, 10 US RAMP
-xbias_a vdd_a 0 ib_core_a ib_buf_a ib_comp_a stavra_bias
+xbias_a vdd_a 0 ib_core_a ib_buf_a ib_comp_a vdd_filtered_a stavra_bias
 xbuffer_a vdd_a 0 ib_buf_a vtap_a vref_a vref_a stavra_buffer
 xref_core_a ib_core_a ib_core_a vdd_a vdd_a sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcomp_a vdd_a 0 ib_comp_a vforce vref_a pin_low pin_low comp_a stavra_comparator
 cload_a vref_a 0 10p
 
 * BIAS AND BUFFER, 40 US RAMP
-xbias_b vdd_b 0 ib_core_b ib_buf_b ib_comp_b stavra_bias
+xbias_b vdd_b 0 ib_core_b ib_buf_b ib_comp_b vdd_filtered_b stavra_bias
 xbuffer_b vdd_b 0 ib_buf_b vtap_b vref_b vref_b stavra_buffer
 xref_core_b ib_core_b ib_core_b vdd_b vdd_b sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcomp_b vdd_b 0 ib_comp_b vforce vref_b pin_low pin_low comp_b stavra_comparator

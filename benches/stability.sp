@@ -7,7 +7,7 @@ Stavra buffer loop gain with Tian's probe
 VDD vdd 0 {vdd}
 
 * BIAS AND REFERENCE LOADS
-XBIAS vdd 0 ib_core ib_buf ib_comp stavra_bias
+XBIAS vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
 XLCORE ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLCOMP ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWBUF ib_buf 0 20f $ wire estimate, bias line across the macro
