@@ -57,9 +57,9 @@ XO3 O3 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 XOC3 IB_COMP VCN O3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 
 * MIRROR LINE DECOUPLING
-* Each gate line is held to the rail that its mirror's sources sit on, so a supply edge
-* leaves VSG and VGS where they were. The PMOS lines of the core, buffer and comparator are
-* decoupled here at the outputs, because the drawn core already holds its end of IB_CORE.
+* Each gate line is tied by MOS capacitors to the rail of its mirror's sources, so that a
+* supply edge leaves VSG and VGS where they were. The lines to the core, buffer and
+* comparator are decoupled here at the outputs, because the core is drawn.
 XDGP1 VDD VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.5 pF at tt, half of Cox at 0.54 V of VSG
 XDGP2 VDD VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDGP3 VDD VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -78,31 +78,44 @@ XDIC5 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd
 XDIC6 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDIC7 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDIC8 VDD IB_CORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDIB1 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 pF
+XDIB1 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 pF, a double share for the buffer's small diode
 XDIB2 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDIB3 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDIB4 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDIM1 VDD IB_COMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.3 pF
+XDIB5 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIB6 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIB7 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIB8 VDD IB_BUF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDIM1 VDD IB_COMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 pF
 XDIM2 VDD IB_COMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * FILTERED RAIL
-* The ladder's inverters and switch wells and the code drivers run from this rail. It is
-* made here, with the other supply-side devices of the macro, so that the drawn ladder
-* keeps its VDD port. The rail carries only leakage, 0.1 uA at ff_hot.
-XRF1 VDD RF1 VSS sky130_fd_pr__res_high_po w=0.35 l=75 $ seven 75 kOhm units, 525 kOhm and 5.5 us with XCF
+* The ladder's inverters and switch wells and the code drivers run from VDD_FILTERED. The
+* filter sits here with the macro's other supply-side devices, so that the drawn ladder keeps
+* its ports. A code change that raises four complement lines takes about 1.6 pC from the
+* rail, so the capacitor, not the time constant, sets the droop and the tap's settling after
+* it. The rail carries only leakage, 18 mV of drop at ff_hot.
+XRF1 VDD RF1 VSS sky130_fd_pr__res_high_po w=0.35 l=75 $ seven 75 kOhm units, 530 kOhm and 12 us with XCF
 XRF2 RF1 RF2 VSS sky130_fd_pr__res_high_po w=0.35 l=75
 XRF3 RF2 RF3 VSS sky130_fd_pr__res_high_po w=0.35 l=75
 XRF4 RF3 RF4 VSS sky130_fd_pr__res_high_po w=0.35 l=75
 XRF5 RF4 RF5 VSS sky130_fd_pr__res_high_po w=0.35 l=75
 XRF6 RF5 RF6 VSS sky130_fd_pr__res_high_po w=0.35 l=75
 XRF7 RF6 VDD_FILTERED VSS sky130_fd_pr__res_high_po w=0.35 l=75
-XCF1 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.58 pF each in inversion, 11 pF in all
+XCF1 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.58 pF each in inversion, 22 pF in all
 XCF2 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCF3 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCF4 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCF5 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCF6 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCF7 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF8 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF9 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF10 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF11 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF12 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF13 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCF14 VSS VDD_FILTERED VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * WIRE LOADS
 CWGP VGP VSS 5f $ wire estimate
