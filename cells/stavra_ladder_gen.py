@@ -46,8 +46,9 @@ w(f"XRS3 VCORE T31 VSS {UNIT}")
 w("")
 
 w("* VCORE HOLD")
-w("* The tree's wells and gates follow the filtered rail, and VCORE at about 190 kOhm takes their")
-w("* charge. 8.9 pF holds it through a supply step, and a code change moves no charge here.")
+w("* VCORE sits at about 190 kOhm, where the charge that the tree couples in from its rail and the")
+w("* core's kicks on VX would move it. 8.9 pF holds it through a supply step, and its level does")
+w("* not depend on the code.")
 for i in range(1, HOLD_UNITS + 1):
     tail = " $ seven 1.28 pF units, top plate on VCORE" if i == 1 else ""
     w(f"XCV{i} VCORE VSS {HOLD}{tail}")

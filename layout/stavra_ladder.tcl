@@ -355,7 +355,7 @@ via12 [slot_x 128.5] [head_y a top]
 # with the plate's contact strip, so the capacitor itself sits 0.73 um left of the origin.
 # Top plates drop to an m4 bus over the VCORE lane, and the bottom plates are merged in m3.
 set hold_bus $y_lane
-set hold_y [expr {$hold_bus + 12.5}]
+set hold_y [expr {$hold_bus + 12.5}]   ;# 1.6 um from the lane, above the 1.34 um MIM rule
 set hold_x {}
 for {set k 0} {$k < 7} {incr k} { lappend hold_x [expr {14.5 + 34.0 * $k}] }
 foreach x $hold_x {
