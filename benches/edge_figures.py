@@ -40,6 +40,15 @@ def supply_step(folder):
     print(f"departure_mv = {abs(departure) * 1000:.4f}")
 
 
+def supply_step_tap(folder):
+    away, stop = times(folder, ["edge_away_s", "stop_s"])
+    time, (tap, vx, _) = waveform(folder, "supply_step_tap.dat", 3)
+    for name, trace in [("tap", tap), ("vx", vx)]:
+        before = mean_level(time, trace, away - 5e-6, away)
+        print(f"{name}_mv = {before * 1000:.4f}")
+        print(f"{name}_step_mv = {abs(largest_departure(time, trace, away, stop, before)) * 1000:.4f}")
+
+
 def load_step(folder):
     on, off, stop = times(folder, ["edge_on_s", "edge_off_s", "stop_s"])
     time, (vref,) = waveform(folder, "load_step.dat", 1)
@@ -100,7 +109,7 @@ def stability(folder):
     print(f"step_settle_us = {settle_time(time, vref, step_at, stop, final, 0.01 * abs(size)) * 1e6:.4f}")
 
 
-BENCHES = {"supply_step": supply_step, "load_step": load_step, "brownout": brownout, "psrr_ac": psrr_ac,
+BENCHES = {"supply_step": supply_step, "supply_step_tap": supply_step_tap, "load_step": load_step, "brownout": brownout, "psrr_ac": psrr_ac,
            "core_loop": loop, "stability": stability}
 
 

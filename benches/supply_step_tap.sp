@@ -10,7 +10,10 @@ Stavra supply_step_tap: ladder tap and VX against a 0.2 V supply step, bias, cor
 * SUPPLY STEP
 * Up by 0.2 V where the corner leaves room below 2.0 V, down by 0.2 V at 2.0 V
 .param step = {vdd < 1.9 ? 0.2 : -0.2}
-vsupply vdd_src 0 pwl(0 {vdd} 20u {vdd} 21u {vdd + step} 100u {vdd + step} 101u {vdd})
+.param t_away=20u t_back=100u t_stop=180u
+.csparam t_away={t_away}
+.csparam t_stop={t_stop}
+vsupply vdd_src 0 pwl(0 {vdd} {t_away} {vdd} {t_away+1u} {vdd + step} {t_back} {vdd + step} {t_back+1u} {vdd})
 rsupply vdd_src vdd 1
 
 * DEVICE UNDER TEST
@@ -40,18 +43,10 @@ xref_comp ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as
 
 .control
 save vtap vx vdd
-tran 10n 180u 0 10n
-wrdata supply_step_tap.dat v(vtap) v(vdd)
-
-* DEPARTURES FROM THE LEVEL BEFORE THE STEP
-meas tran tap_before avg v(vtap) from=15u to=20u
-meas tran vx_before avg v(vx) from=15u to=20u
-let tap_step_mv = 1000 * vecmax(abs(v(vtap) - tap_before))
-let vx_step_mv = 1000 * vecmax(abs(v(vx) - vx_before))
-let tap_mv = 1000 * tap_before
-echo "tap_mv = $&tap_mv"
-echo "tap_step_mv = $&tap_step_mv"
-echo "vx_step_mv = $&vx_step_mv"
+tran 10n $&t_stop 0 10n
+wrdata supply_step_tap.dat v(vtap) v(vx) v(vdd)
+echo "edge_away_s = $&t_away"
+echo "stop_s = $&t_stop"
 .endc
 
 .end
