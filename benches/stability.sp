@@ -3,6 +3,9 @@ Stavra buffer loop gain with Tian's probe
 .include ../cells/stavra_buffer.spice
 .param vdd=1.8
 .param iload=0 cload=20p vtap=0.6
+* A bypass capacitor above 100 pF needs a series resistor. The datasheet's case runs with
+* --at cload=1n --at rser=1k.
+.param rser=1m
 .param t_step=20u t_stop=60u
 .csparam t_step={t_step}
 .csparam t_stop={t_stop}
@@ -29,7 +32,8 @@ VPROBE inn out 0 ac 1
 IPROBE 0 out 0 ac 0
 
 * LOAD
-CLOAD out 0 {cload}
+RSER out load_cap {rser}
+CLOAD load_cap 0 {cload}
 ILOAD out 0 {iload}
 
 .control
