@@ -69,19 +69,21 @@ XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 
 * OUTPUT STAGE
 XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot
-XNO1 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units for 3 uA
-XNO2 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO3 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO4 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO5 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO6 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO1 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ six units for 3 uA, weak inversion for the steepest rise on an overshoot
+XNO2 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNO3 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNO4 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNO5 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNO6 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CLASS-AB SINK
-* The sinks take their AC drive from FR rather than X1. FR follows OUT only once XNCR cuts off
-* on an overshoot, and its level does not move with the load or with VDD. Driven from X1, the
-* sinks moved VREF on every supply step and left a slow tail after a load step.
-XCAB NAB FR sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against about 0.6 pF of sink gates
-XRAB1 NBIAS RAB1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ eight units, 2 MOhm, about 3 us with the gates
+* The sink gates follow OUT through XCAB and rest at the level of the replica XNAR through
+* 2 MOhm. OUT is the regulated node, so neither the load nor VDD moves NAB. A drive from X1
+* reached 35 uA on a released load but carried VDD into the sinks (PSRR 13 dB at 6 MHz).
+XPAR NABR IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.13 uA
+XNAR NABR NABR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of a sink unit, so the six sinks carry 24 times its current
+XCAB NAB OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF against about 0.45 pF of sink gates
+XRAB1 NABR RAB1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ eight units, 2 MOhm, about 7 us with XCAB
 XRAB2 RAB1 RAB2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XRAB3 RAB2 RAB3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 XRAB4 RAB3 RAB4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
@@ -111,6 +113,7 @@ XCNC NCAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 CWX1 X1 VSS 5f $ wire estimate
 CWFR FR VSS 3f $ wire estimate
 CWNAB NAB VSS 2f $ wire estimate
+CWNABR NABR VSS 2f $ wire estimate
 CWOUT OUT VSS 10f $ wire estimate
 CWTAIL TAIL VSS 3f $ wire estimate
 CWHOLD HOLD VSS 2f $ wire estimate
