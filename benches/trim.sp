@@ -7,9 +7,9 @@ Stavra trim: power-up, code sweep in normal mode, on-chip search and shift-out
 .param vdd=1.8
 .param vforce=0.6
 .param period=10u
-.param dwell=10u
+.param dwell=15u
 .param t_sweep=100u
-.param t_test=427u
+.param t_test=587u
 .csparam vforce={vforce}
 
 * SUPPLY AND TESTER
@@ -47,10 +47,10 @@ cload vref 0 10p
 
 .control
 save v(vref) v(sdo) v(done) v(comp_en)
-tran 20n 625u 0 100n
+tran 20n 785u 0 100n
 
 * Normal-mode sweep, best code nearest the forced level
-let dwell = 10u
+let dwell = 15u
 let t_sweep = 100u
 let vref_code = vector(32)
 let code = 0
@@ -95,8 +95,8 @@ while bit < 5
   let found_code = 2 * found_code + (sdo_level gt 0.9)
   let bit = bit + 1
 end
-meas tran done_level find v(done) at=600u
-meas tran vref_final find v(vref) at=620u
+meas tran done_level find v(done) at=760u
+meas tran vref_final find v(vref) at=780u
 
 let vref_mv = vref_final * 1000
 let vref_untrimmed_mv = vref_code[16] * 1000

@@ -5,8 +5,6 @@ import sys
 TOP_UNITS = 63           # VX to VCORE
 BOTTOM_UNITS = 177       # plus one half unit, so 177.5 units
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=16"
-HOLD = "sky130_fd_pr__cap_mim_m3_1 w=30 l=21"
-HOLD_UNITS = 7
 NSW = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 PSW = "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42"
 NINV = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42"
@@ -43,15 +41,6 @@ w("* Two units in series beside a third make 2/3 of a unit, which stands for the
 w(f"XRS1 VCORE RS1 VSS {UNIT}")
 w(f"XRS2 RS1 T31 VSS {UNIT}")
 w(f"XRS3 VCORE T31 VSS {UNIT}")
-w("")
-
-w("* VCORE HOLD")
-w("* VCORE sits at about 190 kOhm, where the charge that the tree couples in from its rail and the")
-w("* core's kicks on VX would move it. 8.9 pF holds it through a supply step, and its level does")
-w("* not depend on the code.")
-for i in range(1, HOLD_UNITS + 1):
-    tail = " $ seven 1.28 pF units, top plate on VCORE" if i == 1 else ""
-    w(f"XCV{i} VCORE VSS {HOLD}{tail}")
 w("")
 
 w("* HALF-UNIT SEGMENTS")

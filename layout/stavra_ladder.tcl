@@ -24,7 +24,6 @@ proc centred {x y size} {
 proc mcon {x y} { centred $x $y 0.17; sky130::mcon_draw }
 proc via1 {x y} { centred $x $y 0.26; sky130::via1_draw }
 proc via2 {x y} { centred $x $y 0.28; sky130::via2_draw }
-proc via3 {x y} { centred $x $y 0.32; sky130::via3_draw }
 proc via12 {x y} { via1 $x $y; via2 $x $y }
 
 proc place {cell x y} {
@@ -56,7 +55,6 @@ device_cell stavra_ladder_switch_n sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.5 gua
 device_cell stavra_ladder_switch_p sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.5 guard 0 topc 1 botc 0}
 device_cell stavra_ladder_inverter_n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 0 topc 0 botc 1}
 device_cell stavra_ladder_inverter_p sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 guard 0 topc 1 botc 0}
-device_cell stavra_ladder_hold sky130_fd_pr__cap_mim_m3_1 {w 30 l 21}
 
 load stavra_ladder_flat_source
 box values 0 0 0 0
@@ -350,32 +348,11 @@ hwire metal3 [expr {[slot_x 84] - 0.2}] [expr {[slot_x 128.5] + 0.2}] $y_lane 0.
 vwire metal3 [slot_x 128.5] [head_y a top] $y_lane 0.4
 via12 [slot_x 128.5] [head_y a top]
 
-# VCORE HOLD
-# Seven MIM units in a row above row C. The generator centres its cell on the bottom plate
-# with the plate's contact strip, so the capacitor itself sits 0.73 um left of the origin.
-# Top plates drop to an m4 bus over the VCORE lane, and the bottom plates are merged in m3.
-set hold_bus $y_lane
-set hold_y [expr {$hold_bus + 12.5}]   ;# 1.6 um from the lane, above the 1.34 um MIM rule
-set hold_x {}
-for {set k 0} {$k < 7} {incr k} { lappend hold_x [expr {14.5 + 34.0 * $k}] }
-foreach x $hold_x {
-    place stavra_ladder_hold [expr {$x + 0.73}] $hold_y
-    vwire metal4 $x [expr {$hold_bus - 0.3}] [expr {$hold_y - 10.0}] 1.0
-}
-hwire metal4 [expr {[lindex $hold_x 0] - 0.5}] [expr {[lindex $hold_x end] + 0.5}] $hold_bus 0.6
-foreach x $hold_x {
-    if {$x > [slot_x 84] + 0.5 && $x < [slot_x 128.5] - 0.5} { via3 $x $hold_bus }
-}
-rect metal3 -2.3 [expr {$hold_y - 10.7}] [expr {[lindex $hold_x end] + 16.66}] [expr {$hold_y + 10.7}]
-
-# VSS: the bottom resistor's end, the dummies, the leaf row's substrate tap and the hold
-# capacitors' bottom plates
+# VSS: the bottom resistor's end, the dummies and the leaf row's substrate tap
 set y_lane [expr {$row_b + 11.0}]
 via1 [slot_x 85] [head_y c bottom]
 vwire metal2 [slot_x 85] $y_lane [head_y c bottom] 0.3
 hwire metal2 [expr {[slot_x -1] - 0.15}] [expr {[slot_x 85] + 0.15}] $y_lane 0.3
-vwire metal2 [slot_x -1] [head_y c top] [expr {$hold_y + 0.2}] 0.3
-via2 [slot_x -1] $hold_y
 foreach slot {-1 131} {
     set x [slot_x $slot]
     vwire metal2 $x [expr {$leaf(ptap) - 0.2}] [head_y c top] 0.3
