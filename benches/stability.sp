@@ -3,6 +3,9 @@ Stavra buffer loop gain with Tian's probe
 .include ../cells/stavra_buffer.spice
 .param vdd=1.8
 .param iload=0 cload=20p vtap=0.6
+* A bypass capacitor above 100 pF needs a series resistor. The datasheet's case runs with
+* --at cload=1n --at rser=1k.
+.param rser=1m
 .param t_step=20u t_stop=60u
 .csparam t_step={t_step}
 .csparam t_stop={t_stop}
@@ -10,7 +13,7 @@ Stavra buffer loop gain with Tian's probe
 VDD vdd 0 {vdd}
 
 * BIAS AND REFERENCE LOADS
-XBIAS vdd 0 ib_core ib_buf ib_comp stavra_bias
+XBIAS vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
 XLCORE ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLCOMP ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWBUF ib_buf 0 20f $ wire estimate, bias line across the macro
@@ -29,7 +32,8 @@ VPROBE inn out 0 ac 1
 IPROBE 0 out 0 ac 0
 
 * LOAD
-CLOAD out 0 {cload}
+RSER out load_cap {rser}
+CLOAD load_cap 0 {cload}
 ILOAD out 0 {iload}
 
 .control

@@ -46,39 +46,78 @@ XPLR PR ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 
 * OUTPUT HOLD
 * XPH holds X1 at VDD, and so XPO off, until a copy of the bias current has charged XCH.
-* XNH holds OUT low over the same time, because XPO conducts before XPH early in the ramp
-* and X1 rising with VDD would lift OUT through the Miller capacitor.
-XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, idle once HOLD reaches VDD
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF outweighs the coupling of HOLD to VDD
+* XNH holds OUT low over the same time, because XPO conducts before XPH early in the ramp.
+* XNI must release OUT before XPH releases X1. In the other order the first stage winds up
+* against the clamp and VREF overshoots by more than 100 % after a supply dip.
+XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, idle once HOLD reaches VDD
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 3 us of hold, longer than the decoupled bias lines take to settle
 XPH X1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not lvt, which leaks tens of nA into X1 at ff_hot
-XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so HOLD_B follows VDD early in the ramp
+XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so XNI pulls HOLD_B low while XPH still conducts
 XNI HOLD_B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XNH OUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps OUT below 0.3 V against XPO in a 1 us ramp
 
+* SUPPLY DIP DETECTOR
+* MEM keeps the supply level through a dip. Once VDD falls about a threshold below MEM, below
+* 0.6 V (ss_cold) to 1.0 V (ff_hot), XPD outruns XND and DET discharges HOLD, so the hold starts
+* again as at power-up. Nothing conducts while VDD is steady.
+XPM VDD MEM MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode with its well on MEM, so MEM cannot discharge into VDD
+XCM MEM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XPD DET VDD MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loses to XND with VDD at 1.2 V at ff_hot
+XND1 DET VDD DETN VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two long devices keep MEM up through 100 us at 0.5 V at ff_hot
+XND2 DETN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ w=0.42 stopped the ss_cold operating point at VDD = 0
+XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH within 1 us
+
 * OUTPUT STAGE
 XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot
-XNO1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six units for 3 uA
-XNO2 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO3 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO4 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO5 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNO6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO1 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ six units for 3 uA, weak inversion for the steepest rise on an overshoot
+XNO2 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNO3 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNO4 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNO5 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNO6 OUT NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* CLASS-AB SINK
+* The sink gates follow OUT through XCAB and rest at the level of the replica XNAR through
+* 2 MOhm. OUT is the regulated node, so neither the load nor VDD moves NAB. A drive from X1
+* reached 35 uA on a released load but carried VDD into the sinks (PSRR 13 dB at 6 MHz).
+XPAR NABR IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.13 uA
+XNAR NABR NABR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of a sink unit, so the six sinks carry 24 times its current
+XCAB NAB OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF against about 0.45 pF of sink gates
+XRAB1 NABR RAB1 VSS sky130_fd_pr__res_high_po w=0.35 l=250 $ eight units, 2 MOhm, about 7 us with XCAB
+XRAB2 RAB1 RAB2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB3 RAB2 RAB3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB4 RAB3 RAB4 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB5 RAB4 RAB5 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB6 RAB5 RAB6 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB7 RAB6 RAB7 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+XRAB8 RAB7 NAB VSS sky130_fd_pr__res_high_po w=0.35 l=250
 
 * COMPENSATION
-* RZ is about 2/gm of XPO at ss_cold (49 uS at 3 uA). A larger RZ lifts the loop gain
-* above the zero towards 1 at 100 uA and 1 pF, where it then loses its gain margin.
-XRZ X1 CZ VSS sky130_fd_pr__res_high_po w=0.69 l=85 $ 40 kOhm
-XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units, 7.3 pF in all
-XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Cc feeds FR, the source of XNCR (indirect compensation), which leaves X1 free to follow VDD.
+* XRD and XCD damp the local loop from OUT through Cc, XNCR and X1 back to XPO. Without them it
+* rings near 40 MHz at 1 pF and 100 uA. A larger XCD slows X1 and the load step.
+XCC1 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four units, 7.3 pF in all
+XCC2 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC3 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC4 FR OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRD X1 XD VSS sky130_fd_pr__res_high_po w=0.69 l=80 $ 38 kOhm
+XCD XD VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, gain margin 14 dB at ff_hot
+
+* BIAS DECOUPLING
+XCIB IB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCPC PCAS VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCNC NCAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * WIRE LOADS
 CWX1 X1 VSS 5f $ wire estimate
-CWCZ CZ VSS 3f $ wire estimate
+CWFR FR VSS 3f $ wire estimate
+CWNAB NAB VSS 2f $ wire estimate
+CWNABR NABR VSS 2f $ wire estimate
 CWOUT OUT VSS 10f $ wire estimate
 CWTAIL TAIL VSS 3f $ wire estimate
 CWHOLD HOLD VSS 2f $ wire estimate
 CWHOLDB HOLD_B VSS 2f $ wire estimate
+CWDET DET VSS 1f $ wire estimate
 
 .ends stavra_buffer
