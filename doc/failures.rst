@@ -509,9 +509,11 @@ the bias, buffer and comparator are schematics.
        slowed settling to 3.4 us to 4.3 us. The 30 uA stays open in
        signoff/pending.
      - 8
-   * - Dips of medium depth (0.8 V to 1.1 V for 10 us, 10 pF) overshoot 6 %
-       to 10.7 % at ss_cold and up to 6.2 % at tt and 5.9 % at ff_hot, on the
-       brownout bench with --at vdip (no row sets these depths)
+   * - Dips of medium depth (0.8 V to 1.1 V for 10 us, 10 pF) overshoot
+       1.9 % to 7.9 % at tt, 4.1 % to 9.0 % at ss_cold and 2.0 % to 21.8 %
+       at ff_hot, worst at 0.8 V (``signoff sim signoff/stavra.toml brownout
+       --corner tt,ss_cold,ff_hot --at vdip=0.8,0.9,1.0,1.1`` on the merged
+       circuit, no row sets these depths)
      - The bias keeps running, so the dip detector does not trip, or only
        pulses, and the loop pulls X1 down at full current while VREF droops
        20 mV to 60 mV. On the 1 us return X1 follows about 75 % of the rise,
