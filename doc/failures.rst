@@ -365,7 +365,13 @@ The benches supply_step, load_step, brownout and psrr_ac and the 100 pF cases
 of stability were first run on the circuit of commit d85e8b5, the signed-off
 first release, with ``signoff sim signoff/stavra.toml BENCH --corner
 tt,ss_cold,ff_hot``. The core and ladder are the extracted layouts there, and
-the bias, buffer and comparator are schematics.
+the bias, buffer and comparator are schematics. That is attempt 1 of each row
+below. Attempt 2, the first output stage merged with the bias and ladder
+supply paths, met every one of them at every corner (supply_step 1.6 mV to
+2.0 mV, load_step_settle 1.0 us to 1.5 us, brownout_overshoot at most 2.3 %,
+psrr_worst 30.5 dB to 32.6 dB). Attempt 3 is the circuit of the README's
+results: the second output stage, and the ladder without its VCORE
+capacitor.
 
 .. list-table::
    :header-rows: 1
