@@ -170,7 +170,7 @@ README's results.
        beta multiplier stops.
      - brownout (rows brownout_overshoot and brownout_settle, dips to 0.5 V
        and 1.2 V at every corner)
-     - not yet run
+     - run: brownout_overshoot 0.08 % to 1.8 % and brownout_settle at most 0.011 % at every corner. Dips of 0.8 V to 1.1 V, which no row sets, still overshoot up to 21.8 % (signoff/pending)
    * - R16
      - A 0.2 V supply step in 1 us moves VREF by about 115 mV at tt, because
        the Miller capacitor holds X1 to VREF and XPO's VSG takes the step.
@@ -180,7 +180,7 @@ README's results.
      - supply_step (row supply_step at most 6 mV, 1 pF and 20 pF), psrr_ac
        (row psrr_worst at least 20 dB from 10 Hz to 10 MHz), planted fault
        buffer_comp_to_x1
-     - not yet run
+     - run: supply_step 1.9 mV to 2.2 mV and psrr_worst 33.1 dB to 34.9 dB at every corner, and the planted fault is caught
    * - R17
      - A 0 to 100 uA load step in 100 ns with 20 pF moves VREF by about
        330 mV at tt and takes 5 us to 9 us to recover, because the Miller
@@ -191,14 +191,14 @@ README's results.
        30 uA while VREF is above its target.
      - load_step (row load_step_settle at most 5 us, 1 pF and 20 pF, peaks
        printed)
-     - not yet run
+     - run: load_step_settle 1.0 us to 1.5 us at every corner. The class-AB sink peaks at 17.9 uA to 25.8 uA, short of the plan's 30 uA (signoff/pending)
    * - R18
      - 100 pF on VREF leaves 40 deg of phase margin at tt, and 1 nF 14 deg.
      - serious
      - Stable to 100 pF at every corner, and the datasheet gives the series
        resistor for a larger capacitor.
      - stability at 100 pF (row buffer_pm_bypass at least 45 deg)
-     - not yet run
+     - run: 87 deg to 98 deg at 100 pF at every corner, and 70 deg at tt with 1 nF behind 1 kOhm
    * - R19
      - The model moves 0.15 mV under the supply step that moves the
        transistors about 115 mV, and has no brown-out threshold and no load
@@ -238,7 +238,7 @@ README's results.
        and X1.
      - stability (rows buffer_pm and buffer_gain_margin from 1 pF to 100 pF,
        small-step response printed)
-     - not yet run
+     - run: buffer_pm 94 deg to 98 deg and buffer_gain_margin 15.3 dB to 24.9 dB over every load and corner
    * - R23
      - With the damped output stage alone a 0.2 V step still moves VREF by
        12 mV to 15 mV, and the tap alone by 6 mV to 10 mV.
@@ -247,7 +247,7 @@ README's results.
        rails, an RC-filtered rail for the ladder's inverters, switch wells
        and code drivers, and a capacitor on VCORE.
      - supply_step, psrr_ac, supply_step_tap (printed)
-     - not yet run
+     - run: supply_step as under R16, and the tap's own move 1.8 mV to 2.0 mV (supply_step_tap, printed). The capacitor on VCORE was taken out again, because it made VX overshoot on a 1 ms supply ramp
    * - R24
      - A dip to 1.2 V leaves the bias running, so a hold that re-arms when
        the bias stops never fires, and VREF overshoots 5.3 % to 7.9 %.
@@ -255,7 +255,7 @@ README's results.
      - The hold re-arms below the level at which the bias stops, and the dip
        to 1.2 V is a supply step that the supply-path measures cover.
      - brownout at 1.2 V
-     - not yet run
+     - run: 1.1 % to 1.8 % after the dip to 1.2 V at every corner
    * - R25
      - The buffer draws 9.13 uA at tt, so a 5 uA standing output current
        would leave 0.1 uA of the 18 uA budget.
@@ -263,7 +263,7 @@ README's results.
      - The standing output current stays at 3 uA, and the buffer at or below
        10 uA.
      - idd (row idd_normal)
-     - not yet run
+     - run: idd_normal 15.89 uA at tt. The buffer draws 9.2 uA (scratch deck at tt)
    * - R26
      - With EN low and VGN at VSS the start-up pull-up stack draws 108 nA at
        tt against 50 nA for the whole part.
