@@ -280,6 +280,7 @@ README's results.
      - The trim bench times its reads from COMP_EN's and DONE's rise, as a
        tester does.
      - trim bench
-     - run at tt with TEST at 427 us and at 420 us, on a CLK rising edge:
-       COMP_EN rose at 450 us and 440 us, and both read code 16, the best
-       code. The other two phases and corners are not run.
+     - run at tt with TEST at 587 us, the bench's default since its sweep
+       dwells 15 us a code, and at 580 us, on a CLK rising edge: COMP_EN rose
+       at 610 us and 600 us, and both read code 16, the best code. The other
+       two phases and corners are not run.
