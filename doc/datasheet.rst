@@ -110,7 +110,7 @@ typical is tt. The corners are tt (1.8 V, 27 C), ss_cold (ss with high
 resistors and capacitors, 1.6 V, -20 C) and ff_hot (ff with low resistors
 and capacitors, 2.0 V, 85 C). Rows at 27 C run each corner's process and
 supply at 27 C. Unless a row says otherwise, its figures come from the
-clean-clone CI run of commit a8eaabf (``.ci/run``, which runs ``signoff run``
+clean-clone CI run of commit d70d2d0 (``.ci/run``, which runs ``signoff run``
 on signoff/stavra.toml and signoff/stavra_drawn.toml), on the extracted core
 and ladder with the bias, buffer and comparator as schematics.
 
@@ -127,9 +127,9 @@ and ladder with the bias, buffer and comparator as schematics.
      - bench
    * - VREF after the on-chip search
      - 27 C, VFORCE 600 mV
-     - 600.47
-     - 601.37
-     - 601.37
+     - 600.49
+     - 601.38
+     - 601.38
      - mV
      - trim
    * - searched code against the nearest code
@@ -141,9 +141,9 @@ and ladder with the bias, buffer and comparator as schematics.
      - trim
    * - VREF after the search, 10 mismatch samples
      - tt, 27 C
-     - 597.60
+     - 599.13
      -
-     - 602.82
+     - 601.58
      - mV
      - trim
    * - searched code against the nearest code, 10 mismatch samples
@@ -155,23 +155,23 @@ and ladder with the bias, buffer and comparator as schematics.
      - trim
    * - untrimmed VREF, code 16
      - 27 C
-     - 600.47
-     - 601.37
-     - 603.87
+     - 600.59
+     - 601.49
+     - 603.99
      - mV
      - trim
    * - untrimmed VREF, mismatch sigma
      - tt, 27 C, 10 samples
      -
-     - 6.56
+     - 7.80
      -
      - mV
      - trim
    * - trim range, code 0 to code 31
      - tt, 27 C
-     - 551.78
+     - 551.79
      -
-     - 647.95
+     - 647.87
      - mV
      - trim_transfer (curves run)
    * - trim step
@@ -183,9 +183,9 @@ and ladder with the bias, buffer and comparator as schematics.
      - trim_transfer (curves run)
    * - temperature coefficient, box method
      - -20 C to 85 C, searched at 27 C
-     - 25.28
-     - 25.28
-     - 37.56
+     - 25.37
+     - 25.37
+     - 37.78
      - ppm/C
      - tempco
    * - trimmed VREF over temperature
@@ -205,71 +205,120 @@ and ladder with the bias, buffer and comparator as schematics.
    * - DC supply rejection
      -
      - 59.43
-     - 60.86
-     - 61.05
+     - 60.80
+     - 60.90
      - dB
      - psrr
    * - supply rejection at 1 kHz
-     - 10 pF
-     - 41.5
-     - 43.5
-     - 45.6
-     - dB
-     - psrr_ac (curves run)
-   * - supply rejection, lowest from 10 Hz to 10 MHz
-     - 10 pF, near 300 kHz
-     - 0.92
-     - 1.17
-     - 1.27
+     - mid code, 1 pF and 20 pF
+     - 58.4
+     - 59.7
+     - 60.1
      - dB
      - psrr_ac (curves run)
    * - supply current, normal mode, no load
      - tt
      -
-     - 15.86
+     - 15.89
      -
      - uA
      - idd
    * - VREF error 50 us after a 10 us supply ramp
      - mid code, 10 pF
-     -
-     - 1.7e-5
-     - 1.7e-5
+     - 0.0076
+     - 0.012
+     - 0.018
      - %
      - startup
    * - VREF above its final value during and after the ramp
      - 10 us ramp, mid code, 10 pF
-     - 0
-     - 5.0e-5
-     - 5.0e-5
+     - 0.13
+     - 0.18
+     - 0.18
      - %
      - startup
    * - bias start time from the zero-current state
      - bias alone
-     - 1.21
-     - 1.44
-     - 2.05
+     - 0.75
+     - 1.38
+     - 4.44
      - us
      - bias_start (schematic)
    * - buffer phase margin, worst load
-     - 0 to 100 uA, 1 pF to 20 pF (worst at 20 pF, 0 uA)
-     - 70.2
-     - 72.8
-     - 75.5
+     - 0 to 100 uA, 1 pF to 20 pF
+     - 94.1
+     - 94.3
+     - 94.8
      - deg
      - stability (schematic)
    * - buffer unity-gain frequency at the worst load
-     - 20 pF, 0 uA
-     - 123
-     - 153
-     - 195
+     - 100 pF, 0 uA
+     - 128
+     - 163
+     - 208
      - kHz
      - stability (curves run, schematic)
+   * - VREF move on a 0.2 V supply step, 1 us edges, and back
+     - mid code, 1 pF and 20 pF, down and back at 2.0 V
+     - 1.88
+     - 1.99
+     - 2.24
+     - mV
+     - supply_step
+   * - settling to 1 % after a 0 to 100 uA load step, 100 ns edges
+     - worst edge, 1 pF and 20 pF
+     - 1.07
+     - 1.29
+     - 1.45
+     - us
+     - load_step
+   * - VREF drop on the load step, peak on its release
+     - 1 pF and 20 pF
+     - 71.8, 86.8
+     - 74.9, 98.4
+     - 74.9, 106.2
+     - mV
+     - load_step
+   * - VREF above its final value after a supply dip
+     - 10 us at 0.5 V or 1.2 V, 1 us edges, 10 pF
+     - 1.09
+     - 1.09
+     - 1.85
+     - %
+     - brownout
+   * - VREF error 50 us after the dip
+     - same
+     - 0.0061
+     - 0.0088
+     - 0.011
+     - %
+     - brownout
+   * - supply rejection, lowest from 10 Hz to 10 MHz
+     - mid code, 1 pF and 20 pF
+     - 33.10
+     - 33.47
+     - 33.65
+     - dB
+     - psrr_ac
+   * - buffer phase margin with 100 pF
+     - 0 and 100 uA
+     - 87.2
+     - 88.3
+     - 89.8
+     - deg
+     - stability (schematic)
+   * - buffer gain margin, worst load
+     - 0 to 100 uA, 1 pF to 100 pF
+     - 15.3
+     - 17.1
+     - 18.9
+     - dB
+     - stability (schematic)
    * - core amplifier A1 phase margin
      - with the ladder and R1, R2
-     - 56.6
-     - 61.0
-     - 64.5
+     - 56.5
+     - 60.9
+     - 64.4
      - deg
      - core_loop
    * - output noise density
@@ -282,13 +331,13 @@ and ladder with the bias, buffer and comparator as schematics.
    * - output noise, integrated
      - tt, 10 Hz to 10 MHz
      -
-     - 244
+     - 255
      -
      - uV rms
      - noise (curves run)
    * - model against transistors, trimmed VREF
      - -20 C to 85 C
-     - 0.098
+     - 0.102
      - 0.111
      - 0.111
      - mV
@@ -301,9 +350,9 @@ and ladder with the bias, buffer and comparator as schematics.
      - um2
      - drawn configuration
 
-Rows marked "curves run" come from ``make curves`` on commit 02bc914,
-whose circuit is the same as that of a8eaabf, with the same netlists. The
-mismatch samples and the noise are at tt alone.
+Rows marked "curves run" come from ``make curves`` on commit d70d2d0, the
+commit of the CI run, with the same netlists. The mismatch samples and the
+noise are at tt alone.
 
 The trim logic, from the same CI run:
 
@@ -367,63 +416,87 @@ Curves
    Trimmed VREF against temperature at the three corners, transistors
    (points) and model (dashed) from the model bench, each searched at 27 C.
    ``signoff sim doc/curves/stavra_curves.toml model --corner
-   tt,ss_cold,ff_hot`` on commit 02bc914, extracted core and ladder.
+   tt,ss_cold,ff_hot`` on commit d70d2d0, extracted core and ladder.
 
 .. figure:: stavra_vref_supply.png
 
    Trimmed VREF against supply from 1.6 V to 2.0 V at each corner's process
    and temperature. ``supply`` bench of the same configuration, commit
-   02bc914, extracted core and ladder.
+   d70d2d0, extracted core and ladder.
 
 .. figure:: stavra_trim_transfer.png
 
    VREF at each of the 32 codes at tt, 27 C, in normal mode.
-   ``trim_transfer`` bench, commit 02bc914, extracted core and ladder.
+   ``trim_transfer`` bench, commit d70d2d0, extracted core and ladder.
 
 .. figure:: stavra_startup.png
 
    VDD, VREF and the model's VREF for a 10 us supply ramp from 0 V, 10 pF
-   load, mid code. ``startup`` and ``model`` benches, commit 02bc914,
+   load, mid code. ``startup`` and ``model`` benches, commit d70d2d0,
    extracted core and ladder.
 
 .. figure:: stavra_buffer_loop.png
 
    Buffer loop gain and phase at the load of lowest phase margin at each
-   corner (20 pF, no load current). ``stability`` bench over 0, 10 and
-   100 uA and 1 pF and 20 pF, commit 02bc914, schematic bias and buffer.
+   corner (100 pF, no load current). ``stability`` bench over 0, 10 and
+   100 uA and 1 pF, 20 pF and 100 pF, commit d70d2d0, schematic bias and
+   buffer.
 
 .. figure:: stavra_psrr.png
 
-   Supply rejection at VREF from 10 Hz to 10 MHz in normal mode at the
-   trimmed code with 10 pF. ``psrr_ac`` bench, commit 02bc914, extracted core
-   and ladder.
+   Supply rejection at VREF from 10 Hz to 10 MHz in normal mode at mid code
+   with 1 pF and 20 pF. ``psrr_ac`` bench, commit d70d2d0, extracted core and
+   ladder.
+
+.. figure:: stavra_supply_step.png
+
+   VDD and the change of VREF through a 0.2 V supply step with 1 us edges
+   and back (down and back at ff_hot), mid code, 1 pF and 20 pF.
+   ``supply_step`` bench, commit d70d2d0, extracted core and ladder.
+
+.. figure:: stavra_load_step.png
+
+   VREF through a 0 to 100 uA load step with 100 ns edges and its release,
+   mid code, 1 pF and 20 pF. ``load_step`` bench, commit d70d2d0, extracted
+   core and ladder.
 
 .. figure:: stavra_noise.png
 
    Output noise density at VREF at tt in normal mode, from .noise.
-   ``noise`` bench, commit 02bc914, extracted core and ladder.
+   ``noise`` bench, commit d70d2d0, extracted core and ladder.
 
-Two curves show what no row of the specification sets, and the start-up
-curve shows more than its rows.
+The curves show more than the rows set.
 
-- Supply rejection is 59 dB to 61 dB up to about 100 Hz and falls steadily
-  above that, to 3.7 dB to 6.7 dB at 100 kHz and a lowest of
-  0.9 dB to 1.3 dB near 300 kHz, where the buffer loop (123 kHz to 195 kHz
-  unity gain) no longer holds VREF. Ripple on VDD in that band reaches VREF
-  almost whole. The rejection rises again to 22 dB to 24 dB at 10 MHz. A load
-  that needs a quiet reference in that band must filter VREF or VDD.
-- The noise is 7.1 uV/rtHz at 10 Hz, 1.08 uV/rtHz at 1 kHz and 359 nV/rtHz at
-  100 kHz, 244 uV rms from 10 Hz to 10 MHz. The largest contributors are the
-  beta multiplier's nfet_01v8 xbias.xn1 (106 uV rms, 18.7 % of the noise
-  power), the buffer's bias diode xbuffer.xnb (55 uV, 5.1 %), and the bias
-  devices xbias.xo2 (52 uV, 4.5 %), xbias.xp2 (49 uV, 4.0 %) and xbias.xp1
-  (48 uV, 3.9 %). The poly resistors make 90 uV rms. These figures are from
-  .noise in normal mode, where nothing is clocked.
+- Supply rejection is 58 dB to 61 dB up to about 1 kHz and falls to 38 dB
+  to 40 dB at 100 kHz. The lowest, 33.1 dB to 34.9 dB, lies between 1.6 MHz
+  and 8.9 MHz, where the output stage alone holds VREF. With 20 pF the
+  rejection rises again to 53 dB to 54 dB at 10 MHz, with 1 pF it stays near
+  34 dB.
+- A 0.2 V supply step moves VREF by about 2 mV at the edge, and VREF then
+  sits 0.2 mV off for the 100 us of the step, which is the DC rejection.
+- On a 100 uA load step VREF falls 72 mV to 75 mV and is back within 1 % in
+  1.0 us to 1.5 us. On the release it rises 87 mV to 106 mV, because the
+  class-AB sink reaches only 18 uA to 26 uA against the output device's
+  fall, and is back within 1 % in 0.8 us to 1.0 us.
+- The noise is 7.1 uV/rtHz at 10 Hz, 1.08 uV/rtHz at 1 kHz and 311 nV/rtHz at
+  100 kHz, 255 uV rms from 10 Hz to 10 MHz. The largest contributors are
+  the buffer's bias diode xbuffer.xnb (79 uV rms, 9.7 % of the noise power),
+  its cascode xbuffer.xncr (73 uV, 8.2 %), its cascode bias diode
+  xbuffer.xnc (64 uV, 6.3 %) and the folded sinks xbuffer.xnl1 and
+  xbuffer.xnl2 (62 uV, 6.0 % each). The poly resistors make 78 uV rms.
+  These figures are from .noise in normal mode, where nothing is clocked.
 - During the supply ramp, before the buffer's hold stage can act, VREF
-  follows part of VDD to 0.14 V to 0.29 V and falls back to 0 V. It then
-  rises with the bias and settles without overshoot. The model leaves this
-  bump out and releases VREF up to about 1 us early, because it models the
-  bias and buffer and not the core's own start-up.
+  follows part of VDD and falls back to 0 V. It then rises with the bias and
+  settles with at most 0.18 % of overshoot. The model leaves this bump out,
+  because it models the bias and buffer and not the core's own start-up.
+
+A bypass capacitor above 100 pF must sit behind a series resistor. With
+1 nF behind 1 kOhm the buffer keeps 69 deg to 94 deg of phase margin and
+32 dB to 46 dB of gain margin over 0 to 100 uA at every corner, against
+48 deg to 51 deg with no load and 1 nF alone (``signoff sim
+signoff/stavra.toml stability --corner tt,ss_cold,ff_hot --at cload=1n --at
+rser=1k,1m --at iload=0,10u,100u`` on commit d70d2d0, schematic bias and
+buffer).
 
 Layout
 ------
@@ -453,7 +526,7 @@ first-order step of time constant SETTLE_TAU that SLEW_RATE limits. The model
 bench fits each parameter from block runs at its own corner (bias, core and
 ladder for VX, bias and buffer for the offset and the start-up) and compares
 the model with the whole circuit's trimmed VREF over 13 temperatures. The
-fits of the CI run of commit a8eaabf, on the extracted core and ladder:
+fits of the CI run of commit d70d2d0, on the extracted core and ladder:
 
 .. list-table::
    :header-rows: 1
@@ -484,34 +557,34 @@ fits of the CI run of commit a8eaabf, on the extracted core and ladder:
      - 1.06
      - mV/V
    * - OFFSET_27
-     - -0.0002
-     - -0.0081
-     - 0.0056
+     - 0.0100
+     - -0.0078
+     - 0.0308
      - mV
    * - OFFSET_SLOPE
-     - -0.36
-     - -0.31
+     - -0.48
      - -0.47
+     - -0.36
      - uV/C
    * - VDD_START
-     - 1.408
-     - 1.439
-     - 1.383
+     - 1.369
+     - 1.416
+     - 1.243
      - V
    * - BIAS_DELAY
-     - 5.52
-     - 9.74
-     - 3.07
+     - 6.55
+     - 11.73
+     - 4.55
      - us
    * - SLEW_RATE
-     - 0.214
-     - 0.157
-     - 0.305
+     - 0.147
+     - 0.109
+     - 0.229
      - V/us
    * - SETTLE_TAU
-     - 0.86
-     - 1.15
-     - 0.62
+     - 1.07
+     - 1.39
+     - 0.83
      - us
    * - searched code
      - 16
@@ -521,17 +594,18 @@ fits of the CI run of commit a8eaabf, on the extracted core and ladder:
    * - largest model error, at -20 C
      - 0.111
      - 0.103
-     - 0.098
+     - 0.102
      - mV
    * - model's VREF within 1 % after the end of a 10 us ramp
-     - 8.2
-     - 15.3
-     - 3.4
+     - 10.6
+     - 19.2
+     - 5.4
      - us
 
 The error is largest at -20 C, where the quadratic fit departs most from
-the simulated VX. At tt that departure is 0.08 mV of the 0.11 mV, read from
-the run's model_core.log and model_points.dat. The planted fault core_resistor_size (R2 of the core entered
+the simulated VX. At tt that departure was 0.08 mV of the 0.11 mV in the CI
+run of commit a8eaabf, read from its model_core.log and model_points.dat. The
+core and ladder have not changed since, and the fits of VX are the same. The planted fault core_resistor_size (R2 of the core entered
 and drawn with 8 units in place of 18) moves the fitted VX_27 at tt from
 845.3 mV to 697.1 mV and VX_SLOPE from -10 uV/C to -320 uV/C, and tempco
 then reads 421 ppm/C to 470 ppm/C (``signoff sim signoff/stavra.toml tempco
@@ -544,7 +618,8 @@ Trim transfer on the model
 ``make transfer`` on commit a8eaabf fits the model at the three corners and
 runs it at every code, at 23 temperatures from -20 C to 85 C and at 1.6 V,
 1.8 V and 2.0 V (benches/transfer.py, written to build/transfer). At supplies
-other than the corner's own the level is extrapolated by VX_SUPPLY.
+other than the corner's own the level is extrapolated by VX_SUPPLY. The transfer was not run again on the second output stage, whose fitted
+offset differs from that of a8eaabf by at most 0.03 mV.
 
 .. list-table::
    :header-rows: 1
@@ -583,13 +658,19 @@ exactly equal. The drawn ladder's largest step error is 2.0e-4 LSB
 Limits of this release
 ----------------------
 
-- Supply rejection falls to about 1 dB near 300 kHz (see the curve). No row
-  of the specification sets it.
-- The output noise is 244 uV rms from 10 Hz to 10 MHz. No row sets it.
-- The mismatch sigma of the untrimmed level, 6.56 mV from ten samples in the
+- Dips of VDD to 0.8 V to 1.1 V for 10 us, which no row sets, overshoot up
+  to 7.9 % at tt, 9.0 % at ss_cold and 21.8 % at ff_hot (0.8 V), because the
+  bias keeps running and the dip detector does not trip. Dips to 0.5 V and
+  1.2 V stay within 1.9 % (``signoff sim signoff/stavra.toml brownout
+  --corner tt,ss_cold,ff_hot --at vdip=0.8,0.9,1.0,1.1`` on commit d70d2d0).
+- The class-AB sink reaches 18 uA to 26 uA on a released 100 uA load, not
+  the 30 uA planned, so VREF rises 87 mV to 106 mV for about 1 us on the
+  release.
+- The output noise is 255 uV rms from 10 Hz to 10 MHz. No row sets it.
+- The mismatch sigma of the untrimmed level, 7.80 mV from ten samples in the
   CI run, is above the plan's budget of 1 % of VCORE (6 mV at VREF). Every
-  sample still trims to 597.6 mV to 602.8 mV within 1 LSB. Ten samples fix
+  sample still trims to 599.1 mV to 601.6 mV within 1 LSB. Ten samples fix
   sigma only to about 40 %, and an earlier 30-sample run on the circuit
   before the common-centroid mirror gave 8.99 mV.
 - The model leaves out the start-up bump during the ramp and the core's own
-  start-up.
+  start-up, and has no supply-step or load term yet.

@@ -151,7 +151,7 @@ def worst_loops(runs):
         margins = {}
         for cload, iload in LOADS:
             folder = run_folder(runs, "stability", f"{corner}_cload_{cload}_iload_{iload}")
-            margins[(cload, iload)] = figures_of(folder / "run.log", ["pm_deg"])["pm_deg"][-1]
+            margins[(cload, iload)] = figures_of(folder / "post.log", ["pm_deg"])["pm_deg"][-1]
         cload, iload = lowest(margins)
         folder = run_folder(runs, "stability", f"{corner}_cload_{cload}_iload_{iload}")
         frequency, gain_db, _, phase_deg = columns_of(folder / "loop_gain.dat", 4)
@@ -318,7 +318,8 @@ def plot_loop(loops, note):
 def plot_psrr(curves, note):
     figure, panel = axes()
     for label, (frequency, psrr_db) in curves.items():
-        panel.semilogx(frequency, psrr_db, label=label, color=COLOURS[label.split(",")[0]])
+        panel.semilogx(frequency, psrr_db, label=label, color=COLOURS[label.split(",")[0]],
+                       linestyle=":" if " 1 pF" in label else "-")
     panel.set_xlabel("frequency (Hz)")
     panel.set_ylabel("supply rejection (dB)")
     panel.grid(alpha=0.3, which="both")
