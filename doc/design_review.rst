@@ -143,8 +143,10 @@ README's results.
      - None in this release. The datasheet plots PSRR against frequency at
        the three corners.
      - datasheet PSRR curve (psrr_ac bench of doc/curves/stavra_curves.toml)
-     - run: ``make curves`` on commit 02bc914, 0.9 dB to 1.3 dB at worst near
-       300 kHz, in doc/datasheet.rst
+     - run: ``make curves`` on commit 02bc914 gave 0.9 dB to 1.3 dB at worst
+       near 300 kHz. The second release's output stage and supply paths
+       raise the lowest to 33.1 dB to 34.9 dB (row psrr_worst), in
+       doc/datasheet.rst
    * - R13
      - Output noise is about 1.1 uV/rtHz at 1 kHz and 246 uV rms from 10 Hz
        to 10 MHz at tt, from .noise in normal mode. No row sets it.
@@ -152,8 +154,8 @@ README's results.
      - None in this release. The datasheet gives the density, the integrated
        figure and the largest contributors.
      - datasheet noise curve (noise bench of doc/curves/stavra_curves.toml)
-     - run: ``make curves`` on commit 02bc914, 1.08 uV/rtHz at 1 kHz and
-       244 uV rms at tt, contributors in doc/datasheet.rst
+     - run: ``make curves`` on commit d70d2d0, 1.08 uV/rtHz at 1 kHz and
+       255 uV rms at tt, contributors in doc/datasheet.rst
    * - R14
      - doc/failures.rst named temporary folders of the machine that ran it.
      - minor
