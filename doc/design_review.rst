@@ -108,7 +108,7 @@ README's results.
      - minor
      - Every transient sets its maximum step, and each fault is aimed at a
        short bench. The best code comes from a normal-mode sweep of the 32
-       codes, 10 us each, inside the trim transient. The plan's 32 operating
+       codes, 15 us each (10 us before the filtered rail), inside the trim transient. The plan's 32 operating
        points were not possible because d_cosim does not evaluate in an
        operating point.
      - CI run time, recorded in the README
