@@ -544,3 +544,23 @@ capacitor.
        first release. The tap then moves 1.8 mV to 2.0 mV on the supply step
        of supply_step_tap, against its 2 mV share.
      - 1
+   * - trim at tt read a code error of 1 LSB on the merged circuit (found 16,
+       best 15, helper's run of the trim bench)
+     - The normal-mode sweep read VREF 9.8 us after each code change, while
+       the filtered rail was still recovering from the change, so the
+       reference sweep, not the search, picked the wrong best code.
+     - The sweep dwells 15 us a code, as long as the search gives a trial
+       before its decision. Code error 0 at every corner in the CI run.
+     - 1
+   * - The first signoff run on the merged circuit failed its spec check
+       with every edge row met
+     - The edge rows still stood in signoff/pending, and signoff fails a
+       pending row under which nothing fails.
+     - The rows were taken off the list.
+     - 1
+   * - ``make curves`` stopped at the plot: no pm_deg in the stability run's
+       run.log
+     - The margins moved from the deck's .control block to
+       benches/edge_figures.py, which prints into post.log.
+     - doc/plot_curves.py reads post.log.
+     - 1
