@@ -5,7 +5,8 @@ bias_start
 .option method=gear
 
 VDD vdd 0 {vdd}
-XDUT vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
+ren vdd pin_en 50
+XDUT vdd 0 ib_core ib_buf ib_comp vdd_filtered pin_en stavra_bias
 
 * BLOCK REFERENCE LOADS
 VMCORE vdd sc 0

@@ -18,6 +18,7 @@ Stavra brown-out: VREF after VDD dips for 10 us with 1 us edges
 * VDD reaches the dip level 1 us after t_dip, stays 10 us, and is back 12 us after t_dip.
 vsupply vdd_src 0 pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip+1u} {vdip} {t_dip+11u} {vdip} {t_dip+12u} {vdd})
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
 rforce force_src vforce 1k
 vlow low_src 0 0
@@ -25,9 +26,9 @@ rlow low_src pin_low 50
 rhigh vdd_src pin_high 50
 
 * DEVICE UNDER TEST
-xlogic pin_low pin_high pin_low pin_high pin_low pin_low pin_low pin_low comp
+xlogic pin_low pin_high pin_low pin_high pin_low pin_low pin_low pin_low comp pin_en
 + code4 code3 code2 code1 code0 half comp_en sdo done stavra_logic
-xanalog vdd 0 vref vforce pin_low comp_en code4 code3 code2 code1 code0 half comp stavra_analog
+xanalog vdd 0 vref vforce pin_low comp_en code4 code3 code2 code1 code0 half comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 {cload}
 

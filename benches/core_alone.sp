@@ -31,9 +31,10 @@ xr16 n15 bottom sub sky130_fd_pr__res_high_po w=1.41 l=16
 
 * SUPPLY
 vsupply vdd 0 {vdd}
+ren vdd pin_en 50
 
 * DEVICE UNDER TEST
-xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered pin_en stavra_bias
 xcore vdd 0 ib_core vx vx stavra_core
 
 * LADDER RESISTANCE

@@ -9,9 +9,10 @@ Stavra core_loop: loop gain of A1 with its ladder and resistor load
 
 * SUPPLY
 vsupply vdd 0 {vdd}
+ren vdd pin_en 50
 
 * DEVICE UNDER TEST
-xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered pin_en stavra_bias
 xcore vdd 0 ib_core vx fb stavra_core
 xladder vdd_filtered 0 vx vtap code4 code3 code2 code1 code0 half stavra_ladder
 

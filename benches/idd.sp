@@ -11,6 +11,7 @@ Stavra supply current in normal mode with no load
 * Normal mode: TEST and CLK low, TRIM at mid code, VFORCE left at the tester level.
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
 rforce force_src vforce 1k
 vlow low_src 0 0
@@ -19,9 +20,9 @@ vhigh high_src 0 pwl(0 0 10u {vdd})
 rhigh high_src pin_high 50
 
 * DEVICE UNDER TEST
-xlogic pin_low pin_high pin_low pin_high pin_low pin_low pin_low pin_low comp
+xlogic pin_low pin_high pin_low pin_high pin_low pin_low pin_low pin_low comp pin_en
 + code4 code3 code2 code1 code0 half comp_en sdo done stavra_logic
-xanalog vdd 0 vref vforce pin_low comp_en code4 code3 code2 code1 code0 half comp stavra_analog
+xanalog vdd 0 vref vforce pin_low comp_en code4 code3 code2 code1 code0 half comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 
 .control

@@ -18,6 +18,7 @@ Stavra load step: VREF through a 0 to 100 uA load step with 100 ns edges, and ba
 * The code drivers take TRIM straight from the pins at mid code, because no search runs here.
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
 rforce force_src vforce 1k
 vlow low_src 0 0
@@ -26,7 +27,7 @@ rhigh vdd_src pin_high 50
 
 * DEVICE UNDER TEST
 xanalog vdd 0 vref vforce pin_low pin_low pin_high pin_low pin_low pin_low pin_low
-+ pin_low comp stavra_analog
++ pin_low comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 {cload}
 

@@ -12,6 +12,7 @@ module stavra_trim_reset_tb;
   logic       test;
   logic [4:0] trim;
   logic       comp;
+  logic       en = 1'b1;
   logic [4:0] code;
   logic       half;
   logic       comp_en;
@@ -22,7 +23,7 @@ module stavra_trim_reset_tb;
   int         unknown_outputs = 0;
   bit         clock_running = 1'b0;
 
-  stavra_trim dut (.clk(clk), .rst_n(rst_n), .test(test), .trim(trim), .comp(comp),
+  stavra_trim dut (.clk(clk), .rst_n(rst_n), .test(test), .trim(trim), .comp(comp), .en(en),
                    .code(code), .half(half), .comp_en(comp_en), .sdo(sdo), .done(done));
 
   assign outputs = {code, half, comp_en, sdo, done};

@@ -12,6 +12,7 @@ module stavra_trim_tb;
   logic       test = 1'b0;
   logic [4:0] trim = 5'd0;
   logic       comp = 1'b0;
+  logic       en = 1'b1;
   logic [4:0] code;
   logic       half;
   logic       comp_en;
@@ -26,7 +27,7 @@ module stavra_trim_tb;
   int         failures = 0;
   int         cases = 0;
 
-  stavra_trim dut (.clk(clk), .rst_n(rst_n), .test(test), .trim(trim), .comp(comp),
+  stavra_trim dut (.clk(clk), .rst_n(rst_n), .test(test), .trim(trim), .comp(comp), .en(en),
                    .code(code), .half(half), .comp_en(comp_en), .sdo(sdo), .done(done));
 
   stavra_model model (.vdd(vdd), .temp(temp), .code(code), .half(half), .vref(vref));

@@ -2,6 +2,9 @@
 * The input comes from a 0.6 V source through about the tap's own source resistance.
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
+vvx vx_src 0 0.845
+rvx vx_src vx 10k
 vtap_src tap_src 0 0.6
 rtap tap_src vtap 250k
 vlow low_src 0 0
@@ -10,13 +13,13 @@ vforce_src force_src 0 0.6
 rforce force_src vforce 1k
 
 * BIAS AND BUFFER
-xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
-xbuffer vdd 0 ib_buf vtap vref vref stavra_buffer
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered pin_en stavra_bias
+xbuffer vdd 0 ib_buf vtap vref vref vx pin_en vdd_ok stavra_buffer
 
 * LOADS
 * The core's reference diode on its bias line, and the comparator off on VREF
 xref_core ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcomp vdd 0 ib_comp vforce vref pin_low pin_low comp stavra_comparator
+xcomp vdd 0 ib_comp vforce vref pin_low pin_low comp pin_en stavra_comparator
 cload vref 0 10p
 
 .control

@@ -2,6 +2,7 @@
 * The ladder sits at code 16 with the full tap selected. VX does not depend on the code.
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vhigh high_src 0 {vdd}
 rhigh high_src code_high 50
 vlow low_src 0 0
@@ -10,13 +11,13 @@ vforce_src force_src 0 0.6
 rforce force_src vforce 1k
 
 * BIAS, CORE AND LADDER
-xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered pin_en stavra_bias
 xcore vdd 0 ib_core vx vx stavra_core
 xladder vdd_filtered 0 vx vtap code_high code_low code_low code_low code_low code_low stavra_ladder
 
 * NEXT STAGES
-xbuffer vdd 0 ib_buf vtap vref vref stavra_buffer
-xcomp vdd 0 ib_comp vforce vref code_low code_low comp stavra_comparator
+xbuffer vdd 0 ib_buf vtap vref vref vx pin_en vdd_ok stavra_buffer
+xcomp vdd 0 ib_comp vforce vref code_low code_low comp pin_en stavra_comparator
 cload vref 0 10p
 
 .control

@@ -3,8 +3,14 @@
 * and the bias delay separate.
 vsupply_a vdd_src_a 0 pwl(0 0 10u {vdd})
 rsupply_a vdd_src_a vdd_a 1
+ren_a vdd_src_a pin_en_a 50
+vvx_a vx_src_a 0 pwl(0 0 10u 0.845)
+rvx_a vx_src_a vx_a 10k
 vsupply_b vdd_src_b 0 pwl(0 0 40u {vdd})
 rsupply_b vdd_src_b vdd_b 1
+ren_b vdd_src_b pin_en_b 50
+vvx_b vx_src_b 0 pwl(0 0 40u 0.845)
+rvx_b vx_src_b vx_b 10k
 vtap_src tap_src 0 0.6
 rtap_a tap_src vtap_a 250k
 rtap_b tap_src vtap_b 250k
@@ -14,17 +20,17 @@ vforce_src force_src 0 0.6
 rforce force_src vforce 1k
 
 * BIAS AND BUFFER, 10 US RAMP
-xbias_a vdd_a 0 ib_core_a ib_buf_a ib_comp_a vdd_filtered_a stavra_bias
-xbuffer_a vdd_a 0 ib_buf_a vtap_a vref_a vref_a stavra_buffer
+xbias_a vdd_a 0 ib_core_a ib_buf_a ib_comp_a vdd_filtered_a pin_en_a stavra_bias
+xbuffer_a vdd_a 0 ib_buf_a vtap_a vref_a vref_a vx_a pin_en_a vdd_ok_a stavra_buffer
 xref_core_a ib_core_a ib_core_a vdd_a vdd_a sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcomp_a vdd_a 0 ib_comp_a vforce vref_a pin_low pin_low comp_a stavra_comparator
+xcomp_a vdd_a 0 ib_comp_a vforce vref_a pin_low pin_low comp_a pin_en_a stavra_comparator
 cload_a vref_a 0 10p
 
 * BIAS AND BUFFER, 40 US RAMP
-xbias_b vdd_b 0 ib_core_b ib_buf_b ib_comp_b vdd_filtered_b stavra_bias
-xbuffer_b vdd_b 0 ib_buf_b vtap_b vref_b vref_b stavra_buffer
+xbias_b vdd_b 0 ib_core_b ib_buf_b ib_comp_b vdd_filtered_b pin_en_b stavra_bias
+xbuffer_b vdd_b 0 ib_buf_b vtap_b vref_b vref_b vx_b pin_en_b vdd_ok_b stavra_buffer
 xref_core_b ib_core_b ib_core_b vdd_b vdd_b sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcomp_b vdd_b 0 ib_comp_b vforce vref_b pin_low pin_low comp_b stavra_comparator
+xcomp_b vdd_b 0 ib_comp_b vforce vref_b pin_low pin_low comp_b pin_en_b stavra_comparator
 cload_b vref_b 0 10p
 
 .control

@@ -11,6 +11,7 @@ Stavra DC supply rejection at VREF in normal mode
 * TRIM levels straight from the pins. CODE follows TRIM combinationally in normal mode.
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
 rforce force_src vforce 1k
 vcode4 code4_src 0 {vdd}
@@ -20,7 +21,7 @@ rcode_low code_low_src code_low 50
 
 * DEVICE UNDER TEST
 xanalog vdd 0 vref vforce code_low code_low code4 code_low code_low code_low code_low
-+ code_low comp stavra_analog
++ code_low comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 10p
 

@@ -12,6 +12,7 @@ Stavra supply rejection from 10 Hz to 10 MHz at mid code
 * d_cosim does not evaluate in an operating point, so the code drivers take TRIM from the pins.
 vsupply vdd_src 0 dc {vdd} ac 1
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
 rforce force_src vforce 1k
 vlow low_src 0 0
@@ -20,7 +21,7 @@ rhigh vdd_src pin_high 50
 
 * DEVICE UNDER TEST
 xanalog vdd 0 vref vforce pin_low pin_low pin_high pin_low pin_low pin_low pin_low
-+ pin_low comp stavra_analog
++ pin_low comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 {cload}
 

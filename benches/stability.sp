@@ -11,9 +11,12 @@ Stavra buffer loop gain with Tian's probe
 .csparam t_stop={t_stop}
 
 VDD vdd 0 {vdd}
+ren vdd pin_en 50
+vvx vx_src 0 0.845
+rvx vx_src vx 10k
 
 * BIAS AND REFERENCE LOADS
-XBIAS vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
+XBIAS vdd 0 ib_core ib_buf ib_comp vdd_filtered pin_en stavra_bias
 XLCORE ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLCOMP ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWBUF ib_buf 0 20f $ wire estimate, bias line across the macro
@@ -27,7 +30,7 @@ CWTAP inp 0 10f $ wire estimate
 
 * BUFFER AND PROBE
 * VPROBE and IPROBE carry no DC, so they leave the operating point untouched.
-XDUT vdd 0 ib_buf inp inn out stavra_buffer
+XDUT vdd 0 ib_buf inp inn out vx pin_en vdd_ok stavra_buffer
 VPROBE inn out 0 ac 1
 IPROBE 0 out 0 ac 0
 

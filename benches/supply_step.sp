@@ -22,6 +22,7 @@ Stavra supply step: VREF through a 0.2 V step of VDD with 1 us edges, and back
 * TRIM sits at mid code, TEST and CLK stay low.
 vsupply vdd_src 0 pwl(0 0 10u {vdd} {t_away} {vdd} {t_away+1u} {vdd+vstep} {t_back} {vdd+vstep} {t_back+1u} {vdd})
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
 rforce force_src vforce 1k
 vlow low_src 0 0
@@ -29,9 +30,9 @@ rlow low_src pin_low 50
 rhigh vdd_src pin_high 50
 
 * DEVICE UNDER TEST
-xlogic pin_low pin_high pin_low pin_high pin_low pin_low pin_low pin_low comp
+xlogic pin_low pin_high pin_low pin_high pin_low pin_low pin_low pin_low comp pin_en
 + code4 code3 code2 code1 code0 half comp_en sdo done stavra_logic
-xanalog vdd 0 vref vforce pin_low comp_en code4 code3 code2 code1 code0 half comp stavra_analog
+xanalog vdd 0 vref vforce pin_low comp_en code4 code3 code2 code1 code0 half comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 {cload}
 

@@ -15,9 +15,10 @@ Stavra supply_step_tap: ladder tap and VX against a 0.2 V supply step, bias, cor
 .csparam t_stop={t_stop}
 vsupply vdd_src 0 pwl(0 {vdd} {t_away} {vdd} {t_away+1u} {vdd + step} {t_back} {vdd + step} {t_back+1u} {vdd})
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 
 * DEVICE UNDER TEST
-xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered stavra_bias
+xbias vdd 0 ib_core ib_buf ib_comp vdd_filtered pin_en stavra_bias
 xcore vdd 0 ib_core vx vx stavra_core
 xladder vdd_filtered 0 vx vtap code4 code3 code2 code1 code0 half stavra_ladder
 cw_vx vx 0 20f $ wire estimate

@@ -2,6 +2,7 @@
 * The fused TRIM levels come from the supply, so the high pins follow the sweep.
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 0.6
 rforce force_src vforce 1k
 vlow low_src 0 0
@@ -9,7 +10,7 @@ rlow low_src pin_low 50
 @CODE_PINS@
 
 * DEVICE UNDER TEST
-xanalog vdd 0 vref vforce pin_low pin_low code4 code3 code2 code1 code0 pin_low comp stavra_analog
+xanalog vdd 0 vref vforce pin_low pin_low code4 code3 code2 code1 code0 pin_low comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 10p
 

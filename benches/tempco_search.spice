@@ -5,6 +5,7 @@
 * SUPPLY AND TESTER
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
 rforce force_src vforce 1k
 cforce vforce 0 2p
@@ -18,9 +19,9 @@ vlow low_src 0 0
 rlow low_src pin_low 50
 
 * DEVICE UNDER TEST
-xlogic clk rst_n test pin_low pin_low pin_low pin_low pin_low comp
+xlogic clk rst_n test pin_low pin_low pin_low pin_low pin_low comp pin_en
 + code4 code3 code2 code1 code0 half comp_en sdo done stavra_logic
-xanalog vdd 0 vref vforce clk comp_en code4 code3 code2 code1 code0 half comp stavra_analog
+xanalog vdd 0 vref vforce clk comp_en code4 code3 code2 code1 code0 half comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 10p
 

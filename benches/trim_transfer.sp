@@ -10,6 +10,7 @@ Stavra trim transfer: VREF at every code in normal mode
 * TRIM levels straight from the pins, which CODE follows in normal mode.
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
+ren vdd_src pin_en 50
 vforce_src force_src 0 0.6
 rforce force_src vforce 1k
 vtrim4 trim4_src 0 0
@@ -26,7 +27,7 @@ vlow low_src 0 0
 rlow low_src pin_low 50
 
 * DEVICE UNDER TEST
-xanalog vdd 0 vref vforce pin_low pin_low code4 code3 code2 code1 code0 pin_low comp stavra_analog
+xanalog vdd 0 vref vforce pin_low pin_low code4 code3 code2 code1 code0 pin_low comp pin_en stavra_analog
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 10p
 

@@ -5,20 +5,20 @@
 .include stavra_buffer.spice
 .include stavra_comparator.spice
 
-.subckt stavra_analog VDD VSS VREF VFORCE CLK COMP_EN CODE4 CODE3 CODE2 CODE1 CODE0 HALF COMP
+.subckt stavra_analog VDD VSS VREF VFORCE CLK COMP_EN CODE4 CODE3 CODE2 CODE1 CODE0 HALF COMP EN
 
 * BIAS AND CORE
 * The ladder's VDD port feeds only its inverters and switch wells, so it takes the bias's
 * filtered rail. A 0.2 V supply edge on them moved the tap by 9 mV.
-xbias VDD VSS ib_core ib_buf ib_comp vdd_filtered stavra_bias
+xbias VDD VSS ib_core ib_buf ib_comp vdd_filtered EN stavra_bias
 xcore VDD VSS ib_core vx vx stavra_core
 xladder vdd_filtered VSS vx vtap code4_b code3_b code2_b code1_b code0_b half_b stavra_ladder
 
 * OUTPUT BUFFER
-xbuffer VDD VSS ib_buf vtap VREF VREF stavra_buffer
+xbuffer VDD VSS ib_buf vtap VREF VREF vx EN vdd_ok stavra_buffer
 
 * TRIM COMPARATOR
-xcomp VDD VSS ib_comp VFORCE VREF clk_b comp_en_b COMP stavra_comparator
+xcomp VDD VSS ib_comp VFORCE VREF clk_b comp_en_b COMP EN stavra_comparator
 
 * LOGIC DRIVERS
 * The trim logic sits away from the ladder, so its outputs are rebuffered beside the mux to

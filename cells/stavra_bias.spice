@@ -1,4 +1,4 @@
-.subckt stavra_bias VDD VSS IB_CORE IB_BUF IB_COMP VDD_FILTERED
+.subckt stavra_bias VDD VSS IB_CORE IB_BUF IB_COMP VDD_FILTERED EN
 
 * PMOS MIRROR
 XP1 NP1 VGP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long L for output resistance, VSG 0.70 V at ss_cold
@@ -36,17 +36,32 @@ XPB VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58
 * sits within 20 mV of VSS and XSW leaks picoamps.
 * XSC senses through a cascode on VCN: a supply ramp can couple VGN up to 0.47 V while VCN,
 * VGP and VCP keep every cascode off, and an uncascoded XSC then read that as a running loop.
-XSD VGP VGP NSU VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode limits the kick on VGP
+XSD VGP VGP NSD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode limits the kick on VGP
+XSE NSD EN NSU VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ cuts the diode leg in power-down, wide enough to add little to XSW
 XSW NSU VSTART_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up switch
 XSC SC VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy of the branch current
 XSCC VSTART_OFF VCN SC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts only once VCN is up
 * The stack's gates are on VSS, not VGN. Its 350 fF of gate area sits on channels that follow
 * VDD, and on VGN it turned a 0.2 V supply edge into a 15 % bump of every output current.
-XPU1 VDD VSS PU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ five in series for a weak pull-up, 0.1 uA at tt
+* With EN low, VGN sits at VSS and the whole stack is on, so XPUE cuts it at the top and XSO
+* holds the switch off. Without XPUE the stack would draw about 0.1 uA into XSO.
+XPUE PU0 EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stack cut
+XPU1 PU0 VSS PU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ five in series for a weak pull-up, 0.1 uA at tt
 XPU2 PU1 VSS PU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPU3 PU2 VSS PU3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPU4 PU3 VSS PU4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPU5 PU4 VSS VSTART_OFF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+XSO VSTART_OFF EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ start-up switch held off
+
+* POWER-DOWN
+* EN low holds the loop in its zero-current state: the PMOS gates at VDD and the NMOS gates at VSS.
+XENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
+XENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+XOGP VGP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PMOS mirror off
+XOCP VCP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PMOS cascodes off
+XOGN VGN EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NMOS mirror off
+XOCN VCN EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NMOS cascodes off
 
 * OUTPUTS
 XO1 O1 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy, same VDS as XN1

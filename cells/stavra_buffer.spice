@@ -1,4 +1,4 @@
-.subckt stavra_buffer VDD VSS IB INP INN OUT
+.subckt stavra_buffer VDD VSS IB INP INN OUT VX EN VDD_OK
 
 * CURRENT REFERENCE
 XPREF IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit at 0.5 uA, long L for mirror accuracy
@@ -66,6 +66,20 @@ XPD DET VDD MEM MEM sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 XND1 DET VDD DETN VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two long devices keep MEM up through 100 us at 0.5 V at ff_hot
 XND2 DETN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ w=0.42 stopped the ss_cold operating point at VDD = 0
 XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH within 1 us
+
+* POWER-DOWN
+* EN low pulls OUT to VSS directly, holds X1 at VDD and empties XCH, so a wake starts as a
+* power-up does.
+XENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
+XENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+XNPD OUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VREF to VSS
+XPPD X1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ X1 to VDD
+XNHP HOLD EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH
+
+* SUPPLY MONITOR
+* Not built yet: VDD_OK follows EN.
+XOKP VDD_OK EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
+XOKN VDD_OK EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
 
 * OUTPUT STAGE
 XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot

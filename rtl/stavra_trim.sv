@@ -6,6 +6,7 @@ module stavra_trim (
   input  logic       test,
   input  logic [4:0] trim,      // fuse code, used in normal mode
   input  logic       comp,      // high when VFORCE is above VREF
+  input  logic       en,        // power-down when low
   output logic [4:0] code,
   output logic       half,      // selects the half tap below the trial code
   output logic       comp_en,
@@ -16,11 +17,15 @@ module stavra_trim (
   typedef enum logic [1:0] {IDLE, SEARCH, SHIFT, HOLD} state_t;
 
   // RESET SYNCHRONISER
+  // EN low resets the logic as RST_N does: at once, and released on a clock edge.
   logic [1:0] reset_sync;
   logic       reset_n;
+  logic       reset_in_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
+  assign reset_in_n = rst_n && en;
+
+  always_ff @(posedge clk or negedge reset_in_n)
+    if (!reset_in_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
