@@ -25,25 +25,9 @@ CWCOMP ib_comp 0 20f $ wire estimate
 .control
 save i(vmcore) @m.xdut.xsw.msky130_fd_pr__nfet_01v8[id]
 tran 20n 100u 0 50n
-let tstop = 100u
-
-* SETTLED CURRENT
-meas tran ifinal avg i(vmcore) from=95u to=100u
-meas tran iswitch avg @m.xdut.xsw.msky130_fd_pr__nfet_01v8[id] from=95u to=100u
-let branch_ua = ifinal*1e6
-let startup_share_pct = 100*abs(iswitch)/max(abs(ifinal), 1e-12)
-
-* START TIME
-* Taken at the last sample below 90 % of the settled current, so the charging spike at
-* t = 0 does not count. A loop that settles below 50 nA has not started and reads as the
-* run length.
-let below = i(vmcore) lt 0.9*ifinal
-let live = ifinal gt 50n
-let start_time_us = 1e6*(live*maximum(time*below) + (1 - live)*tstop)
-
-print start_time_us
-print startup_share_pct
-print branch_ua
+wrdata bias_start.dat i(vmcore) @m.xdut.xsw.msky130_fd_pr__nfet_01v8[id]
+echo "settle_from_s = 95e-6"
+echo "stop_s = 100e-6"
 .endc
 
 .end

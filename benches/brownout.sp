@@ -1,4 +1,4 @@
-Stavra brown-out: VREF after VDD dips for 10 us with 1 us edges
+Stavra brown-out: VREF after a dip of VDD
 
 .include ../cells/stavra_analog.spice
 .include trim_logic.spice
@@ -8,15 +8,19 @@ Stavra brown-out: VREF after VDD dips for 10 us with 1 us edges
 .param vforce=0.6
 .param vdip=0.5
 .param cload=10p
-.param t_dip=150u
-.param t_stop=462u
+.param t_low=10u
+.param t_edge=1u
+.param t_dip=100u
+.param t_return={t_dip+2*t_edge+t_low}
+.param t_stop={t_return+100u}
 .csparam t_dip={t_dip}
+.csparam t_return={t_return}
 .csparam t_stop={t_stop}
 
 * SUPPLY AND PINS
 * Every block, the drivers and the fused TRIM bits hang on the one supply node behind 1 Ohm.
-* VDD reaches the dip level 1 us after t_dip, stays 10 us, and is back 12 us after t_dip.
-vsupply vdd_src 0 pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip+1u} {vdip} {t_dip+11u} {vdip} {t_dip+12u} {vdd})
+* VDD falls to the dip level in t_edge, stays there for t_low, and is back at t_return.
+vsupply vdd_src 0 pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip+t_edge} {vdip} {t_dip+t_edge+t_low} {vdip} {t_return} {vdd})
 rsupply vdd_src vdd 1
 ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
@@ -37,6 +41,7 @@ save v(vref) v(vdd)
 tran 20n $&t_stop 0 50n
 wrdata brownout.dat v(vref) v(vdd)
 echo "dip_s = $&t_dip"
+echo "return_s = $&t_return"
 echo "stop_s = $&t_stop"
 .endc
 .end

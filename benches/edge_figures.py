@@ -1,4 +1,4 @@
-"""Figures of the edge and loop benches, read from the waveforms that their decks write."""
+"""Figures of the decks, read from the waveforms and levels that they write."""
 
 import os
 import sys
@@ -6,8 +6,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from stavra_measure import (  # noqa: E402
-    MeasureError, gain_margin_db, largest_departure, loop_margin, mean_level, peak_above_pct, read_columns,
-    read_figures, settle_time, step_overshoot_pct, value_at, worst_over_band)
+    MeasureError, first_crossing, gain_margin_db, highest, largest_departure, largest_fall_pct, loop_margin,
+    mean_level, nearest_code, peak_above_pct, psrr_db, read_columns, read_figures, search_done, settle_time,
+    shifted_codes, start_time, step_overshoot_pct, value_at, value_at_time, worst_over_band)
 from stavra_runs import run_bench  # noqa: E402
 
 SETTLE_BAND = 0.01   # share of the final level
@@ -65,16 +66,114 @@ def load_step(folder):
     print(f"settle_us = {max(settle_on, settle_off) * 1e6:.4f}")
 
 
+def settled_error_pct(time, vref, check, final):
+    """Error at check against the final level, read as the mean over 0.2 us so one time step does not decide it."""
+    level = mean_level(time, vref, check - 0.1e-6, check + 0.1e-6)
+    return abs(level - final) / final * 100
+
+
 def brownout(folder):
-    dip, stop = times(folder, ["dip_s", "stop_s"])
+    dip, returned, stop = times(folder, ["dip_s", "return_s", "stop_s"])
     time, (vref, vdd) = waveform(folder, "brownout.dat", 2)
-    returned = dip + 12e-6
     final = mean_level(time, vref, stop - 20e-6, stop)
-    check = mean_level(time, vref, returned + 50e-6 - 0.1e-6, returned + 50e-6 + 0.1e-6)
     print(f"vdd_lowest_v = {min(v for t, v in zip(time, vdd) if dip <= t <= returned):.4f}")
     print(f"vref_final_mv = {final * 1000:.4f}")
     print(f"overshoot_pct = {peak_above_pct(time, vref, dip, stop, final):.4f}")
-    print(f"settle_error_pct = {abs(check - final) / final * 100:.5f}")
+    print(f"settle_error_pct = {settled_error_pct(time, vref, returned + 50e-6, final):.5f}")
+
+
+def startup(folder):
+    ramp, stop = times(folder, ["ramp_s", "stop_s"])
+    time, (vref, _) = waveform(folder, "startup.dat", 2)
+    final = mean_level(time, vref, stop - 20e-6, stop)
+    peak = highest(time, vref, time[0], stop)
+    print(f"vref_final_mv = {final * 1000:.4f}")
+    print(f"settle_error_pct = {abs(value_at_time(time, vref, ramp + 50e-6) - final) / final * 100:.6f}")
+    print(f"vref_peak_mv = {peak * 1000:.4f}")
+    print(f"overshoot_pct = {(peak - final) / final * 100:.5f}")
+    print(f"monotonic_fall_pct = {largest_fall_pct(time, vref, time[0], stop, final):.5f}")
+
+
+def wake(folder):
+    rise, off_from, off_to, stop = times(folder, ["en_rise_s", "off_from_s", "off_to_s", "stop_s"])
+    time, (vref, _, supply) = waveform(folder, "wake.dat", 3)
+    final = mean_level(time, vref, stop - 20e-6, stop)
+    print(f"idd_off_na = {-mean_level(time, supply, off_from, off_to) * 1e9:.4f}")
+    print(f"vref_off_mv = {highest(time, vref, off_from, off_to) * 1000:.4f}")
+    print(f"vref_final_mv = {final * 1000:.4f}")
+    print(f"settle_error_pct = {settled_error_pct(time, vref, rise + 50e-6, final):.5f}")
+    print(f"overshoot_pct = {peak_above_pct(time, vref, rise, stop, final):.5f}")
+    print(f"monotonic_fall_pct = {largest_fall_pct(time, vref, rise, stop, final):.5f}")
+
+
+def monitor(folder):
+    down, bottom, up, stop = times(folder, ["down_s", "bottom_s", "up_s", "stop_s"])
+    time, (vref, vdd, vdd_ok) = waveform(folder, "monitor.dat", 3)
+    half = [0.5 * level for level in vdd]
+    trip = first_crossing(time, vdd_ok, half, down, up, rising=False)
+    release = first_crossing(time, vdd_ok, half, trip, stop, rising=True)
+    final = mean_level(time, vref, stop - 20e-6, stop)
+    trip_v, release_v = value_at_time(time, vdd, trip), value_at_time(time, vdd, release)
+    print(f"trip_v = {trip_v:.4f}")
+    print(f"release_v = {release_v:.4f}")
+    print(f"hysteresis_mv = {(release_v - trip_v) * 1000:.3f}")
+    print(f"held_mv = {highest(time, vref, trip + 1e-6, release) * 1000:.3f}")
+    print(f"vref_final_mv = {final * 1000:.4f}")
+    print(f"return_pct = {peak_above_pct(time, vref, bottom, stop, final):.4f}")
+
+
+def mode_change(folder):
+    period, vdd = times(folder, ["period_s", "vdd_v"])
+    time, (_, sdo, done) = waveform(folder, "mode_change.dat", 3)
+    codes = shifted_codes(time, done, sdo, vdd, period)
+    if len(codes) != 2:
+        raise MeasureError(f"{len(codes)} searches finished, where the bench runs one before the power-down and one after")
+    print(f"reference_code = {codes[0]}")
+    print(f"found_code = {codes[1]}")
+    print(f"code_error_lsb = {abs(codes[1] - codes[0])}")
+
+
+def trim(folder):
+    sweep, dwell, period, vforce, vdd, stop = times(folder, ["sweep_s", "dwell_s", "period_s", "vforce_v", "vdd_v", "stop_s"])
+    time, (vref, sdo, done, comp_en) = waveform(folder, "trim.dat", 4)
+
+    # Normal-mode sweep, one code a dwell, read just before the next code
+    levels = [value_at_time(time, vref, sweep + (code + 1) * dwell - 200e-9) for code in range(32)]
+    best = nearest_code(levels, vforce)
+
+    # Search, read from COMP_EN and DONE: the first decision falls 1.5 periods after COMP_EN rises
+    enable = first_crossing(time, comp_en, 0.5 * vdd, sweep + 32 * dwell, stop, rising=True)
+    residual = max(abs(value_at_time(time, vref, enable + (1.5 + 2 * trial) * period)
+                       - value_at_time(time, vref, enable + (1.5 + 2 * trial) * period + 0.49 * period))
+                   for trial in range(5))
+    codes = shifted_codes(time, done, sdo, vdd, period)
+    if len(codes) != 1:
+        raise MeasureError(f"{len(codes)} searches finished, where the bench runs one")
+    done_v = value_at_time(time, done, stop - 25e-6)
+    search_done(done_v, vdd)
+    print(f"vref_mv = {value_at_time(time, vref, stop - 5e-6) * 1000:.4f}")
+    print(f"vref_untrimmed_mv = {levels[16] * 1000:.4f}")
+    print(f"code_error_lsb = {abs(codes[0] - best)}")
+    print(f"found_code = {codes[0]}")
+    print(f"best_code = {best}")
+    print(f"settle_residual_mv = {residual * 1000:.4f}")
+    print(f"done_v = {done_v:.4f}")
+
+
+def bias_start(folder):
+    settle_from, stop = times(folder, ["settle_from_s", "stop_s"])
+    time, (branch, switch) = waveform(folder, "bias_start.dat", 2)
+    final = mean_level(time, branch, settle_from, stop)
+    switch_final = mean_level(time, switch, settle_from, stop)
+    print(f"branch_ua = {final * 1e6:.5f}")
+    print(f"startup_share_pct = {100 * abs(switch_final) / max(abs(final), 1e-12):.5g}")
+    print(f"start_time_us = {start_time(time, branch, final) * 1e6:.5f}")
+
+
+def psrr(folder):
+    vdd_low, vdd_high, vref_low, vref_high = times(folder, ["vdd_low_v", "vdd_high_v", "vref_low_v", "vref_high_v"])
+    print(f"psrr_db = {psrr_db(vdd_high - vdd_low, vref_high - vref_low):.4f}")
+    print(f"vref_slope_mv_per_v = {(vref_high - vref_low) / (vdd_high - vdd_low) * 1000:.4f}")
 
 
 def psrr_ac(folder):
@@ -109,8 +208,9 @@ def stability(folder):
     print(f"step_settle_us = {settle_time(time, vref, step_at, stop, final, 0.01 * abs(size)) * 1e6:.4f}")
 
 
-BENCHES = {"supply_step": supply_step, "supply_step_tap": supply_step_tap, "load_step": load_step, "brownout": brownout, "psrr_ac": psrr_ac,
-           "core_loop": loop, "stability": stability}
+BENCHES = {"supply_step": supply_step, "supply_step_tap": supply_step_tap, "load_step": load_step, "brownout": brownout,
+           "psrr_ac": psrr_ac, "core_loop": loop, "stability": stability, "startup": startup, "wake": wake,
+           "monitor": monitor, "mode_change": mode_change, "trim": trim, "bias_start": bias_start, "psrr": psrr}
 
 
 def main():

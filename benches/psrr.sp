@@ -41,10 +41,9 @@ set vref_low = "$&vref_now"
 alter vsupply dc = $supply_high
 op
 let vref_high = v(vref)
-let vref_step = vref_high - $vref_low
-let psrr_db = 20 * log10(0.1 / abs(vref_step))
-let vref_slope_mv_per_v = vref_step / 0.1 * 1000
-echo "psrr_db = $&psrr_db"
-echo "vref_slope_mv_per_v = $&vref_slope_mv_per_v"
+echo "vdd_low_v = $supply_low"
+echo "vdd_high_v = $supply_high"
+echo "vref_low_v = $vref_low"
+echo "vref_high_v = $&vref_high"
 .endc
 .end

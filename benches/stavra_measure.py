@@ -437,3 +437,110 @@ def gain_margin_db(frequencies, gain_db, phase_deg):
             share = (before + 180) / (before - after)
             past.append(gain_db[index - 1] + share * (gain_db[index] - gain_db[index - 1]))
     return -max(past) if past else -gain_db[-1]
+
+
+def value_at_time(times, values, time):
+    """values at time, straight between the two nearest points."""
+    _waveform(times, values)
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time:g} s lies outside the run, {times[0]:g} s to {times[-1]:g} s")
+    for index in range(1, len(times)):
+        if time <= times[index]:
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def first_crossing(times, values, levels, start, end, rising):
+    """Time of the first rising or falling crossing of values through levels between start and end.
+
+    levels is one number or one level for each point, such as half of a moving supply.
+    """
+    _waveform(times, values)
+    if not isinstance(levels, (list, tuple)):
+        levels = [levels] * len(times)
+    if len(levels) != len(times) or any(not math.isfinite(level) for level in levels):
+        raise MeasureError("need one finite level for each time point")
+    inside = _window(times, start, end)
+    for a, b in zip(inside, inside[1:]):
+        before, after = values[a] - levels[a], values[b] - levels[b]
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            return times[a] + before / (before - after) * (times[b] - times[a])
+    edge = "rises" if rising else "falls"
+    raise MeasureError(f"the waveform never {edge} through its level between {start:g} s and {end:g} s")
+
+
+def highest(times, values, start, end):
+    """Highest value between start and end."""
+    _waveform(times, values)
+    return max(values[index] for index in _window(times, start, end))
+
+
+def largest_fall_pct(times, values, start, end, final, share=0.1):
+    """Largest fall from any earlier point, after the waveform first reaches share of final, in percent of final."""
+    _waveform(times, values)
+    if final <= 0:
+        raise MeasureError("the final level is not positive")
+    inside = _window(times, start, end)
+    reached = [index for index in inside if values[index] >= share * final]
+    if not reached:
+        raise MeasureError(f"the waveform never reaches {share * 100:g} % of its final level")
+    peak, fall = values[reached[0]], 0.0
+    for index in inside[inside.index(reached[0]):]:
+        peak = max(peak, values[index])
+        fall = max(fall, peak - values[index])
+    return fall / final * 100
+
+
+def shifted_codes(times, done, sdo, vdd, period):
+    """Codes shifted out on SDO after each rise of DONE, MSB first, one bit a period from 1.5 periods after the rise.
+
+    The tester samples on the falling edge of CLK. A bit between 20 % and 80 % of the supply is no bit.
+    """
+    _waveform(times, done)
+    _waveform(times, sdo)
+    if not vdd > 0 or not period > 0:
+        raise MeasureError(f"VDD {vdd!r} and the period {period!r} must be positive")
+    codes, start = [], times[0]
+    while True:
+        try:
+            rise = first_crossing(times, done, 0.5 * vdd, start, times[-1], rising=True)
+        except MeasureError:
+            break
+        last = rise + 5.5 * period
+        if last > times[-1]:
+            raise MeasureError(f"the run ends before the five bits after DONE rose at {rise:g} s")
+        code = 0
+        for bit in range(5):
+            level = value_at_time(times, sdo, rise + (1.5 + bit) * period)
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise MeasureError(f"SDO is at {level:g} V, neither low nor high, {bit + 1.5} periods after DONE rose")
+            code = 2 * code + (level >= 0.8 * vdd)
+        codes.append(code)
+        try:
+            start = first_crossing(times, done, 0.5 * vdd, rise, times[-1], rising=False)
+        except MeasureError:
+            break
+    if not codes:
+        raise MeasureError("DONE never rose, so no search finished")
+    return codes
+
+
+def psrr_db(supply_step, vref_step):
+    """Supply rejection in dB from a supply step and the step of VREF that it causes."""
+    if not (math.isfinite(supply_step) and math.isfinite(vref_step)) or supply_step == 0:
+        raise MeasureError(f"a supply step of {supply_step!r} V and a VREF step of {vref_step!r} V give no rejection")
+    if vref_step == 0:
+        raise MeasureError("VREF did not move at all, which a simulation of the circuit never gives")
+    return 20 * math.log10(abs(supply_step / vref_step))
+
+
+def start_time(times, current, final, share=0.9, live=50e-9):
+    """Time of the last point below share of the settled current, or the run's length when it settles below live."""
+    _waveform(times, current)
+    if not math.isfinite(final):
+        raise MeasureError("the settled current is not finite")
+    if abs(final) < live:
+        return times[-1]
+    sign = 1 if final > 0 else -1
+    below = [time for time, value in zip(times, current) if sign * value < share * abs(final)]
+    return below[-1] if below else times[0]

@@ -11,6 +11,10 @@ Stavra trim: power-up, code sweep in normal mode, on-chip search and shift-out
 .param t_sweep=100u
 .param t_test=587u
 .csparam vforce={vforce}
+.csparam vdd={vdd}
+.csparam period={period}
+.csparam dwell={dwell}
+.csparam t_sweep={t_sweep}
 
 * SUPPLY AND TESTER
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
@@ -49,67 +53,12 @@ cload vref 0 10p
 .control
 save v(vref) v(sdo) v(done) v(comp_en)
 tran 20n 785u 0 100n
-
-* Normal-mode sweep, best code nearest the forced level
-let dwell = 15u
-let t_sweep = 100u
-let vref_code = vector(32)
-let code = 0
-let best_code = 0
-let best_error = 1
-while code < 32
-  let t_read = t_sweep + (code + 1) * dwell - 200n
-  meas tran tap_vref find v(vref) at=$&t_read
-  let vref_code[code] = tap_vref
-  if abs(tap_vref - vforce) lt best_error
-    let best_error = abs(tap_vref - vforce)
-    let best_code = code
-  end
-  let code = code + 1
-end
-
-* The reads are timed from COMP_EN and DONE as a tester times them, so a TEST edge at
-* any CLK phase is read right. The first decision falls 1.5 periods after COMP_EN rises,
-* and every trial takes two periods.
-meas tran t_enable when v(comp_en)=0.9 rise=1
-meas tran t_done when v(done)=0.9 rise=1
-let residual_max = 0
-let trial = 0
-while trial < 5
-  let t_decide = t_enable + 15u + trial * 20u
-  let t_end = t_decide + 4.9u
-  meas tran v_decide find v(vref) at=$&t_decide
-  meas tran v_end find v(vref) at=$&t_end
-  let residual = abs(v_decide - v_end)
-  if residual gt residual_max
-    let residual_max = residual
-  end
-  let trial = trial + 1
-end
-
-* Shift-out: SDO carries bits 4 to 0 from the edge after DONE, sampled on falling edges
-let found_code = 0
-let bit = 0
-while bit < 5
-  let t_sample = t_done + 15u + bit * 10u
-  meas tran sdo_level find v(sdo) at=$&t_sample
-  let found_code = 2 * found_code + (sdo_level gt 0.9)
-  let bit = bit + 1
-end
-meas tran done_level find v(done) at=760u
-meas tran vref_final find v(vref) at=780u
-
-let vref_mv = vref_final * 1000
-let vref_untrimmed_mv = vref_code[16] * 1000
-let code_error_lsb = abs(found_code - best_code)
-let settle_residual_mv = residual_max * 1000
-let done_v = done_level
-echo "vref_mv = $&vref_mv"
-echo "vref_untrimmed_mv = $&vref_untrimmed_mv"
-echo "code_error_lsb = $&code_error_lsb"
-echo "found_code = $&found_code"
-echo "best_code = $&best_code"
-echo "settle_residual_mv = $&settle_residual_mv"
-echo "done_v = $&done_v"
+wrdata trim.dat v(vref) v(sdo) v(done) v(comp_en)
+echo "sweep_s = $&t_sweep"
+echo "dwell_s = $&dwell"
+echo "period_s = $&period"
+echo "vforce_v = $&vforce"
+echo "vdd_v = $&vdd"
+echo "stop_s = 785e-6"
 .endc
 .end

@@ -13,7 +13,7 @@ from flow_figures import (  # noqa: E402
     corner_slacks, flow_figures, main, route_violations, worst_slacks)
 from stavra_measure import MeasureError  # noqa: E402
 
-CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 HEADER = "corner derate       setup_ns      hold_ns\n"
 
 
@@ -22,7 +22,7 @@ def corner_report(rows):
 
 
 def copy_case(case, folder):
-    for path in (CASES / case).iterdir():
+    for path in (FIXTURES / case).iterdir():
         shutil.copy(path, folder)
     return folder
 
@@ -30,7 +30,7 @@ def copy_case(case, folder):
 # KNOWN ANSWER
 
 def test_good_run_gives_its_figures():
-    figures, slacks = flow_figures(CASES / "flow_good", CASES / "flow_good")
+    figures, slacks = flow_figures(FIXTURES / "flow_good", FIXTURES / "flow_good")
     assert figures["setup_slack_ns"] == pytest.approx(8.8231, abs=1e-9)
     assert figures["hold_slack_ns"] == pytest.approx(0.1244, abs=1e-9)
     assert figures["route_violations"] == 2
@@ -81,7 +81,7 @@ def test_derate_that_cuts_no_slack_fails(plain):
 
 def test_garbled_report_fails():
     with pytest.raises(MeasureError):
-        flow_figures(CASES / "flow_garbled", CASES / "flow_garbled")
+        flow_figures(FIXTURES / "flow_garbled", FIXTURES / "flow_garbled")
 
 
 @pytest.mark.parametrize("text", [
@@ -122,12 +122,12 @@ def test_bad_violation_count_fails(value):
 
 
 def test_failure_prints_no_figure_and_exits_non_zero(capsys):
-    assert main(["flow_figures.py", str(CASES / "flow_garbled"), str(CASES / "flow_garbled")]) != 0
+    assert main(["flow_figures.py", str(FIXTURES / "flow_garbled"), str(FIXTURES / "flow_garbled")]) != 0
     assert " = " not in capsys.readouterr().out
 
 
 def test_good_run_prints_the_three_figures(capsys):
-    assert main(["flow_figures.py", str(CASES / "flow_good"), str(CASES / "flow_good")]) == 0
+    assert main(["flow_figures.py", str(FIXTURES / "flow_good"), str(FIXTURES / "flow_good")]) == 0
     out = capsys.readouterr().out.splitlines()
     assert [line for line in out if " = " in line] == [
         "setup_slack_ns = 8.8231", "hold_slack_ns = 0.1244", "route_violations = 2"]

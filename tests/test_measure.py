@@ -15,6 +15,8 @@ from stavra_measure import (  # noqa: E402
     read_transfer, search_done, settle_tau, start_fit, step_error_lsb, value_at)
 from stavra_measure import (  # noqa: E402
     gain_margin_db, largest_departure, mean_level, peak_above_pct, settle_time, step_overshoot_pct, worst_over_band)
+from stavra_measure import (  # noqa: E402
+    first_crossing, highest, largest_fall_pct, psrr_db, shifted_codes, start_time, value_at_time)
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -194,10 +196,11 @@ def test_bad_ladders_fail(volts):
         step_error_lsb(volts)
 
 
-def test_printed_taps_give_a_small_error():
+def test_printed_taps_give_their_step_error():
+    # Written with 3 mV steps but for one of 3.75 mV and one of 2.25 mV, so the mean step stays 3 mV.
     volts = read_figures((CASES / "ladder_taps_good.log").read_text(), ["tap_v"])["tap_v"]
     assert len(volts) == 32
-    assert 0 < step_error_lsb(volts) < 0.01
+    assert step_error_lsb(volts) == pytest.approx(0.25, rel=1e-6)
 
 
 @pytest.mark.parametrize("case", ["ladder_taps_short.log", "ladder_taps_garbled.log"])
@@ -290,7 +293,7 @@ def test_settle_tau_of_an_exponential():
 # MODEL POINTS
 
 def test_model_points_follow_the_temperature_order():
-    text = (CASES / "model_points_good.log").read_text()
+    text = (FIXTURES / "model_points_good.log").read_text()
     volts = read_model_points(text, TEMPERATURES)
     assert volts[0] == pytest.approx(0.601566)
     assert volts[TEMPERATURES.index(85)] == pytest.approx(0.601402)
@@ -300,7 +303,7 @@ def test_model_points_follow_the_temperature_order():
 @pytest.mark.parametrize("case", ["model_points_short.log", "model_points_garbled.log"])
 def test_short_or_garbled_model_points_fail(case):
     with pytest.raises(MeasureError):
-        read_model_points((CASES / case).read_text(), TEMPERATURES)
+        read_model_points((FIXTURES / case).read_text(), TEMPERATURES)
 
 
 # TRIM TRANSFER
@@ -724,3 +727,159 @@ def test_phase_margin_takes_the_last_of_two_crossings():
     degrees = [-90.0 if f < 1e4 else -150.0 for f in FREQUENCIES]
     margin, ugf = loop_margin(FREQUENCIES, decibels, degrees)
     assert ugf == pytest.approx(10 ** 4.55, rel=1e-6) and margin == pytest.approx(30.0)
+
+
+# MODES AND READINGS
+
+RAMP = [index * 1e-6 for index in range(11)]
+END = RAMP[-1]
+
+
+def test_value_between_time_points_is_straight():
+    values = [2 * time for time in RAMP]
+    assert value_at_time(RAMP, values, 2.5e-6) == pytest.approx(5e-6)
+    with pytest.raises(MeasureError):
+        value_at_time(RAMP, values, 11e-6)
+
+
+def test_first_crossing_tells_rise_from_fall():
+    pulse = [0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 0]
+    assert first_crossing(RAMP, pulse, 0.5, 0, END, rising=True) == pytest.approx(1.5e-6)
+    assert first_crossing(RAMP, pulse, 0.5, 0, END, rising=False) == pytest.approx(5.5e-6)
+    with pytest.raises(MeasureError):
+        first_crossing(RAMP, pulse, 0.5, 6e-6, END, rising=True)
+
+
+def test_first_crossing_follows_a_moving_level():
+    supply = [1.8 - 0.1 * index for index in range(11)]
+    output = [1.8 - 0.1 * index if index < 4 else 0.0 for index in range(11)]
+    half = [0.5 * level for level in supply]
+    falls = first_crossing(RAMP, output, half, 0, END, rising=False)
+    assert 3e-6 < falls < 4e-6
+    assert value_at_time(RAMP, supply, falls) == pytest.approx(1.8 - 0.1 * falls / 1e-6)
+
+
+def test_highest_keeps_to_its_window():
+    values = [0, 5, 1, 2, 3, 0, 0, 0, 0, 0, 0]
+    assert highest(RAMP, values, 2e-6, END) == 3
+    assert highest(RAMP, values, 0, END) == 5
+
+
+def test_monotonic_rise_has_no_fall():
+    assert largest_fall_pct(RAMP, [0.06 * index for index in range(11)], 0, END, 0.6) == 0.0
+
+
+def test_fall_after_the_release_in_percent_of_final():
+    values = [-0.07, 0.0, 0.5, 0.3, 0.45, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6]
+    assert largest_fall_pct(RAMP, values, 0, END, 0.6) == pytest.approx(0.2 / 0.6 * 100)
+
+
+def test_the_larger_of_two_falls_in_either_order():
+    first_big = [0.0, 0.5, 0.2, 0.5, 0.45, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6]
+    first_small = [0.0, 0.5, 0.45, 0.5, 0.2, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6]
+    for values in (first_big, first_small):
+        assert largest_fall_pct(RAMP, values, 0, END, 0.6) == pytest.approx(50.0)
+
+
+def test_fall_below_the_starting_share_does_not_count():
+    values = [0.05, 0.0, 0.3, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6]
+    assert largest_fall_pct(RAMP, values, 0, END, 0.6) == 0.0
+
+
+@pytest.mark.parametrize("values, final", [([0.01] * 11, 0.6), ([0.3] * 11, 0.0)])
+def test_waveform_that_never_rises_or_has_no_final_fails(values, final):
+    with pytest.raises(MeasureError):
+        largest_fall_pct(RAMP, values, 0, END, final)
+
+
+# SEARCH READ-OUT
+# DONE rises at 100 us and SDO carries the code MSB first, one bit a 10 us period from the next rising edge.
+
+PERIOD = 10e-6
+SHIFT_GRID = [index * 0.1e-6 for index in range(4001)]
+
+
+def search_waves(codes, rises, vdd=1.8):
+    done = [0.0] * len(SHIFT_GRID)
+    sdo = [0.0] * len(SHIFT_GRID)
+    for code, rise in zip(codes, rises):
+        for index, time in enumerate(SHIFT_GRID):
+            if rise <= time < rise + 8 * PERIOD:
+                done[index] = vdd
+            bit = int((time - rise - PERIOD) // PERIOD)
+            if 0 <= bit < 5 and time >= rise + PERIOD:
+                sdo[index] = vdd * ((code >> (4 - bit)) & 1)
+    return done, sdo
+
+
+def test_code_reads_msb_first():
+    done, sdo = search_waves([22], [100e-6])
+    assert shifted_codes(SHIFT_GRID, done, sdo, 1.8, PERIOD) == [22]
+
+
+def test_two_searches_read_in_their_order():
+    done, sdo = search_waves([9, 22], [50e-6, 250e-6])
+    assert shifted_codes(SHIFT_GRID, done, sdo, 1.8, PERIOD) == [9, 22]
+
+
+def test_no_done_gives_no_code():
+    with pytest.raises(MeasureError):
+        shifted_codes(SHIFT_GRID, [0.0] * len(SHIFT_GRID), [0.0] * len(SHIFT_GRID), 1.8, PERIOD)
+
+
+def test_sdo_at_mid_level_is_no_bit():
+    done, sdo = search_waves([22], [100e-6])
+    sdo = [0.9 if 110e-6 <= time < 160e-6 else level for time, level in zip(SHIFT_GRID, sdo)]
+    with pytest.raises(MeasureError):
+        shifted_codes(SHIFT_GRID, done, sdo, 1.8, PERIOD)
+
+
+def test_run_ending_inside_the_shift_out_fails():
+    done, sdo = search_waves([22], [380e-6])
+    with pytest.raises(MeasureError):
+        shifted_codes(SHIFT_GRID, done, sdo, 1.8, PERIOD)
+
+
+# BEST CODE
+# Levels on a binary-exact ladder, so two codes can lie exactly as far from the target.
+
+def test_tie_goes_to_the_lower_code_in_either_order():
+    rising = [0.25 + code * 0.0625 for code in range(32)]
+    falling = [2.25 - code * 0.0625 for code in range(32)]
+    assert nearest_code(rising, 0.25 + 4.5 * 0.0625) == 4
+    assert nearest_code(falling, 2.25 - 4.5 * 0.0625) == 4
+
+
+def test_nearest_code_off_the_tie():
+    rising = [0.25 + code * 0.0625 for code in range(32)]
+    assert nearest_code(rising, 0.25 + 4.6 * 0.0625) == 5
+    assert nearest_code(rising, 0.25 + 4.4 * 0.0625) == 4
+
+
+# SUPPLY REJECTION
+
+def test_rejection_of_a_known_step():
+    assert psrr_db(0.1, 0.001) == pytest.approx(40.0)
+    assert psrr_db(0.1, -0.002) == pytest.approx(20 * math.log10(50))
+
+
+@pytest.mark.parametrize("supply, vref", [(0.1, 0.0), (0.0, 0.001), (0.1, float("nan"))])
+def test_rejection_without_a_step_fails(supply, vref):
+    with pytest.raises(MeasureError):
+        psrr_db(supply, vref)
+
+
+# START TIME
+
+def test_start_time_is_the_last_point_below_the_share():
+    current = [-1e-6, 0.0, 0.1e-6, 0.3e-6, 0.44e-6, 0.46e-6, 0.5e-6, 0.5e-6, 0.5e-6, 0.5e-6, 0.5e-6]
+    assert start_time(RAMP, current, 0.5e-6) == pytest.approx(4e-6)
+
+
+def test_dead_loop_reads_as_the_run_length():
+    assert start_time(RAMP, [1e-9] * 11, 1e-9) == pytest.approx(END)
+
+
+def test_start_time_of_a_garbled_current_fails():
+    with pytest.raises(MeasureError):
+        start_time(RAMP, [0.5e-6] * 10 + [float("nan")], 0.5e-6)
