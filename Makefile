@@ -36,9 +36,9 @@ curves: rtl layout
 	doc/curves/run.sh
 	python3 doc/plot_curves.py
 
-# Whole-circuit trim at one corner, the main job while designing
-trim: rtl
-	$(SIGNOFF) sim signoff/stavra.toml trim --corner $(CORNER)
+# The main job: whole-circuit trim at one corner, with what it needs built first
+trim: rtl layout
+	$(SIGNOFF) sim signoff/stavra.toml trim --corner $(CORNER) --samples 0
 
 # Logic testbench and reset test around the model, in Icarus
 logic:
@@ -51,7 +51,7 @@ transfer: rtl layout
 	python3 benches/transfer.py $(BUILD)/transfer
 
 # Any bench at one corner: make sim BENCH=psrr CORNER=ss_cold
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/stavra.toml $(BENCH) --corner $(CORNER)
 
 # Stock OpenROAD flow of the trim logic, run by hand into build/flow

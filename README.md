@@ -176,9 +176,9 @@ doc/datasheet.rst has the electrical characteristics, the curves (made by `make 
 
 The tools are ngspice (with d_cosim and Icarus's libvvp), Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD with the stock flow under `$FLOW_HOME` and yosys, Python 3 with pytest, GNU make, and `signoff`, the project's sign-off command. The datasheet curves also need matplotlib and pillow. The kit is sky130A under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is in signoff/pending.
 
-The main job, the whole-circuit trim at the typical corner:
+The main job, the whole-circuit trim at the typical corner, which builds the logic and the layouts that it needs first:
 
-    make rtl && signoff sim signoff/stavra.toml trim --corner tt --samples 0
+    make trim
 
 The tests, which are also what CI runs (unit tests of our own measurements, the layouts, `signoff run` on each configuration in signoff/, and the list of open items):
 
