@@ -564,3 +564,60 @@ capacitor.
        benches/edge_figures.py, which prints into post.log.
      - doc/plot_curves.py reads post.log.
      - 1
+
+Power-down, wake and supply monitor
+-----------------------------------
+
+The start-up rows below are the largest fall of VREF after it first reaches
+10 % of its final value (row startup_monotonic), on the startup and wake
+benches at tt unless a corner is named. The first-release circuit fell by
+38.2 % at tt on the startup bench (commit 3000fa6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - VREF fell back after the hold let go: 37.5 % with the first stage
+       cut by STOP and HOLD inverted, 53 % with a weaker XPH and a slower
+       hold, 14 % with the tail cut to three units, 15 % with a soft-start
+       ramp into a small third input device (w=4) (helper's scratch runs)
+     - Released straight against the settled tap, the loop slewed. Cc lifted
+       FR until XNCR turned off and nothing pulled X1 down, VREF overshot,
+       and the class-AB sinks, driven through XCAB, pulled it back. With the
+       weaker hold X1 was let go about 0.7 us before VREF. The small third
+       device's mismatch with XPIP sent X1 to the rail.
+     - RAMP (0.1 uA into 1 pF) drives XPSI, matched to XPIP and on its tail,
+       so the first stage follows the lower of VTAP and RAMP. X1, VREF and
+       RAMP are released together when HOLD crosses about 0.7 V, so the loop
+       starts balanced at VSS. Falls of 0.16 %, 0.13 % and 0.14 % at tt,
+       ss_cold and ff_hot on the startup bench, and at most 0.07 % on wake
+       (helper's signoff sim runs).
+     - 5
+   * - Restart with the bias running (VDD_OK held low for 30 us) overshot
+       1.65 % at ss_cold, and 5.9 % to 9.2 % once NAB was clamped to VSS
+       (helper's scratch runs)
+     - The class-AB sinks, driven through XCAB from the rising VREF, drew
+       up to 417 uA, so VREF lagged RAMP. Clamped to VSS, nothing pulled
+       VREF down at the end of the rise.
+     - XNAC ties NAB to NABR until RAMP passes about 0.9 V, so the sinks
+       stay at their standing current through the rise. At most 0.073 %.
+     - 2
+   * - A TEST low between two clock edges went unseen: when TEST returned,
+       DONE came back at once with the old code, and inside a search the
+       search carried on (found by the first mode_change deck, which read a
+       code of 0 after the wake)
+     - The TEST synchroniser was cleared only through the reset synchroniser,
+       so a TEST pulse shorter than a period never reached it.
+     - TEST low clears its synchroniser at once, released on clock edges as
+       the reset is. A logic bench case drops TEST for 0.4 of a period after
+       DONE and inside a search. Flow slack and the equivalence proof rerun.
+     - 1
+   * - The mode_change post stopped with "no value printed for vdd_v"
+     - With v(vdd) saved, $&vdd expanded to the node's vector and echo
+       failed.
+     - v(vdd) is not saved.
+     - 1
