@@ -12,7 +12,7 @@ module stavra_trim_reset_tb;
   logic       test;
   logic [4:0] trim;
   logic       comp;
-  logic       en = 1'b1;
+  logic       en;
   logic [4:0] code;
   logic       half;
   logic       comp_en;
@@ -35,12 +35,13 @@ module stavra_trim_reset_tb;
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown[index] = 1'b1;
   endtask
 
-  task automatic watch(input logic test_level);
+  // The release comes from RST_N, or from EN with RST_N already high.
+  task automatic watch(input logic test_level, input bit release_by_en);
     unknown = '0;
 
     // INPUTS UNKNOWN
     clock_running = 1'b0;
-    {clk, rst_n, test, trim, comp} = 'x;
+    {clk, rst_n, test, trim, comp, en} = 'x;
     #(3 * PERIOD);
     rst_n = 1'b0;
     #(3 * PERIOD);
@@ -50,9 +51,13 @@ module stavra_trim_reset_tb;
     test = test_level;
     trim = 5'b10110;
     comp = 1'b0;
+    en = !release_by_en;
     clock_running = 1'b1;
-    #(3.3 * PERIOD);
-    rst_n = 1'b1;
+    #(1.3 * PERIOD);
+    if (release_by_en) rst_n = 1'b1;
+    #(2 * PERIOD);
+    if (release_by_en) en = 1'b1;
+    else               rst_n = 1'b1;
 
     // EVERY OUTPUT BIT, ON BOTH EDGES, FROM THE RELEASE ON
     #1;
@@ -63,13 +68,16 @@ module stavra_trim_reset_tb;
       #1;
       sample();
     end
-    $display("TEST %b: unknown output bits %b (code[4:0] half comp_en sdo done)", test_level, unknown);
+    $display("TEST %b, release by %0s: unknown output bits %b (code[4:0] half comp_en sdo done)",
+             test_level, release_by_en ? "EN" : "RST_N", unknown);
     unknown_outputs += $countones(unknown);
   endtask
 
   initial begin
-    watch(1'b0);
-    watch(1'b1);
+    watch(1'b0, 1'b0);
+    watch(1'b1, 1'b0);
+    watch(1'b0, 1'b1);
+    watch(1'b1, 1'b1);
     $display("reset_unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -107,6 +107,22 @@ module stavra_trim_tb;
     test = 1'b1;
   endtask
 
+  task automatic powered_down(input string when);
+    check(code == trim && !comp_en && !half && !done && !sdo,
+          $sformatf("EN low %s: DONE, COMP_EN and SDO low, CODE follows TRIM", when));
+  endtask
+
+  // Waits for COMP_EN after EN or TEST rises and checks that the search starts at the MSB.
+  task automatic restarts_at_msb(input string label);
+    int waited = 0;
+    while (!comp_en && waited < PATIENCE) begin
+      @(clk);
+      #1;
+      waited++;
+    end
+    check(comp_en && half && code == 5'b10000, $sformatf("%s: search restarts at code 16", label));
+  endtask
+
   task automatic search(input real target, input real phase, input string label);
     vforce = target;
     start_search(phase);
@@ -119,6 +135,7 @@ module stavra_trim_tb;
   real step;
   real phases [4] = '{0.05, 0.3, 0.55, 0.8};
   real stop_phases [2] = '{0.1, 0.6};     // clock held high, then low
+  real en_targets [4] = '{0.583, 0.596, 0.609, 0.622};
 
   initial begin
     // NORMAL MODE, NO CLOCK, IN RESET
@@ -185,6 +202,79 @@ module stavra_trim_tb;
       test_off_returns_to_trim("after the clock stop case");
       repeat (2) @(posedge clk);
     end
+
+    // EN DROPPED IN A SEARCH AT FOUR PHASES OF CLK AND RAISED AGAIN
+    // Each drop falls on a later trial, and EN rises again at another phase.
+    foreach (phases[index]) begin
+      vforce = en_targets[index];
+      start_search(0.25);
+      repeat (4 + 2 * index) @(posedge clk);
+      #(phases[index] * PERIOD);
+      check(comp_en === 1'b1, $sformatf("EN drop at %.2f: search running", phases[index]));
+      en = 1'b0;
+      #1;
+      powered_down($sformatf("at %.2f of a period in a search, at once", phases[index]));
+      repeat (6) begin
+        @(clk);
+        trim = trim + 5'd7;
+        #1;
+        powered_down($sformatf("after a drop at %.2f, clock running", phases[index]));
+      end
+      @(posedge clk);
+      #(phases[(index + 2) % 4] * PERIOD);
+      en = 1'b1;
+      restarts_at_msb($sformatf("EN raised after a drop at %.2f", phases[index]));
+      finish_and_check(nearest_code(vforce), $sformatf("search after EN dropped at %.2f", phases[index]));
+      test_off_returns_to_trim("after the EN drop case");
+      trim = 5'd9;
+      repeat (2) @(posedge clk);
+    end
+
+    // EN LOW WITH TEST HIGH, THEN EN RISING AT FOUR PHASES
+    // TEST rises while EN is low. Every edge is watched while TRIM steps through all
+    // 32 codes.
+    foreach (phases[index]) begin
+      vforce = en_targets[3 - index];
+      @(posedge clk);
+      #(0.45 * PERIOD);
+      en = 1'b0;
+      #(0.2 * PERIOD);
+      test = 1'b1;
+      for (int value = 0; value < 32; value++) begin
+        @(clk);
+        trim = value;
+        #1;
+        powered_down($sformatf("with TEST high, TRIM %0d", value));
+      end
+      @(posedge clk);
+      #(phases[index] * PERIOD);
+      en = 1'b1;
+      #1;
+      powered_down("with TEST high, just after EN rises");
+      restarts_at_msb($sformatf("EN rising at %.2f with TEST high", phases[index]));
+      finish_and_check(nearest_code(vforce), $sformatf("search after EN rose at %.2f", phases[index]));
+      test_off_returns_to_trim("after the EN rise case");
+      trim = 5'd9;
+      repeat (2) @(posedge clk);
+    end
+
+    // EN TOGGLED IN NORMAL MODE
+    // Steps of an eighth of a period. EN toggles every third step and TRIM moves every
+    // second, so both meet the clock at every phase. The clock then stops for a second round.
+    for (int round = 0; round < 2; round++) begin
+      for (int step = 0; step < 64; step++) begin
+        #(PERIOD / 8.0);
+        if (step % 3 == 0) en = !en;
+        if (step % 2 == 0) trim = trim + 5'd11;
+        #1;
+        check(code == trim && !comp_en && !half && !done,
+              $sformatf("normal mode, EN %b, clock %s: CODE follows TRIM %0d", en, round ? "stopped" : "running", trim));
+      end
+      en = 1'b1;
+      clock_running = 1'b0;
+    end
+    clock_running = 1'b1;
+    repeat (2) @(posedge clk);
 
     $display("bench_cases = %0d", cases);
     $display("bench_failures = %0d", failures);
