@@ -25,5 +25,9 @@ for ramp in 1u 1m; do
   run startup signoff/stavra.toml startup --corner tt,ss_cold,ff_hot -j 2 --at t_ramp=$ramp
 done
 
+# TEST AT FOUR PHASES OF CLK
+# CLK rises at multiples of 10 us, so 580u lands TEST on a rising edge.
+run trim_test_phase signoff/stavra.toml trim --corner tt,ss_cold,ff_hot -j 2 --samples 0 --at t_test=580u,582.5u,585u,587u
+
 # HIGHEST FORCED LEVEL
 run trim_high crossings/stavra_crossings.toml trim --corner ss_cold_low_rc,ss_cold_high_rc -j 2 --at vforce=0.65
