@@ -189,6 +189,28 @@ module stavra_trim_tb;
     test_off_returns_to_trim("after the TEST drop case");
     repeat (2) @(posedge clk);
 
+    // TEST DROPPED BETWEEN TWO CLOCK EDGES
+    // No edge samples the short low, yet the logic must restart: once after a finished
+    // search, where DONE must not come back with the old code, and once in a search.
+    for (int round = 0; round < 2; round++) begin
+      string where;
+      where = round ? "in a search" : "after DONE";
+      vforce = round ? 0.588 : 0.614;
+      start_search(0.25);
+      if (round) repeat (5) @(posedge clk);
+      else       while (!done) @(posedge clk);
+      #(0.3 * PERIOD);
+      test_off_returns_to_trim({"for 0.4 of a period ", where});
+      #(0.4 * PERIOD);
+      test = 1'b1;
+      #1;
+      check(!done && !comp_en, {"TEST back after 0.4 of a period ", where, ": DONE and COMP_EN stay low"});
+      restarts_at_msb({"TEST back after 0.4 of a period ", where});
+      finish_and_check(nearest_code(vforce), {"search after a short TEST low ", where});
+      test_off_returns_to_trim("after the short TEST low case");
+      repeat (2) @(posedge clk);
+    end
+
     // CLOCK STOPPED AND RESTARTED, HIGH AND LOW
     foreach (stop_phases[index]) begin
       vforce = 0.62;

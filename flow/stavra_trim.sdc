@@ -13,9 +13,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]    ;# buf_2 driver at each analog input, with wire
 
 # ASYNCHRONOUS INPUTS
-# TEST, RST_N and EN have no fixed phase to CLK. TEST passes its own two-flop
-# synchroniser, and RST_N and EN are ANDed into the reset synchroniser's
-# asynchronous input. They keep an input delay all the same, so that the wire to
+# TEST, RST_N and EN have no fixed phase to CLK. Each clears a two-flop
+# synchroniser at once and is released on clock edges: TEST its own, and RST_N
+# and EN, ANDed, the reset synchroniser. They keep an input delay all the same, so that the wire to
 # the first stage, the reset recovery and the raw TEST gating of the outputs stay
 # bounded.
 set_input_delay -clock clk 20.0 [get_ports {test rst_n en}]

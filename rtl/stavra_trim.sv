@@ -31,12 +31,17 @@ module stavra_trim (
   assign reset_n = reset_sync[1];
 
   // TEST SYNCHRONISER
+  // TEST low clears the synchroniser at once, like a reset. A low that falls between two
+  // clock edges would otherwise go unseen, and the old result would return with TEST.
   logic [1:0] test_sync;
   logic       test_s;
+  logic       test_clear_n;
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) test_sync <= 2'b00;
-    else          test_sync <= {test_sync[0], test};
+  assign test_clear_n = reset_n && test;
+
+  always_ff @(posedge clk or negedge test_clear_n)
+    if (!test_clear_n) test_sync <= 2'b00;
+    else               test_sync <= {test_sync[0], 1'b1};
 
   assign test_s = test_sync[1];
 
