@@ -4,10 +4,10 @@
 XPREF IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit at 0.5 uA, long L for mirror accuracy
 
 * TAIL
-XPT1 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units for 2 uA
-XPT2 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT3 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT4 TAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT1 TAIL TAILG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units for 2 uA
+XPT2 TAIL TAILG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT3 TAIL TAILG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT4 TAIL TAILG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS BRANCHES
 XPB1 NBIAS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
@@ -25,14 +25,14 @@ XRSN TAIL SN VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kOhm halves gm, so C
 XRSP TAIL SP VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ matches XRSN
 
 * FOLDED SINKS
-XNL1 FL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
-XNL2 FL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNL3 FL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNL4 FL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR1 FR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
-XNR2 FR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR3 FR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR4 FR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL1 FL SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
+XNL2 FL SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL3 FL SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL4 FL SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR1 FR SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
+XNR2 FR SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR3 FR SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR4 FR SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODES
 XNCL ML NCAS FL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS at 1 uA
@@ -45,16 +45,31 @@ XPLL PL ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 XPLR PR ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XPLL
 
 * OUTPUT HOLD
-* XPH holds X1 at VDD, and so XPO off, until a copy of the bias current has charged XCH.
-* XNH holds OUT low over the same time, because XPO conducts before XPH early in the ramp.
-* XNI must release OUT before XPH releases X1. In the other order the first stage winds up
-* against the clamp and VREF overshoots by more than 100 % after a supply dip.
-XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, idle once HOLD reaches VDD
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 3 us of hold, longer than the decoupled bias lines take to settle
-XPH X1 HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not lvt, which leaks tens of nA into X1 at ff_hot
-XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so XNI pulls HOLD_B low while XPH still conducts
-XNI HOLD_B NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+* Until a copy of the bias current has charged XCH, XPH holds X1 at VDD and XNH holds OUT at
+* VSS, because XPO conducts before the first stage early in a supply ramp. HOLD crossing the
+* threshold of XPI and XNI lets X1, OUT and RAMP go at the same moment, so the loop takes over
+* at VSS against a target at VSS and has nothing to wind up against.
+XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA, idle once HOLD reaches VDD
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 5 us of hold, longer than the decoupled bias lines take to settle
+XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, trips near 0.7 V
+XNI HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPJ HOLD_D HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
+XNJ HOLD_D HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+XPH X1 HOLD_D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not lvt, which leaks tens of nA into X1 at ff_hot
 XNH OUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps OUT below 0.3 V against XPO in a 1 us ramp
+
+* SOFT START
+* XPSI shares the tail with XPIP, so the first stage follows the lower of VTAP and RAMP.
+* VREF then rises with RAMP at about 0.1 V/us, well inside the slew rate of 0.27 V/us. Released
+* at once against the tap, the loop slewed, Cc lifted FR off XNCR, and VREF overshot and fell
+* back by 40 % of its level. RAMP ends at VDD, where XPSI is off by more than 0.6 V.
+XPRC RAMP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA
+XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XNRC RAMP HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ RAMP at VSS through the hold
+XPSI FR RAMP SP TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XPIP, so the stage is balanced with RAMP and VREF at VSS
+XPK RAMP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near 0.9 V, once VTAP has taken over
+XNK RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNAC NAB RAMP_B NABR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ class-AB sinks at rest through the start
 
 * SUPPLY DIP DETECTOR
 * MEM keeps the supply level through a dip. Once VDD falls about a threshold below MEM, below
@@ -68,13 +83,20 @@ XND2 DETN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78
 XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH within 1 us
 
 * POWER-DOWN
-* EN low pulls OUT to VSS directly, holds X1 at VDD and empties XCH, so a wake starts as a
-* power-up does.
+* STOP is high while VDD_OK is low, from EN or from the supply monitor. The first stage loses
+* its tail and sinks on their own gate lines, so the bias lines stay with the monitor. X1 is
+* pulled to VDD, OUT to VSS, and XCH is emptied, so STOP falling restarts the hold.
 XENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
 XENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
-XNPD OUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VREF to VSS
-XPPD X1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ X1 to VDD
-XNHP HOLD EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH
+XSTP STOP VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
+XSTN STOP VDD_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+XTGS TAILG STOP IB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, IB sits only 0.95 V above VSS at ss_cold
+XTGU TAILG VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail off
+XSGS SINKG VDD_OK NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes NBIAS, no DC current
+XSGD SINKG STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks off
+XNPD OUT STOP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VREF to VSS
+XPPD X1 VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ X1 to VDD, with nothing pulling X1 down
+XNHP HOLD STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH
 
 * SUPPLY MONITOR
 * Not built yet: VDD_OK follows EN.
@@ -133,5 +155,11 @@ CWTAIL TAIL VSS 3f $ wire estimate
 CWHOLD HOLD VSS 2f $ wire estimate
 CWHOLDB HOLD_B VSS 2f $ wire estimate
 CWDET DET VSS 1f $ wire estimate
+CWHOLDD HOLD_D VSS 1f $ wire estimate
+CWRAMP RAMP VSS 2f $ wire estimate
+CWRAMPB RAMP_B VSS 1f $ wire estimate
+CWSTOP STOP VSS 2f $ wire estimate
+CWTAILG TAILG VSS 3f $ wire estimate
+CWSINKG SINKG VSS 3f $ wire estimate
 
 .ends stavra_buffer
