@@ -45,13 +45,13 @@ XPLL PL ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58
 XPLR PR ML VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XPLL
 
 * OUTPUT HOLD
-* Until a copy of the bias current has charged XCH, XPH holds X1 at VDD and XNH holds OUT at
-* VSS, because XPO conducts before the first stage early in a supply ramp. HOLD crossing the
-* threshold of XPI and XNI lets X1, OUT and RAMP go at the same moment, so the loop takes over
-* at VSS against a target at VSS and has nothing to wind up against.
+* XPH holds X1 at VDD and XNH holds OUT at VSS until a copy of the bias current has charged XCH,
+* because XPO conducts before the first stage early in a supply ramp. HOLD crossing 0.7 V
+* releases X1, OUT and RAMP at the same moment, so the loop starts at VSS against a target at
+* VSS and has nothing to wind up against.
 XPS HOLD IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA, idle once HOLD reaches VDD
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 5 us of hold, longer than the decoupled bias lines take to settle
-XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, trips near 0.7 V
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 2 us to 7 us of hold, longer than the decoupled bias lines take to settle
+XPI HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trips near 0.7 V
 XNI HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPJ HOLD_D HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
 XNJ HOLD_D HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
@@ -59,11 +59,13 @@ XPH X1 HOLD_D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XNH OUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps OUT below 0.3 V against XPO in a 1 us ramp
 
 * SOFT START
-* XPSI shares the tail with XPIP, so the first stage follows the lower of VTAP and RAMP.
-* VREF then rises with RAMP at about 0.1 V/us, well inside the slew rate of 0.27 V/us. Released
-* at once against the tap, the loop slewed, Cc lifted FR off XNCR, and VREF overshot and fell
-* back by 40 % of its level. RAMP ends at VDD, where XPSI is off by more than 0.6 V.
-XPRC RAMP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA
+* XPSI shares the tail with XPIP, so the first stage follows the lower of VTAP and RAMP, and
+* VREF rises with RAMP at 0.07 V/us to 0.2 V/us, inside the slew rate of 0.27 V/us. Released
+* straight against the tap, the loop slewed, Cc lifted FR off XNCR, and VREF overshot and fell
+* back by up to 42 % of its level before rising again.
+* XNAC holds the class-AB sinks at rest until RAMP is past the tap. Left free, NAB followed the
+* rising VREF through XCAB, the sinks drew up to 0.4 mA, and VREF lagged RAMP and then overshot.
+XPRC RAMP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA, RAMP ends at VDD with XPSI off
 XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XNRC RAMP HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ RAMP at VSS through the hold
 XPSI FR RAMP SP TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XPIP, so the stage is balanced with RAMP and VREF at VSS
