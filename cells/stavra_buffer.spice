@@ -68,18 +68,94 @@ XND2 DETN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78
 XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH within 1 us
 
 * POWER-DOWN
-* EN low pulls OUT to VSS directly, holds X1 at VDD and empties XCH, so a wake starts as a
-* power-up does.
+* STOP, high while VDD_OK is low, pulls OUT to VSS directly, holds X1 at VDD and empties XCH,
+* so a wake or the return from a supply dip starts as a power-up does.
 XENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
 XENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
-XNPD OUT EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VREF to VSS
-XPPD X1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ X1 to VDD
-XNHP HOLD EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH
+XNPD OUT STOP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VREF to VSS
+XPPD X1 VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ X1 to VDD
+XNHP HOLD STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH
 
 * SUPPLY MONITOR
-* Not built yet: VDD_OK follows EN.
-XOKP VDD_OK EN_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
-XOKN VDD_OK EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+* VDD_OK is high while 16/27 of VDD is above VX, VX is up (RVB low), the bias runs and EN is
+* high. VX is held by the core's loop, so the monitor takes it on a gate only.
+
+* MONITOR BIAS
+XMPB MB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 26 nA, a twentieth of a unit
+XMNB MB MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ diode of the monitor's sinks
+
+* DIVIDER
+* 16 units of 27 below TAP set the trip level at VX / 0.593. With VDD_OK low XMNH shorts half
+* a unit, so the release level is VX / 0.585, about 18 mV higher. The comparator's delay on a
+* 10 mV/us ramp adds about as much again.
+XMDE DB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the divider with EN low
+XMNH D1 STOP DB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hysteresis, a few kOhm against 0.26 MOhm
+XRMH D1 DB VSS sky130_fd_pr__res_high_po w=0.35 l=265 $ half unit, shorted while VDD_OK is low
+XRMG D2 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=265 $ half unit
+XRM1 DM2 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=530 $ 27 units of about 0.52 MOhm, 14 MOhm and 0.13 uA at 1.8 V
+XRM2 DM3 DM2 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM3 DM4 DM3 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM4 DM5 DM4 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM5 DM6 DM5 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM6 DM7 DM6 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM7 DM8 DM7 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM8 DM9 DM8 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM9 DM10 DM9 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM10 DM11 DM10 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM11 DM12 DM11 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM12 DM13 DM12 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM13 DM14 DM13 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM14 DM15 DM14 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM15 TAP DM15 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM16 DT1 TAP VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM17 DT2 DT1 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM18 DT3 DT2 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM19 DT4 DT3 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM20 DT5 DT4 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM21 DT6 DT5 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM22 DT7 DT6 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM23 DT8 DT7 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM24 DT9 DT8 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM25 DT10 DT9 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+XRM26 VDD DT10 VSS sky130_fd_pr__res_high_po w=0.35 l=530
+
+* The capacitors set about the string's ratio, so TAP follows a supply edge at once instead of
+* over the string's RC of several microseconds.
+XCMT VDD TAP sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF
+XCMB TAP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.53 pF, the string's own capacitance makes up the rest
+
+* COMPARATOR
+XMCT CA TAP CS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair near weak inversion
+XMCX CB VX CS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMCT, the only load on VX
+XMTL CS MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail, about 52 nA for a short delay on a 10 mV/us ramp
+XMLA CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror load, small for little capacitance on CB
+XMLB CB CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMLA
+XMCB VSS CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds CB low, and so NOK high, while nothing flows
+
+* SECOND STAGE
+XMP2 NOK CB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt beats XMN2 with VDD at 0.8 V, long L leaks 0.7 nA at ff_hot
+XMN2 NOK MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 26 nA, and nothing while VDD_OK is high
+
+* REFERENCE CHECK
+* RVB stays high until VX lifts XMNR above a twentieth of a unit, about 0.6 V. Without it the
+* comparator reads VDD as high while the bias runs and VX is still near 0 V.
+XMPR RVB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 26 nA
+XMNR RVB VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold check on VX
+XMRC VDD RVB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RVB rises with VDD while nothing flows
+
+* OUTPUT GATE
+* NOR of NOK, RVB and EN_B. Its pull-up runs from a copy of the bias current, so VDD_OK
+* cannot rise without the bias, and rises over a few microseconds.
+XMOS PO1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 52 nA, and nothing once VDD_OK is high
+XMOA PO2 NOK PO1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOB PO3 RVB PO2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOC VDD_OK EN_B PO3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOD VDD_OK NOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOE VDD_OK RVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOF VDD_OK EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOK VSS VDD_OK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 17 fF
+XMSP STOP VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSN STOP VDD_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT STAGE
 XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot
