@@ -220,47 +220,57 @@ TEST phase of the search
 
 Review finding R27 showed that a trim bench reading the search at fixed times
 misreads the code when TEST rises on a CLK edge, because the synchroniser then
-passes TEST one period earlier. The trim bench now times the decisions from
+may pass TEST one period earlier. The trim bench now times the decisions from
 the rise of COMP_EN and the shift-out from the rise of DONE, as a tester does.
 We ran it with TEST rising at four phases of CLK, whose rising edges fall on
 multiples of 10 us, so t_test = 580u lands on an edge. Command: ``signoff sim
 signoff/stavra.toml trim --corner tt,ss_cold,ff_hot -j 2 --samples 0 --at
-t_test=580u,582.5u,585u,587u``, on commit 05bf56f (ss_cold and ff_hot on
-094989c, which only adds the mode-change bench). The core and the ladder are
-the extracted layouts, and the bias, buffer and comparator are schematics.
+t_test=580u,582.5u,585u,587u``. The core and the ladder are the extracted
+layouts, and the bias, buffer and comparator are schematics.
+
+We ran it twice. On commit 05bf56f TEST entered the synchroniser's data input.
+On commit 33806fa TEST low clears the synchroniser at once, and its release
+falls on the same edge as the clock in the 580u run. The found code (best code
+in brackets) and the rise of COMP_EN were the same at the three corners.
 
 .. list-table::
    :header-rows: 1
 
-   * - t_test
+   * - commit
+     - t_test
      - COMP_EN rises
-     - tt, found (best)
-     - ss_cold, found (best)
-     - ff_hot, found (best)
-   * - 580 us (CLK edge)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 05bf56f
+     - 580 us (CLK edge)
      - 600 us
      - 16 (16)
      - 15 (15)
      - 16 (16)
-   * - 582.5 us
+   * - 05bf56f
+     - 582.5 us, 585 us, 587 us
      - 610 us
      - 16 (16)
      - 15 (15)
      - 16 (16)
-   * - 585 us
+   * - 33806fa
+     - 580 us (CLK edge)
      - 610 us
      - 16 (16)
      - 15 (15)
      - 16 (16)
-   * - 587 us
+   * - 33806fa
+     - 582.5 us, 585 us, 587 us
      - 610 us
      - 16 (16)
      - 15 (15)
      - 16 (16)
 
-With TEST on the edge the search starts one period early at every corner, and
-every run reads the best code. VREF after the search is the same at every phase
-(601.38 mV, 600.76 mV and 600.49 mV).
+On the earlier commit the edge started the search one period early at every
+corner, which is the case of R27, and on the later one the edge lost the race
+to the clear. Both latencies read the best code. VREF after the search is the
+same at every phase and on both commits (601.38 mV, 600.76 mV and 600.49 mV).
 
 Highest forced level
 --------------------
