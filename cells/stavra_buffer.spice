@@ -77,7 +77,7 @@ XPPD X1 VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XNHP HOLD STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH
 
 * SUPPLY MONITOR
-* VDD_OK is high while 16/27 of VDD is above VX, VX is up (RVB low), the bias runs and EN is
+* VDD_OK is high while 16/27 of VDD is above VX, VX is up (RVD low), the bias runs and EN is
 * high. VX is held by the core's loop, so the monitor takes it on a gate only.
 
 * MONITOR BIAS
@@ -143,15 +143,26 @@ XMPR RVB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1
 XMNR RVB VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold check on VX
 XMRC VDD RVB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RVB rises with VDD while nothing flows
 
+* On a slow supply ramp VX rises through the check and past TAP within a few microseconds of
+* the bias starting, and the two decisions race. So RVD, the check that the gate reads, goes
+* invalid at once but valid only after XMQS has charged XCQ, about 10 us to 20 us later.
+XMQS RQ0 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, about 13 nA
+XMQT RQ1 IB RQ0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQP RVS RVB RQ1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQN RVS RVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties XCQ within 0.1 us
+XCQ RVS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+XMDP RVD RVS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L limits the current through the slow edge
+XMDN RVD RVS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * OUTPUT GATE
-* NOR of NOK, RVB and EN_B. Its pull-up runs from a copy of the bias current, so VDD_OK
+* NOR of NOK, RVD and EN_B. Its pull-up runs from a copy of the bias current, so VDD_OK
 * cannot rise without the bias, and rises over a few microseconds.
 XMOS PO1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 52 nA, and nothing once VDD_OK is high
 XMOA PO2 NOK PO1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMOB PO3 RVB PO2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOB PO3 RVD PO2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOC VDD_OK EN_B PO3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOD VDD_OK NOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMOE VDD_OK RVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOE VDD_OK RVD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOF VDD_OK EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOK VSS VDD_OK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 17 fF
 XMSP STOP VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
