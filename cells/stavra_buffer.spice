@@ -145,12 +145,12 @@ XMRC VDD RVB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * On a slow supply ramp VX rises through the check and past TAP within a few microseconds of
 * the bias starting, and the two decisions race. So RVD, the check that the gate reads, goes
-* invalid at once but valid only after XMQS has charged XCQ, about 10 us to 20 us later.
+* invalid at once but valid only after XMQS has charged XCQ, a few microseconds later.
 XMQS RQ0 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, about 13 nA
 XMQT RQ1 IB RQ0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQP RVS RVB RQ1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMQN RVS RVB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties XCQ within 0.1 us
-XCQ RVS VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+XCQ RVS VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF, a longer delay lets the tap settle first and the start-up overshoots
 XMDP RVD RVS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long L limits the current through the slow edge
 XMDN RVD RVS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
