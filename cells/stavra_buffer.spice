@@ -180,7 +180,7 @@ XMDN RVD RVS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 
 * OUTPUT GATE
 * NOR of NOK, RVD and EN_B. Its pull-up runs from a copy of the bias current, so VDD_OK
-* cannot rise without the bias, and rises over a few microseconds.
+* cannot rise without the bias.
 XMOS PO1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 52 nA, and nothing once VDD_OK is high
 XMOA PO2 NOK PO1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOB PO3 RVD PO2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -188,7 +188,7 @@ XMOC VDD_OK EN_B PO3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 XMOD VDD_OK NOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOE VDD_OK RVD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOF VDD_OK EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMOK VSS VDD_OK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 17 fF
+XMOK VSS VDD_OK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 17 fF, keeps VDD_OK low on a fast supply ramp
 
 * OUTPUT STAGE
 XPO OUT X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 103 uA at ss_cold with X1 above 0.5 V, VSG 0.3 V at ff_hot
