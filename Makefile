@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds
 
-.PHONY: all rtl layout layout-png crossings curves trim logic transfer flow sim unit signoff test clean
+.PHONY: all rtl layout layout-png crossings dips curves trim logic transfer flow sim unit signoff test clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ layout-png: layout
 # Crossing runs outside CI, logged under build/crossings
 crossings: rtl layout
 	crossings/run.sh
+
+# Longer and slower supply dips outside CI, logged under build/dips
+dips: rtl layout
+	crossings/dips.sh
 
 # Datasheet curves outside CI, run into build/curves and plotted into doc/
 curves: rtl layout

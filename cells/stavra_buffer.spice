@@ -4,10 +4,11 @@
 XPREF IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit at 0.5 uA, long L for mirror accuracy
 
 * TAIL
-XPT1 TAIL TAILG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units for 2 uA
-XPT2 TAIL TAILG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT3 TAIL TAILG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT4 TAIL TAILG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT1 TAILS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units for 2 uA
+XPT2 TAILS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT3 TAILS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT4 TAILS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPTS TAIL STOP TAILS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, a few mV at 2 uA
 
 * BIAS BRANCHES
 XPB1 NBIAS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
@@ -25,14 +26,15 @@ XRSN TAIL SN VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ 56 kOhm halves gm, so C
 XRSP TAIL SP VSS sky130_fd_pr__res_high_po w=0.35 l=55 $ matches XRSN
 
 * FOLDED SINKS
-XNL1 FL SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
-XNL2 FL SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNL3 FL SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNL4 FL SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR1 FR SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
-XNR2 FR SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR3 FR SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR4 FR SINKG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL1 FL NBIAS SINKS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
+XNL2 FL NBIAS SINKS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL3 FL NBIAS SINKS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL4 FL NBIAS SINKS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR1 FR NBIAS SINKS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units for 2 uA
+XNR2 FR NBIAS SINKS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR3 FR NBIAS SINKS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR4 FR NBIAS SINKS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSS SINKS VDD_OK VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sink switch shared by both sides, under 1 mV at 4 uA
 
 * CASCODES
 XNCL ML NCAS FL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS at 1 uA
@@ -85,17 +87,14 @@ XND2 DETN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78
 XNHD HOLD DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH within 1 us
 
 * POWER-DOWN
-* STOP is high while VDD_OK is low, from EN or from the supply monitor. The first stage loses
-* its tail and sinks on their own gate lines, so the bias lines stay with the monitor. X1 is
-* pulled to VDD, OUT to VSS, and XCH is emptied, so STOP falling restarts the hold.
+* STOP is high while VDD_OK is low, from EN or from the supply monitor. XPTS and XNSS cut the
+* first stage's tail and sinks in series. Switching their gate lines instead gave a path from
+* VDD into IB with STOP half way, which starved the monitor and held the buffer off for good.
+* X1 is pulled to VDD, OUT to VSS, and XCH is emptied, so STOP falling restarts the hold.
 XENP EN_B EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
 XENN EN_B EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
 XSTP STOP VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for leakage
 XSTN STOP VDD_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
-XTGS TAILG STOP IB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, IB sits only 0.82 V above VSS at ss_cold
-XTGU TAILG VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail off
-XSGS SINKG VDD_OK NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes NBIAS, no DC current
-XSGD SINKG STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks off
 XNPD OUT STOP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VREF to VSS
 XPPD X1 VDD_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ X1 to VDD, with nothing pulling X1 down
 XNHP HOLD STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCH
@@ -246,7 +245,7 @@ CWHOLDD HOLD_D VSS 1f $ wire estimate
 CWRAMP RAMP VSS 2f $ wire estimate
 CWRAMPB RAMP_B VSS 1f $ wire estimate
 CWSTOP STOP VSS 2f $ wire estimate
-CWTAILG TAILG VSS 3f $ wire estimate
-CWSINKG SINKG VSS 3f $ wire estimate
+CWTAILS TAILS VSS 3f $ wire estimate
+CWSINKS SINKS VSS 3f $ wire estimate
 
 .ends stavra_buffer

@@ -621,3 +621,48 @@ benches at tt unless a corner is named. The first-release circuit fell by
        failed.
      - v(vdd) is not saved.
      - 1
+   * - VDD_OK rose again at 0.8 V to 0.95 V on the monitor ramp down
+       (helper's monitor runs)
+     - The second stage's pfet_01v8 lost to its 26 nA sink at low VDD, so
+       NOK fell. Its pfet_01v8_lvt replacement at w=0.42 l=0.5 then leaked
+       more than 13 nA at ff_hot, held NOK high and kept VDD_OK low.
+     - pfet_01v8_lvt at w=0.42 l=2, which wins at 0.8 V and leaks 0.7 nA at
+       ff_hot.
+     - 2
+   * - Monitor hysteresis 65 mV to 87 mV, then 26 mV to 31 mV
+     - The string's own capacitance and the gate delay added lag on the
+       10 mV/us ramp. Larger speed-up capacitors brought the lag down but
+       left little margin above 20 mV.
+     - 1.2 pF above the tap and 0.53 pF below it, with half a unit shorted
+       while VDD_OK is low: 29 mV to 42 mV.
+     - 3
+   * - VDD_OK glitched high at 0.97 V (tt) and 1.17 V (ss_cold) on a slow
+       supply ramp up (review R32), and with the first fix the start-up
+       overshot 5.15 % at ss_cold
+     - VX rises through the reference check and past the divider's tap within
+       a few microseconds of the bias starting, and the two decisions raced.
+       A 0.3 pF delay on the check (10 us to 20 us) removed the glitch but
+       released VREF late, after the tap had settled.
+     - The check turns invalid at once and valid after 13 nA has charged
+       80 fF, a few microseconds. No glitch on a 1 ms ramp, and the start-up
+       rows met at every corner.
+     - 2
+   * - A pfet_01v8_lvt with l=32 stopped the simulation
+     - The kit has no model bin for it.
+     - Two l=16 devices in series.
+     - 1
+   * - The first signoff run on the merged circuit found the buffer held off
+       with VDD up in its operating point: psrr_dc read 108 dB and psrr_worst
+       57 dB at ff_hot, buffer_pm gave no value at ff_hot, tempco read
+       9549 ppm/C at tt and 274091 ppm/C at ff_hot, and model_agreement
+       580 mV at tt. The transient that follows the operating point in the
+       stability bench stayed there for 60 us, so the state was stable.
+     - The tail and the folded sinks were switched on their gate lines. With
+       STOP half way, XTGU and XTGS both conducted and fed VDD into IB, which
+       starved the monitor, which held VDD_OK half way (0.77 V at ff_hot).
+       The transient benches started from VDD = 0 and never met the state.
+     - XPTS and XNSS cut the tail and the sinks in series, and the gate lines
+       stay on IB and NBIAS, so nothing in power-down pulls on a bias line.
+       psrr_dc 59.4 dB to 60.9 dB, buffer_pm at ff_hot 87.4 deg to 98.1 deg,
+       tempco 25.4 ppm/C at tt and 37.5 ppm/C at ff_hot (signoff sim runs).
+     - 1

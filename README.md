@@ -1,6 +1,6 @@
 # Stavra
 
-Stavra is a trimmed 600 mV voltage reference for a 2.4 GHz transceiver SoC on SKY130, with no bipolar device. It runs from one supply of 1.6 V to 2.0 V over -20 C to 85 C. The core subtracts the gate-source voltages of an nfet_01v8 and an nfet_01v8_lvt with weights that cancel their temperature slopes, a 32-tap res_high_po ladder trims the level after the core, and a two-stage Miller buffer drives VREF. On the tester, a comparator and a small successive-approximation search in SystemVerilog find the trim code and shift it out for the fuses.
+Stavra is a trimmed 600 mV voltage reference for a 2.4 GHz transceiver SoC on SKY130, with no bipolar device. It runs from one supply of 1.6 V to 2.0 V over -20 C to 85 C, and EN powers it down between bursts. The core subtracts the gate-source voltages of an nfet_01v8 and an nfet_01v8_lvt with weights that cancel their temperature slopes, a 32-tap res_high_po ladder trims the level after the core, and a two-stage Miller buffer drives VREF. On the tester, a comparator and a small successive-approximation search in SystemVerilog find the trim code and shift it out for the fuses. A supply monitor in the buffer holds VREF at 0 V while VDD is below about 1.42 V, so VREF is off, rising once from below, or right, and never high.
 
 ```
          +-------------+ IB_CORE +-------------+   VX   +---------------+  VTAP  +---------------+
@@ -13,22 +13,24 @@ Stavra is a trimmed 600 mV voltage reference for a 2.4 GHz transceiver SoC on SK
  VFORCE ---------->+-------------------+  COMP   +-----------------+-+                              |
                    | stavra_comparator |-------->|    stavra_trim    |<-- CLK RST_N TEST TRIM[4:0]  |
           VREF --->| preamp and latch  |<--------| (RTL: mux, search,|--> SDO DONE                  |
-          (INN)    +-------------------+ COMP_EN |  shift-out)       |                              |
+          (INN)    +-------------------+ COMP_EN |  shift-out)       |<-- EN                        |
              ^                                   +-------------------+                              |
              +---------------------------------------------------------------------------------------+
+
+ EN also goes to the bias, the buffer (with the supply monitor, whose reference is VX) and the comparator.
 ```
 
 ## Design
 
 | block | file | what it is |
 |---|---|---|
-| stavra_bias | cells/stavra_bias.spice | cascoded constant-gm beta multiplier (nfet_01v8 1:4, res_high_po source resistor, pfet_01v8_lvt mirrors), start-up diode in series with a switch that a copy of the bias current turns off, three cascoded 0.5 uA sinks, every gate line and output decoupled to its rail, and the filtered rail VDD_FILTERED (530 kOhm, 22 pF) |
+| stavra_bias | cells/stavra_bias.spice | cascoded constant-gm beta multiplier (nfet_01v8 1:4, res_high_po source resistor, pfet_01v8_lvt mirrors), start-up diode in series with a switch that a copy of the bias current turns off, three cascoded 0.5 uA sinks, every gate line and output decoupled to its rail, the filtered rail VDD_FILTERED (530 kOhm, 22 pF), and the zero-current state with EN low, with both start-up paths cut in series |
 | stavra_core | cells/stavra_core.spice | MH (nfet_01v8) and ML (nfet_01v8_lvt) at a density ratio of 460, A1 with R1 and R2 forming VX = 1.9 VGS_H - 0.9 VGS_L = 845 mV at tt |
 | stavra_ladder | cells/stavra_ladder.spice | 371 equal res_high_po units, 272.7 in series from VX to ground (1.08 MOhm), VCORE = 0.769 VX, taps T0 to T31 and half taps H0 to H31, six-level transmission-gate tree |
-| stavra_buffer | cells/stavra_buffer.spice | unity-gain buffer, folded-cascode first stage with a degenerated pfet_01v8_lvt pair, PMOS output stage, 7.3 pF MIM capacitor into the source of the NMOS cascode (indirect compensation) with X1 damped to VDD by 38 kOhm and 0.3 pF, class-AB sink driven from VREF, output hold with a supply-dip detector, bias lines decoupled to their rails |
-| stavra_comparator | cells/stavra_comparator.spice | pfet_01v8_lvt preamplifier, second gain stage, StrongARM latch and NAND SR latch, all current removed when COMP_EN is low |
+| stavra_buffer | cells/stavra_buffer.spice | unity-gain buffer, folded-cascode first stage with a degenerated pfet_01v8_lvt pair, PMOS output stage, 7.3 pF MIM capacitor into the source of the NMOS cascode (indirect compensation) with X1 damped to VDD by 38 kOhm and 0.3 pF, class-AB sink driven from VREF, output hold with a supply-dip detector and a soft start, bias lines decoupled to their rails, the power-down state, and the supply monitor that makes VDD_OK |
+| stavra_comparator | cells/stavra_comparator.spice | pfet_01v8_lvt preamplifier, second gain stage, StrongARM latch and NAND SR latch, all current removed unless both COMP_EN and EN are high |
 | stavra_analog | cells/stavra_analog.spice | the blocks wired together, with sky130_fd_sc_hd__buf_2 drivers between the logic and the analog blocks, the ladder and its code drivers on VDD_FILTERED |
-| stavra_trim | rtl/stavra_trim.sv | TEST and reset synchronisers, CODE = TRIM in normal mode, rounding search with two clock periods a trial, MSB-first shift-out |
+| stavra_trim | rtl/stavra_trim.sv | TEST and reset synchronisers (EN low resets as RST_N does), CODE = TRIM in normal mode, rounding search with two clock periods a trial, MSB-first shift-out |
 | stavra_model | model/stavra_model.sv | real-number model of VREF against code, temperature and supply, with its start-up |
 | flow | flow/ | stock OpenROAD flow of stavra_trim on sky130hd, slow and fast corners, 5 % derate |
 
@@ -52,9 +54,12 @@ benches/logic_tb.sv runs stavra_trim around the model, with a comparator that de
 - the found code against the model's nearest code, for 106 targets a third of a step apart, from about two steps below code 0 to about two steps above code 31
 - the five SDO bits against the found code, and HALF and COMP_EN low once DONE is high
 - CODE following TRIM in normal mode for all 32 codes, in reset without a clock, out of reset without a clock and with the clock running
-- TEST rising at 0.05, 0.3, 0.55 and 0.8 of a period, RST_N asserted in a search, TEST dropped in a search and raised again, and the clock stopped high and stopped low in a search
+- TEST rising at 0.05, 0.3, 0.55 and 0.8 of a period, RST_N asserted in a search, TEST dropped in a search and raised again, TEST dropped for 0.4 of a period between two edges (after DONE and inside a search), and the clock stopped high and stopped low in a search
+- EN dropped at 0.05, 0.3, 0.55 and 0.8 of a period in the second to fifth trial and raised three periods later, EN rising while TEST is high at the same phases, EN low with TEST high while TRIM steps through all 32 codes, and EN toggled every 3/8 of a period in normal mode with the clock running and stopped. With EN low DONE, COMP_EN and SDO must stay low and CODE must equal TRIM at every edge, and after EN rises the search must restart at code 16 and find the model's nearest code.
 
-benches/logic_reset_tb.sv holds every input at X before and during reset, drives known levels with TEST low and then high, and counts the output bits that are unknown at any edge after RST_N is released. benches/logic.py runs both in Icarus and prints bench_failures and reset_unknown_outputs.
+A TEST low clears the TEST synchroniser at once, as EN and RST_N clear the reset synchroniser, so that a TEST pulse shorter than a period still restarts the search. The bench has 1024 checks.
+
+benches/logic_reset_tb.sv holds every input, EN among them, at X before and during reset, drives known levels with TEST low and then high, releases the logic once by RST_N and once by EN, and counts the output bits that are unknown at any edge after the release. benches/logic.py runs both in Icarus and prints bench_failures and reset_unknown_outputs.
 
 flow/run.sh runs the kit's stock OpenROAD flow for stavra_trim on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate, with CLK timed at 100 ns, and prints the worst setup and hold slack and the router's violations. It also checks the routed netlist against the RTL with a bounded yosys proof over 38 cycles after reset.
 
@@ -67,7 +72,21 @@ The output stage and the supply paths hold VREF through the supply and load edge
 - Every mirror gate line of the bias and the buffer is decoupled to the rail that its sources sit on. The ladder's inverters and switch wells and the code drivers run from VDD_FILTERED, which the bias makes through 530 kOhm and 22 pF. The bias's start-up pull-up stack has its gates on VSS, because on VGN its gate area coupled every supply edge into the bias current.
 - The output hold re-arms after a supply dip. MEM keeps the supply level, and once VDD falls about a threshold below it, DET discharges HOLD, so the output device is held off again as at power-up.
 
-supply_step, brownout and psrr_ac hold the whole circuit at mid code, VDD behind 1 Ohm. supply_step steps VDD by 0.2 V in 1 us and back (down and back at ff_hot), brownout dips it to 0.5 V or 1.2 V for 10 us with 1 us edges, and psrr_ac sweeps 10 Hz to 10 MHz. load_step steps a 0 to 100 uA load with 100 ns edges on the analog blocks. The stability bench runs the buffer to 100 pF, prints the gain margin and a 10 mV step response, and takes a series resistor for larger bypass capacitors. supply_step_tap steps the supply of the bias, core and ladder alone and prints the tap's move. benches/edge_figures.py works the figures out from the waveforms with the functions of benches/stavra_measure.py, which take one rule for the 0 dB crossing of both loops (the last fall).
+supply_step, brownout and psrr_ac hold the whole circuit at mid code, VDD behind 1 Ohm. supply_step steps VDD by 0.2 V in 1 us and back (down and back at ff_hot), brownout dips it to 0 V, 0.5 V, 0.8 V, 0.9 V, 1.0 V, 1.2 V or 1.4 V for 10 us with 1 us edges, and for 1 us to 0.8 V (row brownout_short), and psrr_ac sweeps 10 Hz to 10 MHz. wake ramps VDD with EN low, averages the supply current over the last 40 us of 140 us with EN low (idd_off), then raises EN and reads VREF. monitor ramps VDD from the corner level to 0.8 V and back at 10 mV/us at codes 0, 16 and 31, and reads the levels at which VDD_OK falls and rises, the highest VREF while VDD_OK is low and the peak of VREF on the way back up. mode_change runs two searches with the RTL at tt, the second with EN dropped in its second trial and raised again with TEST high, and compares the two codes. startup and wake also print the largest fall of VREF after it first reaches 10 % of its final level (startup_monotonic). load_step steps a 0 to 100 uA load with 100 ns edges on the analog blocks. The stability bench runs the buffer to 100 pF, prints the gain margin and a 10 mV step response, and takes a series resistor for larger bypass capacitors. supply_step_tap steps the supply of the bias, core and ladder alone and prints the tap's move. benches/edge_figures.py works the figures out from the waveforms with the functions of benches/stavra_measure.py, which take one rule for the 0 dB crossing of both loops (the last fall).
+
+### Power-down and supply monitor
+
+EN low puts every block that carries current into its off state, and draws only leakage:
+
+- The bias holds the beta multiplier in its zero-current state, with VGP and VCP at VDD and VGN and VCN at VSS. Both start-up paths are cut in series, by XPUE at the top of the pull-up stack and by XSE in the diode leg, and XSO holds the start-up switch off. The stack's gates sit at VSS, so without XPUE it would draw about 0.1 uA into XSO.
+- The core and the ladder carry only the bias's current, so they stop with it.
+- The comparator runs only while COMP_EN and EN are both high.
+- The logic is held in reset, asserted at once and released on a clock edge, so DONE and COMP_EN are low while CODE follows TRIM.
+- VDD_OK is low, which puts the buffer into its power-down state.
+
+The buffer's power-down state is set by STOP, the inverse of VDD_OK. The first stage loses its tail and folded sinks (their gate lines TAILG and SINKG are switched), XPPD holds X1 at VDD, XNPD pulls VREF to VSS, and XNHP empties the hold capacitor XCH. Once STOP falls, a copy of the bias current charges XCH. While HOLD is low, XPH holds X1 at VDD, XNH holds VREF at VSS and XNRC holds RAMP at VSS, and all three are let go together when HOLD crosses about 0.7 V. RAMP then rises at about 0.1 V/us into XPSI, a third input device matched to XPIP on the same tail, so the first stage follows the lower of VTAP and RAMP, and VREF rises with RAMP until the tap takes over. The loop starts balanced at VSS and has nothing to wind up against, so power-up, a wake and the return from a supply dip all rise once. XNAC ties the class-AB sinks' gates to their replica until RAMP passes about 0.9 V, so the sinks keep their standing current through the rise.
+
+The supply monitor sits in the buffer. It compares 16/27 of VDD, from a string of 27 res_high_po units (about 14 MOhm), with VX on an NMOS pair of about 52 nA, so it trips near VX/0.593 whatever the trim code. VX is loaded by one gate. MIM capacitors across the string (1.2 pF above the tap, 0.53 pF below) hold its ratio on fast supply edges, so a dip of 1 us is seen. While VDD_OK is low, a switch shorts half a unit at the foot of the string, which puts the release level about 18 mV higher, and the comparator's delay on a 10 mV/us ramp adds about as much again. VDD_OK is a NOR of the comparator, a check that VX is above about 0.6 V and EN_B. The check turns invalid at once and valid a few microseconds late, so that on a slow supply ramp it cannot race the comparator while VX rises. The NOR's pull-up runs from a copy of the bias current, so VDD_OK cannot be high without the bias, and with EN low the string is cut and VDD_OK is held low by gates that draw no current.
 
 ### Planted faults
 
@@ -78,6 +97,7 @@ supply_step, brownout and psrr_ac hold the whole circuit at mid code, VDD behind
 | two tail units of the core's mirror drawn onto VX | tests/faults/core_lvs_swap.patch | LVS of stavra_core |
 | search that keeps the trial bit on the wrong comparator polarity | tests/faults/search_polarity.patch | logic_bench |
 | the buffer's compensation capacitor wired back to X1 | tests/faults/buffer_comp_to_x1.patch | supply_step |
+| EN missing from the PMOS at the top of the start-up pull-up stack | tests/faults/bias_pullup_no_en.patch | idd_off |
 
 ### Layout
 
@@ -109,6 +129,7 @@ The pictures are generated by doc/plot_layout.py (`make layout-png`).
 | RST_N | digital in | VDD | logic reset, active low, released on a clock edge |
 | TEST | digital in | VDD | high for the search, low for normal mode |
 | TRIM[4:0] | digital in | VDD | fuse code in normal mode |
+| EN | digital in | VDD | high to run, low for power-down (VREF pulled to 0 V, no bias current, logic held in reset) |
 | SDO | digital out | VDD | found code, MSB first, one bit a rising edge from the edge after DONE |
 | DONE | digital out | VDD | high once the search has finished |
 
