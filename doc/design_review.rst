@@ -12,7 +12,10 @@ section "Review of the signed-off circuit", which read the circuit of commit
 d85e8b5 under supply steps, brown-outs, load steps and larger load
 capacitors, and R22 to R26 from its section "Review of the second plan",
 which read the plan of the second release with short trial runs of the
-buffer. R27 comes from its section "Runs after the review". "Run" means the
+buffer. R27 comes from its section "Runs after the review", R28 from its
+section "Review of the landed output stage", R29 to R33 from its section
+"Review of the supply-monitor plan" and R34 and R35 from its section "Runs
+after the monitor review". "Run" means the
 covering bench has been run on the current circuit by the run named in the
 README's results.
 
@@ -271,9 +274,8 @@ README's results.
        tt against 50 nA for the whole part.
      - serious
      - Both start-up paths cut in series by EN.
-     - row idd_off and the planted fault on the pull-up PMOS, which come with
-       the power-down mode
-     - not yet run, listed in signoff/pending
+     - row idd_off (wake bench) and the planted fault bias_pullup_no_en
+     - run: idd_off 1.5 nA at tt, and 108 nA with the planted fault
    * - R27
      - The trim bench reads the decisions and SDO at fixed times, so a TEST
        edge on a CLK rising edge shifts the search by one period and the bench
@@ -282,7 +284,82 @@ README's results.
      - The trim bench times its reads from COMP_EN's and DONE's rise, as a
        tester does.
      - trim bench
-     - run at tt with TEST at 587 us, the bench's default since its sweep
-       dwells 15 us a code, and at 580 us, on a CLK rising edge: COMP_EN rose
-       at 610 us and 600 us, and both read code 16, the best code. The other
-       two phases and corners are not run.
+     - run: TEST at 580 us (on a CLK rising edge), 582.5 us, 585 us and
+       587 us at tt, ss_cold and ff_hot in the crossing runs of commits
+       05bf56f and 33806fa, and the found code equals the best code in all
+       24 runs (doc/crossings.rst, section TEST phase of the search)
+   * - R28
+     - Dips of VDD to 0.8 V to 1.0 V for 10 us bring VREF back 6.2 % to
+       8.9 % high at tt and ss_cold and up to 24.3 % at ff_hot, because the
+       bias keeps part of its current, the dip detector does not trip, and
+       the first stage winds X1 down while VREF droops.
+     - serious
+     - A supply monitor in the buffer compares 16/27 of VDD with VX (trip
+       about 1.42 V, release about 36 mV higher at tt), and VDD_OK low puts
+       the output stage into its power-down state.
+     - brownout_overshoot and brownout_settle at 0 V, 0.5 V, 0.8 V, 0.9 V,
+       1.0 V, 1.2 V and 1.4 V, brownout_short, monitor_trip,
+       monitor_hysteresis
+     - run
+   * - R29
+     - The restart after a trip overshoots 3.5 % to 5.5 % on the monitor
+       ramp's slow return, because the first stage winds up against the
+       settled tap while the hold keeps X1 at VDD.
+     - serious
+     - VDD_OK low takes the first stage's tail and sinks away. On the wake
+       X1, VREF and a soft-start ramp are let go together, and the first
+       stage follows the lower of the tap and the ramp, so the loop starts
+       balanced at VSS.
+     - monitor_return at codes 0, 16 and 31
+     - run
+   * - R30
+     - VDD_OK low as first planned does not hold VREF, because XNH's gate
+       comes from HOLD_B, whose driver needs the bias.
+     - serious
+     - STOP pulls VREF to VSS directly through XNPD, and XPPD holds X1 at VDD
+       with the first stage off. HOLD_B is now an inverter of HOLD.
+     - monitor_held at codes 0, 16 and 31
+     - run
+   * - R31
+     - A regulation-floor row measured with the monitor in place reads the
+       trip level and cannot fail.
+     - serious
+     - No floor row. The trip window's lower bound clears the floor by about
+       0.3 V, and the brown-out rows at 0.8 V to 1.4 V catch a trip level set
+       too low.
+     - brownout_overshoot at 0.8 V to 1.4 V
+     - run
+   * - R32
+     - EN low leaves HOLD and VDD_OK undefined, so a wake starts with XPH off
+       and overshoots as at R11; a monitor referenced to VX reads high while
+       VX is still near 0 V.
+     - serious
+     - EN low forces VDD_OK low through gates that draw no current, and STOP
+       empties XCH. VDD_OK also needs a copy of the bias current and a check
+       that VX is above about 0.6 V, which turns valid a few microseconds
+       late.
+     - wake_settle and wake_overshoot after 140 us with EN low, monitor_trip
+     - run
+   * - R33
+     - A resistive divider within 0.3 uA has an RC of about 2 us and would
+       miss dips of 1 us; eight depths at three corners add about 30 CPU
+       minutes.
+     - minor
+     - 1.2 pF and 0.53 pF across the string hold its ratio on fast edges, and
+       the brown-out bench stops 100 us after the return.
+     - brownout_short, and the CI time in the README
+     - run
+   * - R34
+     - Start-up is not monotonic: VREF jumps to 0.45 V to 0.57 V when the
+       hold lets go and falls back by 0.15 V to 0.25 V (38 % at tt).
+     - minor
+     - The soft start of R29 also serves power-up.
+     - startup_monotonic on the startup and wake benches
+     - run
+   * - R35
+     - A monitor referenced to the tap would trip at a level set by the trim
+       code, 1.31 V to 1.53 V over the codes.
+     - minor
+     - The monitor takes VX on one gate, above the trim.
+     - monitor_trip and monitor_hysteresis at codes 0, 16 and 31
+     - run
