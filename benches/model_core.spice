@@ -17,6 +17,10 @@ xladder vdd_filtered 0 vx vtap code_high code_low code_low code_low code_low cod
 
 * NEXT STAGES
 xbuffer vdd 0 ib_buf vtap vref vref vx pin_en vdd_ok stavra_buffer
+
+* The soft-start ramp and the hold charge from current sources, so the operating point
+* starts the solver with both at VDD, where every transient leaves them.
+.nodeset v(xbuffer.ramp)={vdd} v(xbuffer.hold)={vdd}
 xcomp vdd 0 ib_comp vforce vref code_low code_low comp pin_en stavra_comparator
 cload vref 0 10p
 

@@ -31,6 +31,10 @@ CWTAP inp 0 10f $ wire estimate
 * BUFFER AND PROBE
 * VPROBE and IPROBE carry no DC, so they leave the operating point untouched.
 XDUT vdd 0 ib_buf inp inn out vx pin_en vdd_ok stavra_buffer
+
+* The soft-start ramp and the hold charge from current sources, so the operating point
+* starts the solver with both at VDD, where every transient leaves them.
+.nodeset v(xdut.ramp)={vdd} v(xdut.hold)={vdd}
 VPROBE inn out 0 ac 1
 IPROBE 0 out 0 ac 0
 

@@ -11,6 +11,10 @@ rlow low_src pin_low 50
 
 * DEVICE UNDER TEST
 xanalog vdd 0 vref vforce pin_low pin_low code4 code3 code2 code1 code0 pin_low comp pin_en stavra_analog
+
+* The soft-start ramp and the hold charge from current sources, so the operating point
+* starts the solver with both at VDD, where every transient leaves them.
+.nodeset v(xanalog.xbuffer.ramp)={vdd} v(xanalog.xbuffer.hold)={vdd}
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 cload vref 0 10p
 

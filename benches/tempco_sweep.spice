@@ -21,14 +21,19 @@ rlow low_src pin_low 50
 
 * DEVICE UNDER TEST
 xanalog vdd 0 vref vforce pin_low pin_low code4 code3 code2 code1 code0 pin_low comp pin_en stavra_analog
+
+* The soft-start ramp and the hold charge from current sources, so the solver starts with both
+* at VDD. At ss_cold above 40 C the operating point still left the ramp at 0.4 V with VREF on it,
+* so every temperature runs a short transient from its operating point and reads its end.
+.nodeset v(xanalog.xbuffer.ramp)={vdd} v(xanalog.xbuffer.hold)={vdd}
 xcomp_load comp 0 0 vdd vdd comp_load_out sky130_fd_sc_hd__inv_1
 
 .control
 save v(vref)
 foreach temperature @TEMPERATURES@
   option temp=$temperature
-  op
-  let vref_at_temp = v(vref)
+  tran 200n 60u 0 200n
+  meas tran vref_at_temp avg v(vref) from=55u to=60u
   echo "vref_at_temp = $&vref_at_temp"
 end
 .endc

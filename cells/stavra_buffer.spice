@@ -68,7 +68,9 @@ XNH OUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * XNAC holds the class-AB sinks at rest until RAMP is past the tap. Left free, NAB followed the
 * rising VREF through XCAB, the sinks drew up to 0.4 mA, and VREF lagged RAMP and then overshot.
 XPRC RAMP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.1 uA, RAMP ends at VDD with XPSI off
-XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+* XCR is a gate capacitor, because in an operating point at ss_cold above 40 C the MIM model
+* took the whole charging current and left RAMP at 0.4 V with VREF on it.
+XCR VDD RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 pF while RAMP is low
 XNRC RAMP HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ RAMP at VSS through the hold
 XPSI FR RAMP SP TAIL sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XPIP, so the stage is balanced with RAMP and VREF at VSS
 XPK RAMP_B RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near 0.9 V, once VTAP has taken over

@@ -9,7 +9,7 @@ corners=tt,ss_cold,ff_hot
 run() {
   local log=$1; shift
   echo "== commit $commit: signoff sim $*" | tee -a "build/dips/$log.log"
-  signoff sim signoff/stavra.toml brownout --corner "$corners" -j 3 --out "build/dips/$log" "$@" 2>&1 \
+  signoff sim signoff/stavra.toml brownout --corner "$corners" -j "${JOBS:-4}" --out "build/dips/$log" "$@" 2>&1 \
     | grep -v '^Not a sign-off' | tee -a "build/dips/$log.log"
 }
 

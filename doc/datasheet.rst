@@ -10,6 +10,9 @@ coefficient, and a two-stage Miller buffer drives VREF. On the production
 tester, a comparator and a successive-approximation search find the code
 nearest a forced 600 mV and shift it out for the fuses. In normal mode the
 fused code drives the ladder directly, and VREF needs neither clock nor reset.
+EN low powers Stavra down to leakage with VREF at 0 V, and a supply monitor
+holds VREF at 0 V while VDD is below about 1.42 V, so that VREF is off,
+rising once from below, or right, and never high.
 
 Each figure below names the run that made it and whether it comes from the
 model, the schematic or the extracted layout. The core and the ladder are
@@ -66,6 +69,10 @@ Ports
      - digital out
      - VDD
      - high once the search has finished
+   * - EN
+     - digital in
+     - VDD
+     - high to run, low for power-down
 
 Operating conditions
 --------------------
@@ -406,7 +413,29 @@ search rounds to the nearest code. The sequence from TEST is:
      - SDO carries bits 4 to 0, sampled by the tester on the falling edge
 
 TEST going low returns CODE to TRIM and removes COMP_EN at once, with or
-without a clock. RST_N low does the same and abandons a search.
+without a clock, and a TEST low shorter than a clock period still restarts
+the search. RST_N low does the same and abandons a search, and so does EN
+low. A search abandoned by EN restarts from code 10000 when EN rises with
+TEST high, and its first decision falls about 62.5 us after EN rises, by
+which time VREF has woken.
+
+Power-down and supply monitor
+-----------------------------
+
+With EN low the beta multiplier is held in its zero-current state with both
+start-up paths cut, the core, ladder, buffer, comparator and monitor carry
+no current, VREF is pulled to 0 V and the logic is held in reset while CODE
+follows TRIM. The standard-cell drivers stay powered and leak. EN rising with
+VDD up starts Stavra as a supply ramp does.
+
+The supply monitor compares 16/27 of VDD with VX. VDD_OK is high only while
+VDD is above the trip level, EN is high, the bias runs and VX is above about
+0.6 V. While VDD_OK is low the buffer's first stage is off, X1 is held at VDD
+and VREF is pulled to 0 V. VDD_OK rising is a wake-up: VREF, X1 and a
+soft-start ramp are let go together after the hold, and VREF follows the
+ramp at about 0.1 V/us until the tap takes over, so it rises once. A dip
+below the trip level therefore returns VREF from 0 V, and a dip that stays
+above it rides through on the regulation of the buffer.
 
 Curves
 ------

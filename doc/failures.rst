@@ -666,3 +666,16 @@ benches at tt unless a corner is named. The first-release circuit fell by
        psrr_dc 59.4 dB to 60.9 dB, buffer_pm at ff_hot 87.4 deg to 98.1 deg,
        tempco 25.4 ppm/C at tt and 37.5 ppm/C at ff_hot (signoff sim runs).
      - 1
+   * - The CI run of commit 4e9203a failed tempco at ss_cold (4752 ppm/C)
+       and model_agreement at ss_cold (297 mV): the temperature sweeps'
+       operating points at 40 C and above left VREF at 0.30 V to 0.36 V
+     - Each temperature of the sweep was an operating point, which found the
+       soft-start ramp at 0.40 V and the hold at 1.35 V (VDD 1.6 V), with
+       VREF following the ramp. A transient from that point charged the ramp
+       to VDD within 100 us and VREF came back to 603.6 mV, so the state does
+       not hold. A nodeset at VDD on both nodes, and a gate capacitor for
+       the ramp's MIM capacitor, each left some temperatures on the ramp.
+     - The temperature sweeps of the tempco and model benches run 60 us of
+       transient at each temperature from its operating point and read the
+       mean of the last 5 us. The nodeset and the gate capacitor stay.
+     - 3
