@@ -437,6 +437,114 @@ ramp at about 0.1 V/us until the tap takes over, so it rises once. A dip
 below the trip level therefore returns VREF from 0 V, and a dip that stays
 above it rides through on the regulation of the buffer.
 
+The figures below come from the clean-clone CI run of commit 0a13d22, on the
+extracted core and ladder with the bias, buffer (with the monitor) and
+comparator as schematics. Minimum and maximum are over tt, ss_cold and
+ff_hot, and over codes 0, 16 and 31 for the monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 24 8 8 8 8 10
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - bench
+   * - supply current, EN low
+     - settled, 140 us with EN low
+     - 1.1
+     - 1.5
+     - 71.7
+     - nA
+     - wake
+   * - VREF error 50 us after EN rises
+     - after 140 us with EN low
+     - 0.0002
+     - 0.0038
+     - 0.0476
+     - %
+     - wake
+   * - VREF peak above final after EN rises
+     - after 140 us with EN low
+     - 0.0058
+     - 0.0926
+     - 0.1999
+     - %
+     - wake
+   * - largest fall of VREF after 10 % of its level
+     - 10 us supply ramp
+     - 0.163
+     - 0.191
+     - 0.236
+     - %
+     - startup
+   * - largest fall of VREF after 10 % of its level
+     - EN rising
+     - 0.008
+     - 0.093
+     - 0.200
+     - %
+     - wake
+   * - trip level of VDD_OK
+     - VDD ramp at 10 mV/us
+     - 1.419
+     - 1.419
+     - 1.427
+     - V
+     - monitor
+   * - release level of VDD_OK
+     - VDD ramp at 10 mV/us
+     - 1.458
+     - 1.459
+     - 1.476
+     - V
+     - monitor
+   * - hysteresis, release less trip
+     - VDD ramp at 10 mV/us
+     - 32.6
+     - 40.5
+     - 49.4
+     - mV
+     - monitor
+   * - highest VREF while VDD_OK is low
+     - after its first microsecond
+     - 0.25
+     - 0.33
+     - 0.41
+     - mV
+     - monitor
+   * - VREF peak above final on the return
+     - VDD ramp at 10 mV/us
+     - 0.27
+     - 0.43
+     - 0.43
+     - %
+     - monitor
+   * - VREF peak above final after a dip
+     - 10 us at 0 V to 1.4 V, 1 us edges
+     - 0.10
+     - 0.21
+     - 0.26
+     - %
+     - brownout
+   * - VREF error 50 us after a dip
+     - 10 us at 0 V to 1.4 V, 1 us edges
+     - 0.002
+     - 0.014
+     - 0.052
+     - %
+     - brownout
+   * - VREF peak above final after a short dip
+     - 1 us at 0.8 V, 1 us edges
+     - 0.069
+     - 0.127
+     - 0.194
+     - %
+     - brownout
+
 Curves
 ------
 
@@ -687,11 +795,19 @@ exactly equal. The drawn ladder's largest step error is 2.0e-4 LSB
 Limits of this release
 ----------------------
 
-- Dips of VDD to 0.8 V to 1.1 V for 10 us, which no row sets, overshoot up
-  to 7.9 % at tt, 9.0 % at ss_cold and 21.8 % at ff_hot (0.8 V), because the
-  bias keeps running and the dip detector does not trip. Dips to 0.5 V and
-  1.2 V stay within 1.9 % (``signoff sim signoff/stavra.toml brownout
-  --corner tt,ss_cold,ff_hot --at vdip=0.8,0.9,1.0,1.1`` on commit d70d2d0).
+- The supply current with EN low is 1.5 nA at tt but 72 nA at ff_hot, where
+  the ladder's switch tree and the code drivers leak from the filtered rail
+  and the lvt output device leaks into the VREF pull-downs. No row sets it
+  beyond tt.
+- Dips longer than the brown-out rows' 10 us, and dips with slow edges, are
+  run by ``make dips``, outside CI. It was not run on the final commit.
+  Scratch decks on commit 12c0035, with the monitor but before the final
+  output stage and its soft start, tripped
+  the monitor at every dip below the trip level. VREF came back at most
+  0.67 % above its final value after 100 us and 1 ms dips to 0.8 V to
+  1.0 V at tt (0.85 % at ff_hot and 0.80 % at ss_cold after 100 us at
+  0.9 V), and at most 3.3 % with 20 us edges (1.2 V at tt), and was within
+  0.03 % of its final value 50 us after every return.
 - The class-AB sink reaches 18 uA to 26 uA on a released 100 uA load, not
   the 30 uA planned, so VREF rises 87 mV to 106 mV for about 1 us on the
   release.
@@ -702,4 +818,5 @@ Limits of this release
   sigma only to about 40 %, and an earlier 30-sample run on the circuit
   before the common-centroid mirror gave 8.99 mV.
 - The model leaves out the start-up bump during the ramp and the core's own
-  start-up, and has no supply-step or load term yet.
+  start-up, and has no EN input, supply-monitor levels, supply-step or load
+  term yet.
