@@ -211,5 +211,6 @@ signoff/pending lists every row that is not met yet and every cell and fault tha
 - the three rows of the drawn configuration on the bias, buffer and comparator alone, and the drawing of those blocks with a LEF view of every drawn block;
 - the model of every mode (EN, the monitor's levels, the supply-step and load terms) and its row model_supply_step;
 - the class-AB sink, which peaks at 17.9 uA to 25.8 uA on a released 100 uA load against the plan's 30 uA.
+- CI time, which with this release's benches and faults is above the aim of 30 minutes on 8 cores (180 CPU-minutes).
 
 What the specification sets no row on is listed in the datasheet's last section. doc/design_review.rst holds the review of the plan, of the first circuit, of the signed-off circuit and of the second plan, doc/crossings.rst the crossing runs of the first release, and doc/failures.rst the failures met so far with their fixes.
