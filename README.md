@@ -188,7 +188,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit 0a13d22 (2026
 
 The monitor's trip and release levels are the same at codes 0, 16 and 31 to within 0.2 mV, and its release level is 1.459 V at tt, 1.476 V at ss_cold and 1.458 V at ff_hot. The monitor draws about 0.22 uA at tt (a helper's scratch deck, idd_normal with and without it), and the supply current with EN low at ff_hot, 72 nA, is leakage of the ladder's switch tree and the code drivers on the filtered rail and of the lvt output device into the VREF pull-downs. psrr_worst fell from 31.7 dB to 33.8 dB in the first CI run of this release (commit 4e9203a) to 24.6 dB to 26.0 dB, still above its 20 dB, once the soft-start ramp's capacitor became a gate capacitor to VDD. We have not yet traced which frequency moved. The untrimmed mismatch sigma from ten samples, 4.60 mV, moved from 7.80 mV in the first release because every device added since then takes a place in the fixed-seed draw, and ten samples fix sigma only to about 40 %.
 
-The six planted faults are bias_startup_wrong_gate (caught by bias_startup), core_resistor_size (tempco), search_polarity (logic_bench), buffer_comp_to_x1 (supply_step), bias_pullup_no_en (idd_off, 108 nA in a helper's run) and core_lvs_swap (LVS of stavra_core). The earlier clean-clone run of commit 4e9203a caught the first four of signoff/stavra.toml's five apart from core_resistor_size, which it could not judge because tempco failed there without it. The run of 0a13d22 was still running its faults and the drawn configuration when these notes were written, so their results, and its verdict, are not recorded here.
+The six planted faults are bias_startup_wrong_gate (caught by bias_startup), core_resistor_size (tempco), search_polarity (logic_bench), buffer_comp_to_x1 (supply_step), bias_pullup_no_en (idd_off, 108 nA in a helper's run) and core_lvs_swap (LVS of stavra_core). The earlier clean-clone run of commit 4e9203a caught four of the five faults of signoff/stavra.toml, and could not judge core_resistor_size because tempco failed there without it. The run of 0a13d22 was still running its faults and the drawn configuration when these notes were written, so their results, and its verdict, are not recorded here.
 
 ## Running it
 
