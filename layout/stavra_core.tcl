@@ -342,4 +342,6 @@ foreach net {VDD VSS IB VX FB} {
 # OUTPUT
 file mkdir build/gds
 gds write build/gds/stavra_core.gds
+file mkdir build/lef
+lef write build/lef/stavra_core.lef
 quit -noprompt

@@ -381,4 +381,7 @@ flatten stavra_ladder
 load stavra_ladder
 file mkdir build/gds
 gds write build/gds/stavra_ladder.gds
+file mkdir build/lef
+select top cell
+lef write build/lef/stavra_ladder.lef
 quit -noprompt
