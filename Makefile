@@ -12,7 +12,7 @@ all: rtl
 
 rtl: $(COSIM)
 
-$(COSIM): benches/stavra_trim_cosim.sv rtl/stavra_trim.sv
+$(COSIM): benches/logic/stavra_trim_cosim.sv rtl/stavra_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
@@ -46,13 +46,13 @@ trim: rtl layout
 
 # Logic testbench and reset test around the model, in Icarus
 logic:
-	python3 benches/logic.py
+	python3 benches/logic/logic.py
 
 # Full trim transfer on the model, outside CI: every code, temperature and supply at each
 # corner's fit, written to build/transfer
 transfer: rtl layout
 	$(SIGNOFF) sim signoff/stavra.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/transfer/fit
-	python3 benches/transfer.py $(BUILD)/transfer
+	python3 benches/model/transfer.py $(BUILD)/transfer
 
 # Any bench at one corner: make sim BENCH=psrr CORNER=ss_cold
 sim: rtl layout

@@ -46,14 +46,14 @@ def search_code(folder, common):
     """Whole circuit with the co-simulated logic: the code that the on-chip search finds at 27 C."""
     # ngspice lower-cases the path in sim_args, so the compiled RTL is copied in and named relative.
     shutil.copy(ROOT / "build/rtl/stavra_trim_cosim.vvp", folder / "stavra_trim_cosim.vvp")
-    logic = (ROOT / "benches/trim_logic.spice").read_text().replace("$ROOT/build/rtl/", "./")
+    logic = (ROOT / "benches/circuit/trim_logic.spice").read_text().replace("$ROOT/build/rtl/", "./")
     if "./stavra_trim_cosim.vvp" not in logic:
-        raise MeasureError("benches/trim_logic.spice no longer names $ROOT/build/rtl/stavra_trim_cosim.vvp")
+        raise MeasureError("benches/circuit/trim_logic.spice no longer names $ROOT/build/rtl/stavra_trim_cosim.vvp")
     (folder / "trim_logic.spice").write_text(logic)
 
     deck = write_deck(folder, "search.sp", "Stavra: on-chip search at 27 C",
                       [*common, '.include "trim_logic.spice"', ".temp 27",
-                       (ROOT / "benches/tempco_search.spice").read_text()])
+                       (ROOT / "benches/circuit/tempco_search.spice").read_text()])
     figures = read_figures(ngspice(deck, folder, "search.log"), ["found_code", "done_v"])
     search_done(figures["done_v"][-1], float(os.environ["SIGNOFF_VDD"]))
     return int(figures["found_code"][-1]), figures["done_v"][-1]
@@ -63,7 +63,7 @@ def sweep_trimmed(folder, common, code, temperatures=TEMPERATURES):
     """Whole circuit in normal mode with TRIM at the code: VREF at each temperature."""
     levels = [f".param trim{4 - index}={bit}" for index, bit in enumerate(code_bits(code))]
     deck = write_deck(folder, "sweep.sp", "Stavra: trimmed part over temperature",
-                      [*common, *levels, (ROOT / "benches/tempco_sweep.spice").read_text()
+                      [*common, *levels, (ROOT / "benches/circuit/tempco_sweep.spice").read_text()
                        .replace("@TEMPERATURES@", " ".join(map(str, temperatures)))])
     volts = read_figures(ngspice(deck, folder, "sweep.log"), ["vref_at_temp"])["vref_at_temp"]
     if len(volts) != len(temperatures):

@@ -754,7 +754,7 @@ Trim transfer on the model
 
 ``make transfer`` on commit a8eaabf fits the model at the three corners and
 runs it at every code, at 23 temperatures from -20 C to 85 C and at 1.6 V,
-1.8 V and 2.0 V (benches/transfer.py, written to build/transfer). At supplies
+1.8 V and 2.0 V (benches/model/transfer.py, written to build/transfer). At supplies
 other than the corner's own the level is extrapolated by VX_SUPPLY. The transfer was not run again on the second output stage, whose fitted
 offset differs from that of a8eaabf by at most 0.03 mV.
 

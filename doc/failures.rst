@@ -207,7 +207,7 @@ Whole circuit and benches
      - ngspice lower-cases the path in d_cosim's sim_args, so Icarus could not
        open the compiled RTL when the clone's path had capitals; ngspice still
        exited 0 and SDO read 00000.
-     - benches/tempco.py copies the compiled RTL into its run folder and names
+     - benches/circuit/tempco.py copies the compiled RTL into its run folder and names
        it relative, fails on "Unable to open", and fails unless DONE ended
        high. Checked with a copy of the tree under a folder whose name has
        capitals: code 16, 25.08 ppm/C at tt.

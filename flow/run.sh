@@ -37,4 +37,4 @@ if ! NETLIST="$work/results/$base/6_final.v" yosys -q -l "$work/equivalence.log"
 fi
 
 # FIGURES
-python3 benches/flow_figures.py "$work/reports/$base" "$work/logs/$base"
+python3 benches/logic/flow_figures.py "$work/reports/$base" "$work/logs/$base"

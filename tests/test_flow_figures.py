@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
 from flow_figures import (  # noqa: E402
     corner_slacks, flow_figures, main, route_violations, worst_slacks)
 from stavra_measure import MeasureError  # noqa: E402

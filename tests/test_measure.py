@@ -122,7 +122,7 @@ def test_done_missing_from_the_log_fails():
 
 def run_core_alone(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / "run.log")
-    script = Path(__file__).resolve().parent.parent / "benches" / "core_alone.py"
+    script = Path(__file__).resolve().parent.parent / "benches" / "core" / "core_alone.py"
     return subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
                           capture_output=True, text=True)
 
@@ -142,7 +142,7 @@ def test_core_alone_with_a_missing_voltage_fails(tmp_path):
 
 
 def test_core_alone_without_a_log_fails(tmp_path):
-    script = Path(__file__).resolve().parent.parent / "benches" / "core_alone.py"
+    script = Path(__file__).resolve().parent.parent / "benches" / "core" / "core_alone.py"
     done = subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
                           capture_output=True, text=True)
     assert done.returncode != 0

@@ -1,26 +1,26 @@
-Stavra brown-out: VREF after a dip of VDD
+Stavra supply step: VREF through a 0.2 V step of VDD with 1 us edges, and back
 
-.include ../cells/stavra_analog.spice
+.include ../../cells/stavra_analog.spice
 .include trim_logic.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8
 .param vforce=0.6
-.param vdip=0.5
-.param cload=10p
-.param t_low=10u
-.param t_edge=1u
-.param t_dip=100u
-.param t_return={t_dip+2*t_edge+t_low}
-.param t_stop={t_return+100u}
-.csparam t_dip={t_dip}
-.csparam t_return={t_return}
+.param cload=20p
+.param t_away=150u
+.param t_back=250u
+.param t_stop=350u
+* The step goes up from the low and typical supplies and down from 2.0 V, so VDD never
+* leaves 1.6 V to 2.0 V.
+.param vstep={vdd < 1.9 ? 0.2 : -0.2}
+.csparam t_away={t_away}
+.csparam t_back={t_back}
 .csparam t_stop={t_stop}
 
 * SUPPLY AND PINS
 * Every block, the drivers and the fused TRIM bits hang on the one supply node behind 1 Ohm.
-* VDD falls to the dip level in t_edge, stays there for t_low, and is back at t_return.
-vsupply vdd_src 0 pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip+t_edge} {vdip} {t_dip+t_edge+t_low} {vdip} {t_return} {vdd})
+* TRIM sits at mid code, TEST and CLK stay low.
+vsupply vdd_src 0 pwl(0 0 10u {vdd} {t_away} {vdd} {t_away+1u} {vdd+vstep} {t_back} {vdd+vstep} {t_back+1u} {vdd})
 rsupply vdd_src vdd 1
 ren vdd_src pin_en 50
 vforce_src force_src 0 {vforce}
@@ -38,10 +38,10 @@ cload vref 0 {cload}
 
 .control
 save v(vref) v(vdd)
-tran 20n $&t_stop 0 50n
-wrdata brownout.dat v(vref) v(vdd)
-echo "dip_s = $&t_dip"
-echo "return_s = $&t_return"
+tran 10n $&t_stop 0 20n
+wrdata supply_step.dat v(vref) v(vdd)
+echo "edge_away_s = $&t_away"
+echo "edge_back_s = $&t_back"
 echo "stop_s = $&t_stop"
 .endc
 .end

@@ -1,6 +1,6 @@
 Stavra mode change: a whole search, then EN dropped in a later search and raised with TEST high
 
-.include ../cells/stavra_analog.spice
+.include ../../cells/stavra_analog.spice
 .include trim_logic.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -4,15 +4,15 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from stavra_measure import (  # noqa: E402
     MeasureError, code_bits, noise_by_device, read_columns, read_figures, read_noise_totals, value_at)
 from stavra_runs import ngspice, run_bench, search_code, signoff_includes  # noqa: E402
 
 DECKS = {
-    "supply": ("Stavra VREF against supply at the trimmed code", "benches/supply_sweep.spice",
+    "supply": ("Stavra VREF against supply at the trimmed code", "benches/circuit/supply_sweep.spice",
                ["vref_min_mv", "vref_max_mv", "vref_slope_mv_per_v"]),
-    "noise": ("Stavra output noise at the trimmed code", "benches/noise.spice", ["noise_total_uv"]),
+    "noise": ("Stavra output noise at the trimmed code", "benches/circuit/noise.spice", ["noise_total_uv"]),
 }
 NOISE_POINTS = {"10": 10.0, "1k": 1e3, "100k": 1e5}
 
@@ -44,7 +44,7 @@ def main():
     if name not in DECKS:
         raise MeasureError(f"name one curve of {', '.join(DECKS)}")
     title, body, names = DECKS[name]
-    root = Path(__file__).resolve().parent.parent
+    root = Path(__file__).resolve().parent.parent.parent
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     common = signoff_includes(folder)

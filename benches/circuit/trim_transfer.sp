@@ -1,6 +1,6 @@
 Stavra trim transfer: VREF at every code in normal mode
 
-.include ../cells/stavra_analog.spice
+.include ../../cells/stavra_analog.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8

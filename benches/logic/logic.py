@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from stavra_measure import MeasureError, read_figures  # noqa: E402
 from stavra_runs import ROOT, icarus, run_bench  # noqa: E402
 
@@ -20,9 +20,9 @@ def run(folder, name, sources, figures):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
     folder.mkdir(parents=True, exist_ok=True)
-    bench = run(folder, "logic_tb", ["rtl/stavra_trim.sv", "model/stavra_model.sv", "benches/logic_tb.sv"],
+    bench = run(folder, "logic_tb", ["rtl/stavra_trim.sv", "model/stavra_model.sv", "benches/logic/logic_tb.sv"],
                    ["bench_cases", "bench_failures"])
-    reset = run(folder, "logic_reset_tb", ["rtl/stavra_trim.sv", "benches/logic_reset_tb.sv"],
+    reset = run(folder, "logic_reset_tb", ["rtl/stavra_trim.sv", "benches/logic/logic_reset_tb.sv"],
                    ["reset_unknown_outputs"])
     if bench["bench_cases"] < 1:
         raise MeasureError("the logic testbench ran no case")

@@ -1,8 +1,8 @@
 Stavra core_alone: VX of the drawn core over temperature, fed by the bias and loaded by the ladder's resistance
 
 * The bias is not a drawn block, so its schematic comes in here and only the core is extracted.
-.include ../cells/stavra_bias.spice
-.include ../cells/stavra_core.spice
+.include ../../cells/stavra_bias.spice
+.include ../../cells/stavra_core.spice
 
 .param vdd=1.8
 

@@ -1,6 +1,6 @@
 Stavra buffer loop gain with Tian's probe
-.include ../cells/stavra_bias.spice
-.include ../cells/stavra_buffer.spice
+.include ../../cells/stavra_bias.spice
+.include ../../cells/stavra_buffer.spice
 .param vdd=1.8
 .param iload=0 cload=20p vtap=0.6
 * A bypass capacitor above 100 pF needs a series resistor. The datasheet's case runs with

@@ -1,8 +1,8 @@
 Stavra supply_step_tap: ladder tap and VX against a 0.2 V supply step, bias, core and ladder alone
 
-.include ../cells/stavra_bias.spice
-.include ../cells/stavra_core.spice
-.include ../cells/stavra_ladder.spice
+.include ../../cells/stavra_bias.spice
+.include ../../cells/stavra_core.spice
+.include ../../cells/stavra_ladder.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8

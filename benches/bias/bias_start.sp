@@ -1,5 +1,5 @@
 bias_start
-.include ../cells/stavra_bias.spice
+.include ../../cells/stavra_bias.spice
 .param vdd=1.8
 * Gear integration, because trapezoidal ringing on the diode loads swamps the current figure
 .option method=gear

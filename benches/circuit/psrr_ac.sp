@@ -1,6 +1,6 @@
 Stavra supply rejection from 10 Hz to 10 MHz at mid code
 
-.include ../cells/stavra_analog.spice
+.include ../../cells/stavra_analog.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8

@@ -4,7 +4,7 @@ import csv
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from stavra_measure import MeasureError, nearest_code, read_transfer, step_error_lsb  # noqa: E402
 from stavra_runs import ROOT, icarus, run_bench  # noqa: E402
 
@@ -28,7 +28,7 @@ def fitted(folder, corner):
 
 def run_transfer(folder, corner, parameters):
     overrides = [f"-Pstavra_transfer_tb.{name}={value:.9g}" for name, value in parameters.items()]
-    return read_transfer(icarus(folder, f"transfer_{corner}", ["model/stavra_model.sv", "benches/transfer_tb.sv"],
+    return read_transfer(icarus(folder, f"transfer_{corner}", ["model/stavra_model.sv", "benches/model/transfer_tb.sv"],
                                 overrides))
 
 

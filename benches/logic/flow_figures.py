@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from stavra_measure import MeasureError  # noqa: E402
 
 CORNERS = ("slow", "fast")

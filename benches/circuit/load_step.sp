@@ -1,6 +1,6 @@
 Stavra load step: VREF through a 0 to 100 uA load step with 100 ns edges, and back
 
-.include ../cells/stavra_analog.spice
+.include ../../cells/stavra_analog.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from stavra_measure import box_tempco_ppm  # noqa: E402
 from stavra_runs import TEMPERATURES, run_bench, search_code, signoff_includes, sweep_trimmed  # noqa: E402
 

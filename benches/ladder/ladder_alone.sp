@@ -1,6 +1,6 @@
 Stavra ladder_alone: every code step of the ladder with HALF low
 
-.include ../cells/stavra_ladder.spice
+.include ../../cells/stavra_ladder.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8

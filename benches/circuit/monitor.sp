@@ -1,6 +1,6 @@
 Stavra supply monitor: VDD ramped down to 0.8 V and back at 10 mV/us
 
-.include ../cells/stavra_analog.spice
+.include ../../cells/stavra_analog.spice
 .include trim_logic.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -1,6 +1,6 @@
 Stavra trim: power-up, code sweep in normal mode, on-chip search and shift-out
 
-.include ../cells/stavra_analog.spice
+.include ../../cells/stavra_analog.spice
 .include trim_logic.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

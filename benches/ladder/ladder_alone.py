@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from stavra_measure import read_figures, step_error_lsb  # noqa: E402
 
 log = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text()

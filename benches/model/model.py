@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from stavra_measure import (MeasureError, fit_polynomial, largest_difference, read_figures,  # noqa: E402
                             netlist_kinds, read_model_points, settle_tau, start_fit)
 from stavra_runs import (ROOT, TEMPERATURES, icarus, ngspice, run_bench, search_code,  # noqa: E402
@@ -15,7 +15,7 @@ CELLS = ["stavra_bias", "stavra_core", "stavra_ladder", "stavra_buffer", "stavra
 
 
 def block_deck(folder, name, title, common, body, **fields):
-    text = (ROOT / f"benches/{body}").read_text().replace("@TEMPERATURES@", " ".join(map(str, TEMPERATURES)))
+    text = (ROOT / f"benches/model/{body}").read_text().replace("@TEMPERATURES@", " ".join(map(str, TEMPERATURES)))
     for key, value in fields.items():
         text = text.replace(f"@{key}@", value)
     return ngspice(write_deck(folder, name, title, [*common, text]), folder, name.replace(".sp", ".log"))
@@ -60,7 +60,7 @@ def run_model(folder, parameters, vdd, code):
     """The model in Icarus at the code: its start-up figures and VREF at each temperature."""
     overrides = [f"-Pstavra_model_tb.{name}={value:.9g}" for name, value in parameters.items()]
     overrides += [f"-Pstavra_model_tb.VDD={vdd:.9g}", f"-Pstavra_model_tb.CODE={code}"]
-    printed = icarus(folder, "model_tb", ["model/stavra_model.sv", "benches/model_tb.sv"], overrides)
+    printed = icarus(folder, "model_tb", ["model/stavra_model.sv", "benches/model/model_tb.sv"], overrides)
     figures = read_figures(printed, ["model_settle_us", "model_startup_error_pct"])
     return figures, read_model_points(printed, TEMPERATURES)
 

@@ -1,8 +1,8 @@
 Stavra core_loop: loop gain of A1 with its ladder and resistor load
 
-.include ../cells/stavra_bias.spice
-.include ../cells/stavra_core.spice
-.include ../cells/stavra_ladder.spice
+.include ../../cells/stavra_bias.spice
+.include ../../cells/stavra_core.spice
+.include ../../cells/stavra_ladder.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8

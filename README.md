@@ -45,11 +45,11 @@ model/stavra_model.sv gives VREF as
 
 The ladder ratio is the count of units below the tap over the 272.67 units of the string. After a supply ramp, VREF stays low until VDD has been above VDD_START for BIAS_DELAY, then moves towards its level with a first-order step of time constant SETTLE_TAU, limited to SLEW_RATE.
 
-The model bench (benches/model.py) fits every parameter at the corner it runs. VX comes from the bias, core and ladder with the buffer and comparator as their load, swept over 13 temperatures from -20 C to 85 C and at a second supply. The offset comes from the bias and buffer with a 0.6 V input behind 250 kOhm. The start-up comes from two copies of the bias and buffer under a 10 us and a 40 us ramp: the release times give VDD_START and BIAS_DELAY, the 20 % to 80 % rise gives SLEW_RATE and the 90 % to 99 % rise SETTLE_TAU. The bench then runs the whole circuit's search at 27 C, sweeps the trimmed part over the same temperatures, runs the model in Icarus at the found code, and prints the largest difference as model_error_mv. It also prints which blocks it simulated as extracted layout. `make transfer` runs the model bench at the three corners and then the model over all 32 codes, 23 temperatures and three supplies (benches/transfer.py), into build/transfer.
+The model bench (benches/model/model.py) fits every parameter at the corner it runs. VX comes from the bias, core and ladder with the buffer and comparator as their load, swept over 13 temperatures from -20 C to 85 C and at a second supply. The offset comes from the bias and buffer with a 0.6 V input behind 250 kOhm. The start-up comes from two copies of the bias and buffer under a 10 us and a 40 us ramp: the release times give VDD_START and BIAS_DELAY, the 20 % to 80 % rise gives SLEW_RATE and the 90 % to 99 % rise SETTLE_TAU. The bench then runs the whole circuit's search at 27 C, sweeps the trimmed part over the same temperatures, runs the model in Icarus at the found code, and prints the largest difference as model_error_mv. It also prints which blocks it simulated as extracted layout. `make transfer` runs the model bench at the three corners and then the model over all 32 codes, 23 temperatures and three supplies (benches/model/transfer.py), into build/transfer.
 
 ### Logic and flow
 
-benches/logic_tb.sv runs stavra_trim around the model, with a comparator that decides on the falling edge of CLK and is cleared while COMP_EN is low. It checks:
+benches/logic/logic_tb.sv runs stavra_trim around the model, with a comparator that decides on the falling edge of CLK and is cleared while COMP_EN is low. It checks:
 
 - the found code against the model's nearest code, for 106 targets a third of a step apart, from about two steps below code 0 to about two steps above code 31
 - the five SDO bits against the found code, and HALF and COMP_EN low once DONE is high
@@ -59,7 +59,7 @@ benches/logic_tb.sv runs stavra_trim around the model, with a comparator that de
 
 A TEST low clears the TEST synchroniser at once, as EN and RST_N clear the reset synchroniser, so that a TEST pulse shorter than a period still restarts the search. The bench has 1024 checks.
 
-benches/logic_reset_tb.sv holds every input, EN among them, at X before and during reset, drives known levels with TEST low and then high, releases the logic once by RST_N and once by EN, and counts the output bits that are unknown at any edge after the release. benches/logic.py runs both in Icarus and prints bench_failures and reset_unknown_outputs.
+benches/logic/logic_reset_tb.sv holds every input, EN among them, at X before and during reset, drives known levels with TEST low and then high, releases the logic once by RST_N and once by EN, and counts the output bits that are unknown at any edge after the release. benches/logic/logic.py runs both in Icarus and prints bench_failures and reset_unknown_outputs.
 
 flow/run.sh runs the kit's stock OpenROAD flow for stavra_trim on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate, with CLK timed at 100 ns, and prints the worst setup and hold slack and the router's violations. It also checks the routed netlist against the RTL with a bounded yosys proof over 38 cycles after reset.
 
@@ -193,6 +193,8 @@ The six planted faults are bias_startup_wrong_gate (caught by bias_startup), cor
 ## Running it
 
 The tools are ngspice (with d_cosim and Icarus's libvvp), Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD with the stock flow under `$FLOW_HOME` and yosys, Python 3 with pytest, GNU make, and `signoff`, the project's sign-off command. The datasheet curves also need matplotlib and pillow. The kit is sky130A under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is in signoff/pending.
+
+The benches sit in one folder for each block (benches/bias, core, ladder, buffer and comparator), one for the whole circuit (benches/circuit), one for the logic and one for the model. The measurement module (benches/stavra_measure.py), the run helpers that the command benches share and the figure scripts of the transient benches sit at the top of benches/, where every bench reaches them.
 
 The main job, the whole-circuit trim at the typical corner, which builds the logic and the layouts that it needs first:
 
