@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from stavra_measure import (  # noqa: E402
     MeasureError, first_crossing, gain_margin_db, highest, largest_departure, largest_fall_pct, loop_margin,
-    mean_level, nearest_code, peak_above_pct, psrr_db, read_columns, read_figures, search_done, settle_time,
-    shifted_codes, start_time, step_overshoot_pct, value_at, value_at_time, worst_over_band)
+    mean_level, nearest_code, peak_above_pct, psrr_db, read_columns, read_figures, sampled_decisions, search_done,
+    settle_time, shifted_codes, start_time, step_overshoot_pct, trip_point, value_at, value_at_time, worst_over_band)
 from stavra_runs import run_bench  # noqa: E402
 
 SETTLE_BAND = 0.01   # share of the final level
@@ -208,9 +208,25 @@ def stability(folder):
     print(f"step_settle_us = {settle_time(time, vref, step_at, stop, final, 0.01 * abs(size)) * 1e6:.4f}")
 
 
+def comparator_alone(folder):
+    settle, period, steps, vdd = times(folder, ["settle_s", "period_s", "steps", "vdd_v"])
+    steps = int(steps)
+    time, (difference, comp) = waveform(folder, "comparator_alone.dat", 2)
+    edges = [settle + period / 2 + k * period for k in range(2 * steps)]
+    decisions = sampled_decisions(time, difference, comp, edges, 20e-9, period / 2 - 100e-9, vdd)
+    up, up_changes = trip_point(decisions[:steps], rising=True)
+    down, down_changes = trip_point(decisions[steps:], rising=False)
+    print(f"trip_up_mv = {up * 1000:.4f}")
+    print(f"trip_down_mv = {down * 1000:.4f}")
+    print(f"offset_mv = {(up + down) / 2 * 1000:.4f}")
+    print(f"hysteresis_mv = {(up - down) * 1000:.4f}")
+    print(f"decision_changes = {up_changes + down_changes}")
+
+
 BENCHES = {"supply_step": supply_step, "supply_step_tap": supply_step_tap, "load_step": load_step, "brownout": brownout,
            "psrr_ac": psrr_ac, "core_loop": loop, "stability": stability, "startup": startup, "wake": wake,
-           "monitor": monitor, "mode_change": mode_change, "trim": trim, "bias_start": bias_start, "psrr": psrr}
+           "monitor": monitor, "mode_change": mode_change, "trim": trim, "bias_start": bias_start, "psrr": psrr,
+           "comparator_alone": comparator_alone}
 
 
 def main():

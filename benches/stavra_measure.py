@@ -544,3 +544,43 @@ def start_time(times, current, final, share=0.9, live=50e-9):
     sign = 1 if final > 0 else -1
     below = [time for time, value in zip(times, current) if sign * value < share * abs(final)]
     return below[-1] if below else times[0]
+
+
+def sampled_decisions(times, inputs, outputs, edges, input_before, output_after, vdd):
+    """(input, high) at each decision edge: the input just before the edge, the output a set time after it.
+
+    An output between 20 % and 80 % of vdd is a decision not taken, and fails.
+    """
+    if not edges:
+        raise MeasureError("no decision edges")
+    if input_before < 0 or output_after <= 0 or vdd <= 0:
+        raise MeasureError("the input is read before the edge and the output after it, at a positive vdd")
+    decisions = []
+    for edge in edges:
+        level = value_at_time(times, outputs, edge + output_after)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasureError(f"the output is {level:.3f} V at {edge + output_after:g} s, neither low nor high")
+        decisions.append((value_at_time(times, inputs, edge - input_before), level >= 0.8 * vdd))
+    return decisions
+
+
+def trip_point(decisions, rising):
+    """Input halfway between the last decision before the first change and the first after it, and the count of changes.
+
+    On a rising ramp the decisions start low and the inputs rise, on a falling ramp the reverse.
+    """
+    if len(decisions) < 2:
+        raise MeasureError("need two or more decisions")
+    inputs = [value for value, _ in decisions]
+    if any(not math.isfinite(value) for value in inputs):
+        raise MeasureError("an input is not finite")
+    steps = [later - earlier for earlier, later in zip(inputs, inputs[1:])]
+    if any(step <= 0 if rising else step >= 0 for step in steps):
+        raise MeasureError(f"the inputs do not {'rise' if rising else 'fall'} from one decision to the next")
+    if decisions[0][1] == rising:
+        raise MeasureError(f"the first decision is already {'high' if rising else 'low'}: the ramp starts past the trip")
+    changes = sum(1 for (_, a), (_, b) in zip(decisions, decisions[1:]) if a != b)
+    for (before, _), (after, high) in zip(decisions, decisions[1:]):
+        if high == rising:
+            return (before + after) / 2, changes
+    raise MeasureError(f"the decision never changed over {inputs[0]:g} V to {inputs[-1]:g} V")

@@ -17,6 +17,7 @@ from stavra_measure import (  # noqa: E402
     gain_margin_db, largest_departure, mean_level, peak_above_pct, settle_time, step_overshoot_pct, worst_over_band)
 from stavra_measure import (  # noqa: E402
     first_crossing, highest, largest_fall_pct, psrr_db, shifted_codes, start_time, value_at_time)
+from stavra_measure import sampled_decisions, trip_point  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -883,3 +884,77 @@ def test_dead_loop_reads_as_the_run_length():
 def test_start_time_of_a_garbled_current_fails():
     with pytest.raises(MeasureError):
         start_time(RAMP, [0.5e-6] * 10 + [float("nan")], 0.5e-6)
+
+
+# COMPARATOR DECISIONS
+
+def ramp_decisions(trip, rising, count=40, span=5e-3):
+    step = 2 * span / count
+    inputs = [(-span + (k + 0.5) * step) * (1 if rising else -1) for k in range(count)]
+    return [(value, value > trip) for value in inputs]
+
+
+def test_rising_trip_lies_between_the_two_decisions():
+    trip, changes = trip_point(ramp_decisions(1.1e-3, True), True)
+    assert trip == pytest.approx(1.0e-3, abs=1e-12)
+    assert changes == 1
+
+
+def test_falling_trip_of_a_negative_offset():
+    trip, changes = trip_point(ramp_decisions(-2.3e-3, False), False)
+    assert trip == pytest.approx(-2.375e-3 + 0.125e-3, abs=1e-12)
+    assert -2.375e-3 < trip < -2.125e-3
+    assert changes == 1
+
+
+def test_offset_sign_follows_the_trip():
+    up, _ = trip_point(ramp_decisions(0.6e-3, True), True)
+    down, _ = trip_point(ramp_decisions(0.6e-3, False), False)
+    assert (up + down) / 2 == pytest.approx(0.625e-3, abs=0.13e-3)
+    up, _ = trip_point(ramp_decisions(-0.6e-3, True), True)
+    down, _ = trip_point(ramp_decisions(-0.6e-3, False), False)
+    assert (up + down) / 2 == pytest.approx(-0.625e-3, abs=0.13e-3)
+
+
+def test_first_change_is_taken_and_later_ones_counted():
+    decisions = ramp_decisions(0.0, True)
+    decisions[25] = (decisions[25][0], False)
+    trip, changes = trip_point(decisions, True)
+    assert trip == pytest.approx(0.0, abs=1e-12)
+    assert changes == 3
+
+
+def test_ramp_that_never_trips_fails():
+    with pytest.raises(MeasureError):
+        trip_point(ramp_decisions(9e-3, True), True)
+
+
+def test_ramp_that_starts_past_the_trip_fails():
+    with pytest.raises(MeasureError):
+        trip_point(ramp_decisions(-9e-3, True), True)
+
+
+def test_ramp_in_the_wrong_direction_fails():
+    with pytest.raises(MeasureError):
+        trip_point(ramp_decisions(0.0, False), True)
+
+
+def test_decisions_sampled_at_the_edges():
+    times = [k * 1e-7 for k in range(201)]
+    inputs = [-1e-3 + t * 100.0 for t in times]
+    outputs = [1.8 if t > 10.5e-6 else 0.0 for t in times]
+    decisions = sampled_decisions(times, inputs, outputs, [5e-6, 10e-6, 15e-6], 2e-8, 3e-6, 1.8)
+    assert [high for _, high in decisions] == [False, True, True]
+    assert decisions[0][0] == pytest.approx(-1e-3 + (5e-6 - 2e-8) * 100.0, rel=1e-9)
+
+
+def test_undecided_output_fails():
+    times = [k * 1e-7 for k in range(201)]
+    with pytest.raises(MeasureError):
+        sampled_decisions(times, [0.0] * 201, [0.9] * 201, [5e-6], 2e-8, 3e-6, 1.8)
+
+
+def test_decision_read_past_the_run_fails():
+    times = [k * 1e-7 for k in range(201)]
+    with pytest.raises(MeasureError):
+        sampled_decisions(times, [0.0] * 201, [0.0] * 201, [19e-6], 2e-8, 3e-6, 1.8)
