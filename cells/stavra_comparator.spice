@@ -31,10 +31,35 @@ XPT1 PTAIL NREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4
 XPT2 PTAIL NREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT3 PTAIL NREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT4 PTAIL NREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPIP OP INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 480 um2 for 0.7 mV pair sigma
-XPIN ON INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches XPIP
-XRLP OP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=450 $ 450 kOhm, 0.45 V at 1 uA for a gain near 8
-XRLN ON VSS VSS sky130_fd_pr__res_high_po w=0.35 l=450 $ matches XRLP, 0.15 mV input sigma
+* Pair drawn as four 30/4 units a side, each load as ten 45 um units in series
+XPIP1 OP INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 480 um2 for 0.7 mV pair sigma
+XPIP2 OP INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPIP3 OP INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPIP4 OP INP PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPIN1 ON INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches XPIP
+XPIN2 ON INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPIN3 ON INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPIN4 ON INN PTAIL PTAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XRLP1 OP rlp_1 VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ 450 kOhm, 0.45 V at 1 uA for a gain near 8
+XRLP2 rlp_1 rlp_2 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLP3 rlp_2 rlp_3 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLP4 rlp_3 rlp_4 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLP5 rlp_4 rlp_5 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLP6 rlp_5 rlp_6 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLP7 rlp_6 rlp_7 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLP8 rlp_7 rlp_8 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLP9 rlp_8 rlp_9 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLP10 rlp_9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN1 ON rln_1 VSS sky130_fd_pr__res_high_po w=0.35 l=45 $ matches XRLP, 0.15 mV input sigma
+XRLN2 rln_1 rln_2 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN3 rln_2 rln_3 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN4 rln_3 rln_4 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN5 rln_4 rln_5 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN6 rln_5 rln_6 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN7 rln_6 rln_7 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN8 rln_7 rln_8 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN9 rln_8 rln_9 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRLN10 rln_9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
 
 * SECOND STAGE
 * This stage keeps the latch kickback away from the preamplifier, which loaded the
@@ -84,14 +109,5 @@ XBN3 QBM2 ACTIVE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd
 * OUTPUT DRIVER
 XOP COMP QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the logic input
 XON COMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-CWOP OP VSS 5f $ wire estimate
-CWON ON VSS 5f $ wire estimate
-CWVO VO VSS 2f $ wire estimate
-CWVD VD VSS 2f $ wire estimate
-CWLP LP VSS 2f $ wire estimate
-CWLN LN VSS 2f $ wire estimate
-CWCOMP COMP VSS 5f $ wire estimate
 
 .ends stavra_comparator
