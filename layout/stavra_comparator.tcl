@@ -206,7 +206,8 @@ proc small_taps {x1 x2} {
 # Each unit is {left right gate}, with an empty gate for a dummy, which is tied to its left net
 # in first metal. S/D nets get one m2 track each across the row, gates a track over the top or
 # bottom gate contacts, and every net a riser to the bus. A row above the bus has its risers at
-# the right end, and a row below it at the left end.
+# the right end, and a row below it at the left end. With columns set, a well tap column stands
+# between every two units.
 
 proc mos_row {cell kind w l x0 units sd gtop gbot well {below 0} {columns 0}} {
     set pitch [expr {$l + 1.2 + 1.2 * $columns}]
