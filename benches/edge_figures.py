@@ -210,18 +210,12 @@ def stability(folder):
 
 def comparator_alone(folder):
     settle, period, steps, vdd = times(folder, ["settle_s", "period_s", "steps", "vdd_v"])
-    steps = int(steps)
     time, (difference, comp) = waveform(folder, "comparator_alone.dat", 2)
-    edges = [settle + period / 2 + k * period for k in range(2 * steps)]
+    edges = [settle + period / 2 + k * period for k in range(int(steps))]
     decisions = sampled_decisions(time, difference, comp, edges, 20e-9, period / 2 - 100e-9, vdd)
-    up, up_changes = trip_point(decisions[:steps], rising=True)
-    down, down_changes = trip_point(decisions[steps:], rising=False)
-    print(f"trip_up_mv = {up * 1000:.4f}")
-    print(f"trip_down_mv = {down * 1000:.4f}")
-    print(f"offset_mv = {(up + down) / 2 * 1000:.4f}")
-    print(f"hysteresis_mv = {(up - down) * 1000:.4f}")
-    print(f"decision_changes = {up_changes + down_changes}")
-
+    trip, changes = trip_point(decisions, rising=True)
+    print(f"offset_mv = {trip * 1000:.4f}")
+    print(f"decision_changes = {changes}")
 
 BENCHES = {"supply_step": supply_step, "supply_step_tap": supply_step_tap, "load_step": load_step, "brownout": brownout,
            "psrr_ac": psrr_ac, "core_loop": loop, "stability": stability, "startup": startup, "wake": wake,

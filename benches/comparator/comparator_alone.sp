@@ -9,8 +9,7 @@ Stavra comparator alone: input-referred offset from a slow ramp at 100 kHz
 .param steps=40
 .param period=10u
 .param t_settle=60u
-.param t_top={t_settle+steps*period}
-.param t_stop={t_settle+2*steps*period}
+.param t_stop={t_settle+steps*period}
 .csparam t_stop={t_stop}
 .csparam t_settle={t_settle}
 .csparam period={period}
@@ -32,8 +31,9 @@ CWCOMP ib_comp 0 20f $ wire estimate, bias line across the macro
 
 * INPUTS
 * VFORCE comes from the tester behind 1 kOhm and 2 pF. It ramps up by twice the span over
-* steps clock periods and back down, so each decision sees a fresh level.
-VFORCE force_src 0 pwl(0 {vcm-span} {t_settle} {vcm-span} {t_top} {vcm+span} {t_stop} {vcm-span})
+* steps clock periods, so each decision sees a fresh level. A ramp back down found the same
+* trip point to within one step, so the bench ramps one way only.
+VFORCE force_src 0 pwl(0 {vcm-span} {t_settle} {vcm-span} {t_stop} {vcm+span})
 RFORCE force_src inp 1k
 CFORCE inp 0 2p
 * VREF is the buffer's output: about 2 kOhm of closed-loop output impedance near 1 MHz at tt
