@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["stavra_core", "stavra_ladder"]
+CELLS = ["stavra_bias", "stavra_core", "stavra_ladder", "stavra_buffer", "stavra_comparator"]
 WIDTH = 900
 
 
