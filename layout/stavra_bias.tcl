@@ -82,7 +82,7 @@ generate bias_rs sky130_fd_pr__res_high_po_0p69 {w 0.69 l 53 nx 6 guard 0}
 generate bias_rf sky130_fd_pr__res_high_po_0p35 {w 0.35 l 75 nx 7 guard 0}
 
 # ROWS
-# A row is {kind taps units}, each unit {cell left right gate}. Source and drain nets get one
+# A row is {kind taps units}, each unit {cell left right gate ?name?}. Source and drain nets get one
 # second-metal track each under the row, gate nets one each above it, and a gate on the
 # well's net goes straight to the tap strip, as dummies do.
 
@@ -112,7 +112,7 @@ set row(nbias) [list n top [list \
 
 # start-up and power-down NMOS: XSD XSE XSW XSO XENN XOGN XOCN
 set row(nsmall) [list n top [list \
-    {bias_n421 NSD VGP VGP} {bias_n842 NSU NSD EN} {bias_n422 VSS NSU VSTART_OFF} \
+    {bias_n421 NSD VGP VGP} {bias_n842 NSU NSD EN} {bias_n422 VSS NSU VSTART_OFF SW} \
     {bias_n421 VSS VSTART_OFF EN_B} {bias_n515 VSS EN_B EN} {bias_n425 VSS VGN EN_B} \
     {bias_n425 VSS VCN EN_B}]]
 
@@ -221,6 +221,7 @@ foreach net $busnets {
 }
 set ybase [expr {[dict get $bus VSS] + 1.5}]
 set reach [dict create]
+set names {}
 
 load stavra_bias_source
 box values 0 0 0 0
@@ -270,11 +271,12 @@ proc mos_row {name x0 yb} {
     set xs [dict create]
     set x $x0
     foreach unit $units {
-        lassign $unit cell left right gate
+        lassign $unit cell left right gate label
         lassign [dict get $::device $cell] k w l
         set xc [expr {$x + $l / 2.0 + 0.6}]
         set y0 [expr {$ydb + $w / 2.0 - $dy}]
         place $cell $xc $y0
+        if {$label ne ""} { lappend ::names $label $xc [expr {$y0 + $dy + $w / 2.0}] }
         foreach net [list $left $right] xsd [list [expr {$xc - $l / 2.0 - 0.145}] [expr {$xc + $l / 2.0 + 0.145}]] {
             set yn [dict get $level $net]
             rect m1 [expr {$xsd - 0.115}] [expr {$yn - 0.13}] [expr {$xsd + 0.115}] [expr {$ydb + 0.3}]
@@ -413,15 +415,52 @@ foreach net $ports {
     incr index
 }
 
+# Inner lines named for the benches, which set them at the start of a transient
+foreach net {VGP VCP VGN VCN} {
+    set y [dict get $bus $net]
+    box values 0.8um [expr {$y - 0.15}]um 1.2um [expr {$y + 0.15}]um
+    label $net c m2
+}
+
 # FLATTEN AND WRITE
 # The GDS is written flat, so implants of neighbouring instances are merged by Magic.
 select top cell
 expand
 flatten stavra_bias
 load stavra_bias
+
+# DEVICE NAMES
+# A gate attribute (a label ending in ^ touching the channel) names the device when Magic
+# extracts it, so XSW keeps its name for the benches that probe its current.
+foreach {label x y} $names {
+    box values [expr {$x - 0.05}]um ${y}um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
+    label ${label}^ c poly
+}
+
 file mkdir build/gds
 gds write build/gds/stavra_bias.gds
 file mkdir build/lef
 select top cell
 lef write build/lef/stavra_bias.lef
+
+# EXTRACTED NETLIST
+# The sign-off extraction renames labels and renumbers every device, which loses XSW. The
+# block's netlist is extracted here instead, from the GDS as written and with the sign-off's
+# options, and signoff takes it as the cell's own extraction once it matches the schematic.
+# Read back from GDS, the resistors are recognised as res_high_po, which they are not in memory.
+cellname rename stavra_bias stavra_bias_drawn
+gds read build/gds/stavra_bias.gds
+load stavra_bias
+select top cell
+expand
+file mkdir build/ext
+extract path build/ext
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract no resistance
+extract do aliases
+extract all
+ext2spice -p build/ext -o build/ext/stavra_bias.spice
 quit -noprompt
