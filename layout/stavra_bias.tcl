@@ -106,15 +106,17 @@ set row(outputs) [list n top [list \
 set row(ocascode) [list n top [list \
     {bias_n41 O1 IB_CORE VCN} {bias_n41 O2 IB_BUF VCN} {bias_n41 SC VSTART_OFF VCN} {bias_n41 O3 IB_COMP VCN}]]
 
-# cascode bias XNBB XNBA XNB2A XNB2B
+# cascode bias XNBB XNBA XNB2B XNB2A
+# The devices on VGP and VCP sit at the right end of their rows, next to the risers, so that
+# these lines run only a short way over the substrate.
 set row(nbias) [list n top [list \
-    {bias_n0620 VSS NB VCN} {bias_n0620 NB VCN VCN} {bias_n0620 NB2 VCP VCN} {bias_n0620 VSS NB2 VCN}]]
+    {bias_n0620 VSS NB VCN} {bias_n0620 NB VCN VCN} {bias_n0620 VSS NB2 VCN} {bias_n0620 NB2 VCP VCN}]]
 
-# start-up and power-down NMOS: XSD XSE XSW XSO XENN XOGN XOCN
+# start-up and power-down NMOS: XOCN XOGN XENN XSO XSW XSE XSD
 set row(nsmall) [list n top [list \
-    {bias_n421 NSD VGP VGP} {bias_n842 NSU NSD EN} {bias_n422 VSS NSU VSTART_OFF SW} \
-    {bias_n421 VSS VSTART_OFF EN_B} {bias_n515 VSS EN_B EN} {bias_n425 VSS VGN EN_B} \
-    {bias_n425 VSS VCN EN_B}]]
+    {bias_n425 VSS VCN EN_B} {bias_n425 VSS VGN EN_B} {bias_n515 VSS EN_B EN} \
+    {bias_n421 VSS VSTART_OFF EN_B} {bias_n422 VSS NSU VSTART_OFF SW} {bias_n842 NSU NSD EN} \
+    {bias_n421 NSD VGP VGP}]]
 
 # PMOS mirror D A B A B C B A B A D, A = XP1A to XP1D, B = XP2A to XP2D, C = XP3
 set d [list bias_p24 VDD VDD VDD]
@@ -164,9 +166,9 @@ set row(rfilter) [list res top [list bias_rf 0.83 75 7 \
 # COLUMNS
 # Rows stack upwards from the bus. Each column takes its risers at its right end.
 set columns [list \
-    {pstack nbias pcap1 pcap2 pcap3} \
-    {fcap1 fcap2 ncap} \
-    {nsmall outputs ocascode pair ncascode pcascode pmirror psmall} \
+    {pstack nbias pcap1 pcap2 pcap3 ncap} \
+    {fcap1 fcap2 pcascode pmirror psmall} \
+    {nsmall outputs ocascode pair ncascode} \
     {rsource} \
     {rfilter}]
 
@@ -199,25 +201,27 @@ proc row_nets {name} {
 }
 
 # BUS
-# Nets that leave their column get a bus track. VSS is on top and sits over the substrate tap.
+# Nets that leave their column get a bus track. The lines that follow VDD lie between VDD
+# and the filtered rail, over a first-metal VDD plane, and those that follow VSS between VDD
+# and VSS, so that no bias line couples to the other rail along the bus. VSS is on top and
+# sits over the substrate tap.
 set seen [dict create]
 foreach column $columns {
     set nets {}
     foreach name $column { lappend nets {*}[row_nets $name] }
     foreach net [lsort -unique $nets] { dict incr seen $net }
 }
-set busnets {}
-dict for {net count} $seen {
-    if {$count > 1 || $net in $ports} { lappend busnets $net }
-}
-set busnets [lsort $busnets]
-set busnets [concat [lsearch -all -inline -not -exact $busnets VSS] VSS]
+set order {VDD_FILTERED EN IB_COMP IB_BUF IB_CORE VCP VGP VDD EN_B VSTART_OFF NS VCN VGN VSS}
 set bus [dict create]
 set y 1.0
-foreach net $busnets {
+foreach net $order {
+    if {[dict get $seen $net] < 2 && $net ni $ports} { error "$net needs no bus track" }
     if {$net eq "VSS"} { set y [expr {$y + 0.3}] }
     dict set bus $net $y
     set y [expr {$y + 0.8}]
+}
+dict for {net count} $seen {
+    if {$count > 1 && ![dict exists $bus $net]} { error "$net has no place on the bus" }
 }
 set ybase [expr {[dict get $bus VSS] + 1.5}]
 set reach [dict create]
@@ -231,6 +235,7 @@ box values 0 0 0 0
 proc mos_row {name x0 yb} {
     lassign $::row($name) kind taps units
     set well [expr {$kind eq "n" ? "VSS" : "VDD"}]
+    # With its gate contact on top only, a generated device has its channel centre this far below its origin
     set dy [expr {$kind eq "n" ? -0.155 : -0.18}]
     set sd {}
     set gates {}
@@ -385,16 +390,22 @@ foreach column $columns {
 }
 set xmax $x0
 
-# BUS TRACKS AND SUBSTRATE TAP
-# Each track runs from the left edge, where its port label sits, to its last riser.
+# BUS TRACKS, VDD PLANE AND SUBSTRATE TAP
+# A port's track runs from the left edge, where its label sits, and any other track from just
+# before its first riser.
 dict for {net y} $bus {
-    set x2 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.3}]
+    set xs [dict get $reach $net]
+    set x1 [expr {$net in $ports ? 0.5 : [tcl::mathfunc::min {*}$xs] - 1.5}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     if {$net eq "VSS"} {
         rect m2 0.5 [expr {$y - 0.5}] [expr {$xmax - 0.5}] [expr {$y + 0.5}]
     } else {
-        rect m2 0.5 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
     }
 }
+set yvdd [dict get $bus VDD]
+rect m1 0.5 [expr {[dict get $bus EN] - 0.4}] [expr {$xmax - 0.5}] [expr {$yvdd + 0.2}]
+for {set x 2.0} {$x < $xmax - 2.0} {set x [expr {$x + 10.0}]} { via1 $x $yvdd }
 set y [dict get $bus VSS]
 rect psd 0.5 [expr {$y - 0.45}] [expr {$xmax - 0.5}] [expr {$y + 0.45}]
 rect psc 0.62 [expr {$y - 0.33}] [expr {$xmax - 0.62}] [expr {$y + 0.33}]
@@ -418,7 +429,8 @@ foreach net $ports {
 # Inner lines named for the benches, which set them at the start of a transient
 foreach net {VGP VCP VGN VCN} {
     set y [dict get $bus $net]
-    box values 0.8um [expr {$y - 0.15}]um 1.2um [expr {$y + 0.15}]um
+    set x [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 1.0}]
+    box values [expr {$x - 0.2}]um [expr {$y - 0.15}]um [expr {$x + 0.2}]um [expr {$y + 0.15}]um
     label $net c m2
 }
 
