@@ -154,6 +154,15 @@ set row(ncap) [list n both [list {*}[lrepeat 4 {bias_nl1010 VSS VSS VGN}] {bias_
 set row(fcap1) [list n both [lrepeat 7 {bias_n2010 VSS VSS VDD_FILTERED}]]
 set row(fcap2) [list n both [lrepeat 7 {bias_n2010 VSS VSS VDD_FILTERED}]]
 
+# TRACK ORDER
+# Source and drain tracks from the bottom, where a line that follows VDD would otherwise run
+# beside one that follows VSS. A dash leaves a track free between them.
+set order(pcascode) {VGN - NP1 NP2 VGP VDD}
+set order(pmirror) {VCN - VDD NP1 NP2}
+set order(ncascode) {VGP - N1 N2 VGN VSS}
+set order(ocascode) {O1 O2 SC O3 VSTART_OFF - IB_COMP IB_BUF IB_CORE}
+set order(nsmall) {VSS VCN VGN EN_B VSTART_OFF NSU NSD - VGP}
+
 # RESISTOR GROUPS
 # {cell pitch l units ends}: ends lists the bottom and top net of every unit, left to right.
 # Neighbouring heads on the same net are strapped, and a unit with both ends on VSS is a dummy,
@@ -211,10 +220,10 @@ foreach column $columns {
     foreach name $column { lappend nets {*}[row_nets $name] }
     foreach net [lsort -unique $nets] { dict incr seen $net }
 }
-set order {VDD_FILTERED EN IB_COMP IB_BUF IB_CORE VCP VGP VDD EN_B VSTART_OFF NS VCN VGN VSS}
+set stack {VDD_FILTERED EN IB_COMP IB_BUF IB_CORE VCP VGP VDD EN_B VSTART_OFF NS VCN VGN VSS}
 set bus [dict create]
 set y 1.0
-foreach net $order {
+foreach net $stack {
     if {[dict get $seen $net] < 2 && $net ni $ports} { error "$net needs no bus track" }
     if {$net eq "VSS"} { set y [expr {$y + 0.3}] }
     dict set bus $net $y
@@ -258,9 +267,13 @@ proc mos_row {name x0 yb} {
     } else {
         set ysd [expr {$yb + 0.5}]
     }
+    if {[info exists ::order($name)]} {
+        if {[lsort [lsearch -all -inline -not -exact $::order($name) -]] ne [lsort $sd]} { error "track order of $name" }
+        set sd $::order($name)
+    }
     set level [dict create]
     foreach net $sd {
-        dict set level $net $ysd
+        if {$net ne "-"} { dict set level $net $ysd }
         set ysd [expr {$ysd + 0.6}]
     }
     set ydb [expr {$ysd - 0.6 + 0.8}]
