@@ -224,7 +224,7 @@ set stack {VDD_FILTERED EN IB_COMP IB_BUF IB_CORE VCP VGP VDD EN_B VSTART_OFF NS
 set bus [dict create]
 set y 1.0
 foreach net $stack {
-    if {[dict get $seen $net] < 2 && $net ni $ports} { error "$net needs no bus track" }
+    if {$net ni $ports && (![dict exists $seen $net] || [dict get $seen $net] < 2)} continue
     if {$net eq "VSS"} { set y [expr {$y + 0.3}] }
     dict set bus $net $y
     set y [expr {$y + 0.8}]
