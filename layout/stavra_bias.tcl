@@ -82,11 +82,9 @@ generate bias_rs sky130_fd_pr__res_high_po_0p69 {w 0.69 l 53 nx 6 guard 0}
 generate bias_rf sky130_fd_pr__res_high_po_0p35 {w 0.35 l 75 nx 7 guard 0}
 
 # ROWS
-# A row is {kind taps units}, each unit {cell left right gate ?name?}. Source and drain nets get one
-# second-metal track each under the row, gate nets one each above it, and a gate on the
-# well's net goes straight to the tap strip, as dummies do.
-
-proc dummies {cell net count} { return [lrepeat $count [list $cell $net $net $net]] }
+# A row is {kind taps units}, each unit {cell left right gate ?name?}. Source and drain nets
+# get one second-metal track each under the row, gate nets one each above it, and a gate on
+# the well's net goes straight to the tap strip, as dummies do. A name labels the gate.
 
 # 1:4 pair D B B A B B D, A = XN1, B = XN2A to XN2D
 set d [list bias_n44 VSS VSS VSS]
