@@ -160,6 +160,8 @@ set order(pmirror) {VCN - VDD NP1 NP2}
 set order(ncascode) {VGP - N1 N2 VGN VSS}
 set order(ocascode) {O1 O2 SC O3 VSTART_OFF - IB_COMP IB_BUF IB_CORE}
 set order(nsmall) {VSS VCN VGN EN_B VSTART_OFF NSU NSD - VGP}
+set order(psmall) {EN_B - VDD VCP VGP}
+set gateorder(nsmall) {VGP EN EN_B VSTART_OFF}
 
 # RESISTOR GROUPS
 # {cell pitch l units ends}: ends lists the bottom and top net of every unit, left to right.
@@ -277,6 +279,10 @@ proc mos_row {name x0 yb} {
     set ydb [expr {$ysd - 0.6 + 0.8}]
     set ygate [expr {$ydb + $wmax + 0.9}]
     set glevel [dict create]
+    if {[info exists ::gateorder($name)]} {
+        if {[lsort $::gateorder($name)] ne [lsort $gates]} { error "gate order of $name" }
+        set gates $::gateorder($name)
+    }
     foreach net $gates {
         dict set glevel $net $ygate
         set ygate [expr {$ygate + 0.6}]
@@ -319,6 +325,9 @@ proc mos_row {name x0 yb} {
     via1 [expr {$xend - 0.7}] $yt
     lappend hits [list $well $yt [expr {$xend - 0.7}] [expr {$xend - 0.7}]]
     if {$kind eq "p"} {
+        # Local interconnect on VDD under the gate tracks, so that these lines, which follow
+        # VDD, see VDD rather than the substrate below the well.
+        rect li [expr {$x0 + 0.32}] [expr {$ydb + $wmax + 0.65}] [expr {$xend - 0.32}] $yt
         rect nwell [expr {$x0 - 0.2}] $yb [expr {$xend + 0.2}] [expr {$yt + 0.7}]
         return [list [expr {$yt + 0.7}] $hits]
     }
@@ -362,6 +371,13 @@ proc res_group {name x0 yb} {
 }
 
 # DRAW
+proc riser_rank {a b} {
+    set rank {VGN 0 VCN 1 NS 2 VSTART_OFF 3 EN_B 4 VSS 5 VDD 7 EN 8 VCP 9 VGP 10 IB_CORE 11 IB_BUF 12 IB_COMP 13}
+    set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 6}]
+    set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 6}]
+    return [expr {$ra - $rb}]
+}
+
 set x0 1.0
 foreach column $columns {
     set width 0
@@ -369,10 +385,12 @@ foreach column $columns {
     set y $ybase
     set hits {}
     foreach name $column {
+        # Rows are aligned on the right, next to the risers, so that no track runs far
+        set xrow [expr {$x0 + $width - [row_width $name]}]
         if {[lindex $row($name) 0] eq "res"} {
-            lassign [res_group $name $x0 $y] y found
+            lassign [res_group $name $xrow $y] y found
         } else {
-            lassign [mos_row $name $x0 $y] y found
+            lassign [mos_row $name $xrow $y] y found
         }
         lappend hits {*}$found
     }
@@ -383,9 +401,13 @@ foreach column $columns {
         lassign $hit net yn
         dict lappend levels $net $yn
     }
+    # Risers of the lines that follow VSS come first and those that follow VDD last, with
+    # the rails and the local nets between them.
     set xr [expr {$x0 + $width + 0.8}]
     set xriser [dict create]
-    dict for {net ys} $levels {
+    set nets [lsort -command riser_rank [dict keys $levels]]
+    foreach net $nets {
+        set ys [dict get $levels $net]
         if {[dict exists $bus $net] || [llength [lsort -unique $ys]] > 1} {
             dict set xriser $net $xr
             riser $net $xr [lsort -unique $ys]
