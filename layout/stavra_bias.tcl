@@ -280,8 +280,8 @@ proc mos_row {name x0 yb} {
     set ygate [expr {$ydb + $wmax + 0.9}]
     set glevel [dict create]
     if {[info exists ::gateorder($name)]} {
-        if {[lsort $::gateorder($name)] ne [lsort $gates]} { error "gate order of $name" }
-        set gates $::gateorder($name)
+        set ordered [lmap net $::gateorder($name) { expr {$net in $gates ? $net : [continue]} }]
+        set gates [concat $ordered [lmap net $gates { expr {$net in $ordered ? [continue] : $net} }]]
     }
     foreach net $gates {
         dict set glevel $net $ygate
