@@ -162,11 +162,10 @@ def trim(folder):
 
 def bias_start(folder):
     settle_from, stop = times(folder, ["settle_from_s", "stop_s"])
-    time, (branch, switch) = waveform(folder, "bias_start.dat", 2)
+    time, (branch, start_off) = waveform(folder, "bias_start.dat", 2)
     final = mean_level(time, branch, settle_from, stop)
-    switch_final = mean_level(time, switch, settle_from, stop)
     print(f"branch_ua = {final * 1e6:.5f}")
-    print(f"startup_share_pct = {100 * abs(switch_final) / max(abs(final), 1e-12):.5g}")
+    print(f"start_off_mv = {mean_level(time, start_off, settle_from, stop) * 1000:.4f}")
     print(f"start_time_us = {start_time(time, branch, final) * 1e6:.5f}")
 
 

@@ -23,9 +23,9 @@ CWCOMP ib_comp 0 20f $ wire estimate
 .ic v(xdut.vgp)={vdd} v(xdut.vcp)={vdd} v(xdut.vgn)=0 v(xdut.vcn)=0
 
 .control
-save i(vmcore) @m.xdut.xsw.msky130_fd_pr__nfet_01v8[id]
+save i(vmcore) v(xdut.vstart_off)
 tran 20n 100u 0 50n
-wrdata bias_start.dat i(vmcore) @m.xdut.xsw.msky130_fd_pr__nfet_01v8[id]
+wrdata bias_start.dat i(vmcore) v(xdut.vstart_off)
 echo "settle_from_s = 95e-6"
 echo "stop_s = 100e-6"
 .endc
