@@ -93,10 +93,10 @@ The supply monitor sits in the buffer. It compares 16/27 of VDD, from a string o
 | fault | patch | caught by |
 |---|---|---|
 | start-up switch with its gate on the wrong bias line | tests/faults/bias_startup_wrong_gate.patch | bias_startup |
-| R2 of the core entered and drawn with 8 units instead of 18, so LVS still matches | tests/faults/core_resistor_size.patch | core_tempco of the drawn core (453 ppm/C at tt in a run of commit cec0157) |
+| R2 of the core entered and drawn with 8 units instead of 18, so LVS still matches | tests/faults/core_resistor_size.patch | core_tempco of the drawn core (453 ppm/C at tt in a run of commit 6c3113c) |
 | two tail units of the core's mirror drawn onto VX | tests/faults/core_lvs_swap.patch | LVS of stavra_core |
 | search that keeps the trial bit on the wrong comparator polarity | tests/faults/search_polarity.patch | logic_bench |
-| the buffer's compensation capacitor wired back to X1 | tests/faults/buffer_comp_to_x1.patch | psrr_worst (7.4 dB to 7.6 dB in a run of commit cec0157) |
+| the buffer's compensation capacitor wired back to X1 | tests/faults/buffer_comp_to_x1.patch | psrr_worst (7.4 dB to 7.6 dB in a run of commit 6c3113c) |
 | EN missing from the PMOS at the top of the start-up pull-up stack | tests/faults/bias_pullup_no_en.patch | idd_off |
 
 ### Layout
