@@ -20,9 +20,13 @@ $(COSIM): benches/logic/stavra_trim_cosim.sv rtl/stavra_trim.sv
 # Drawn core and ladder: each script writes its own GDS under build/gds
 layout: $(LAYOUTS)
 
+# Magic exits 0 when its script stops on an error, so the old views are removed first and
+# the new ones must exist afterwards.
 $(BUILD)/gds/%.gds: layout/%.tcl
 	mkdir -p $(dir $@)
+	rm -f $@ $(BUILD)/lef/$*.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	test -s $@ && test -s $(BUILD)/lef/$*.lef
 
 # Layout pictures for the docs, committed with this generator
 layout-png: layout

@@ -357,6 +357,58 @@ Layout
        gate tracks. Only HALF had its join.
      - Five metal2 joins at the left end of the tree.
      - 1
+   * - stavra_comparator: Magic DRC errors on m1, m2 and m3 spacing and LU.3
+     - S/D via pads sat too close to the gate contacts of the 0.42 um and
+       0.5 um devices, the NREF S/D track of the tail row ran 0.135 um from
+       its gate track, and the 30 um pair units had p-diffusion more than
+       15 um from an n-tap.
+     - Vias moved clear of the gates, the tail row's tracks at +-0.27 um and
+       +-0.81 um with 0.42 um risers, and an n-tap column between every two
+       pair units.
+     - 1
+   * - stavra_comparator: an m2 notch between two NREF vias on one riser
+     - Two levels of the same net close together on a riser.
+     - m2 filled between close levels of the same net. DRC clean at the
+       third attempt, LVS clean at the first.
+     - 2
+   * - stavra_comparator: the dummy load resistors had one end floating in
+       the extracted netlist (LVS drops dummies, so it passed)
+     - Their straps stopped 0.5 um short of the top head.
+     - Straps run to the head.
+     - 1
+   * - stavra_bias: bias_start found no vector for the start-up switch's
+       drain current on the extracted bias
+     - signoff's extraction numbers the devices afresh, so XSW lost its name.
+       A gate-attribute label did not reach the extracted netlist, and a
+       netlist extracted by the layout script itself kept the name but left
+       the block off signoff's own extraction.
+     - bias_start reads VSTART_OFF, a labelled net, in place of the switch's
+       current, and the bias is judged on signoff's extraction. bias_startup
+       1.42 us, 4.31 us and 0.79 us at tt, ss_cold and ff_hot (signoff sim
+       of commit 40e5816).
+     - 5
+   * - stavra_bias: supply_step at tt rose from 2.31 mV on the schematic to
+       3.61 mV with the first layout (limit 6 mV), and supply_step_tap from
+       1.89 mV to above its stretch limit of 2 mV
+     - Bias lines coupled 15 fF to 22 fF to the other rail, mostly through a
+       bus in alphabetical order. Scratch netlists with one group of
+       couplings removed gave 2.96 mV, 3.15 mV and 3.09 mV.
+     - Bus ordered by the rail each line follows, a first-metal VDD plane
+       under the PMOS lines, source and drain tracks ordered by rail, rows
+       aligned on their risers and a VDD shield under the PMOS gate tracks:
+       3.01 mV, 3.19 mV, 3.08 mV and then 2.81 mV. supply_step_tap stayed at
+       2.05 mV (tt) and 2.18 mV (ss_cold) against its 2 mV stretch limit.
+       VGP keeps about 15 fF to VSS; without it, in a scratch netlist, tt gave
+       1.91 mV.
+     - 5
+   * - stavra_bias: the start-up fault's layout stopped building, and Magic
+       exited with status 0, so make kept the old GDS and the fault failed
+       the extraction match instead of the bench
+     - The gate-track order check raised an error for a net that the patched
+       row no longer had.
+     - The order takes only the nets that a row has. bias_startup_wrong_gate
+       then gave 100 us at tt, and bias_pullup_no_en 108 nA.
+     - 1
 
 Supply and load edges
 ---------------------
