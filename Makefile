@@ -4,7 +4,7 @@ BUILD := build
 COSIM := $(BUILD)/rtl/stavra_trim_cosim.vvp
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds
+LAYOUTS := $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds $(BUILD)/gds/stavra_buffer.gds
 
 .PHONY: all rtl layout layout-png crossings dips curves trim logic transfer flow sim unit signoff test clean
 

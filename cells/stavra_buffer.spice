@@ -233,21 +233,4 @@ XCPC PCAS VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XCNB NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XCNC NCAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
-* WIRE LOADS
-CWX1 X1 VSS 5f $ wire estimate
-CWFR FR VSS 3f $ wire estimate
-CWNAB NAB VSS 2f $ wire estimate
-CWNABR NABR VSS 2f $ wire estimate
-CWOUT OUT VSS 10f $ wire estimate
-CWTAIL TAIL VSS 3f $ wire estimate
-CWHOLD HOLD VSS 2f $ wire estimate
-CWHOLDB HOLD_B VSS 2f $ wire estimate
-CWDET DET VSS 1f $ wire estimate
-CWHOLDD HOLD_D VSS 1f $ wire estimate
-CWRAMP RAMP VSS 2f $ wire estimate
-CWRAMPB RAMP_B VSS 1f $ wire estimate
-CWSTOP STOP VSS 2f $ wire estimate
-CWTAILS TAILS VSS 3f $ wire estimate
-CWSINKS SINKS VSS 3f $ wire estimate
-
 .ends stavra_buffer
