@@ -257,7 +257,8 @@ proc mim {w l x y top bottom {chain 0}} {
 }
 
 # RESISTOR STRING
-# One generated array, a dummy at each end strapped over its body. The units are joined in
+# One generated array, a dummy at each end strapped over its body and onto the end of the string,
+# so that no node floats in simulation. The units are joined in
 # series at the bottom and the top in turn, and each named node leaves on a riser from the top
 # of its unit, on a second-metal stub of its own level. Nodes are given as {unit net}: unit -1 is the top of the first unit, unit k the
 # top join after unit k.
@@ -274,9 +275,11 @@ proc resistors {width l pitch x0 ymid n nodes} {
         set xb [expr {$x0 + ($j + 2) * $pitch + $half}]
         if {$j % 2 == 0} { rect m1 $xa $bottom1 $xb $bottom2 } else { rect m1 $xa $top1 $xb $top2 }
     }
-    foreach k [list 0 [expr {$n + 1}]] {
+    foreach {k inner} [list 0 1 [expr {$n + 1}] $n] {
         set xd [expr {$x0 + $k * $pitch}]
+        set xu [expr {$x0 + $inner * $pitch}]
         rect m1 [expr {$xd - $half}] $bottom1 [expr {$xd + $half}] $top2
+        rect m1 [expr {min($xd, $xu) - $half}] $top1 [expr {max($xd, $xu) + $half}] $top2
     }
     set level 0
     foreach node $nodes {
