@@ -115,7 +115,8 @@ proc reach_of {net} {
 # Every device has its gate contact at the bottom. Gates run down in first metal to one
 # second-metal track a gate net under the row, sources and drains run up to one track a net
 # over the row, and the tap net straight up to the tap strip. A dummy {DUMMY model w l} has all
-# its terminals on the tap net. Each net leaves the row on a riser at its right end.
+# its terminals on the tap net. Each net leaves the row on a riser at its right end, down to
+# the bus, or up to the next row for a net in the list shared.
 
 proc mos_row {kind tapnet x0 ybase devices} {
     set gates {}
@@ -125,7 +126,7 @@ proc mos_row {kind tapnet x0 ybase devices} {
         lassign $d name model w l dn gn sn
         set wmax [expr {max($wmax, $w)}]
         if {$name eq "DUMMY"} continue
-        foreach net [list $gn] { if {$net ni $gates} { lappend gates $net } }
+        if {$gn ni $gates} { lappend gates $gn }
         foreach net [list $dn $sn] { if {$net ne $tapnet && $net ni $nets} { lappend nets $net } }
     }
     if {$kind eq "p"} { set gco 0.32; set off 0.18 } else { set gco 0.275; set off 0.155 }
@@ -147,8 +148,12 @@ proc mos_row {kind tapnet x0 ybase devices} {
     set xs [dict create]
     foreach d $devices {
         lassign $d name model w l dn gn sn
-        if {$first eq ""} { set xc [expr {$x0 + $l / 2.0 + 0.6}] } else { set xc [expr {$x + $lprev / 2.0 + $l / 2.0 + 1.3}] }
-        if {$first eq ""} { set first [expr {$xc - $l / 2.0 - 0.6}] }
+        if {$first eq ""} {
+            set first $x0
+            set xc [expr {$x0 + $l / 2.0 + 0.6}]
+        } else {
+            set xc [expr {$x + $lprev / 2.0 + $l / 2.0 + 1.3}]
+        }
         set x $xc
         set lprev $l
         place [device $model $w $l] $xc [expr {$ydiff + $w / 2.0 - $off}]
@@ -212,6 +217,24 @@ proc mos_row {kind tapnet x0 ybase devices} {
     set xr [expr {$xend + 1.0}]
     dict for {net ys} $levels {
         set x1 [expr {[tcl::mathfunc::min {*}[dict get $xs $net]] - 0.2}]
+        if {[dict exists $::links $net]} {
+            lassign [dict get $::links $net] xl yl
+            if {![clear $xl [expr {$yl + 0.7}] [tcl::mathfunc::max {*}$ys]]} { error "link of $net blocked" }
+            set x1 [expr {min($x1, $xl - 0.2)}]
+            set x2 [expr {max($xl, [tcl::mathfunc::max {*}[dict get $xs $net]]) + 0.2}]
+            foreach y $ys { track $y $x1 $x2 }
+            riser $net $xl [concat $ys $yl]
+            dict set ::links $net [list $xl [tcl::mathfunc::max {*}$ys]]
+            continue
+        }
+        if {$net in $::shared} {
+            set xr [free $xr [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+            foreach y $ys { track $y $x1 [expr {$xr + 0.2}] }
+            riser $net $xr $ys
+            dict set ::links $net [list $xr [tcl::mathfunc::max {*}$ys]]
+            set xr [expr {$xr + 0.8}]
+            continue
+        }
         if {![dict exists $::bus $net] && [llength $ys] == 1} {
             track [lindex $ys 0] $x1 [expr {[tcl::mathfunc::max {*}[dict get $xs $net]] + 0.2}]
             continue
@@ -257,10 +280,10 @@ proc mim {w l x y top bottom {chain 0}} {
 }
 
 # RESISTOR STRING
-# One generated array, a dummy at each end strapped over its body and onto the end of the string,
-# so that no node floats in simulation. The units are joined in
-# series at the bottom and the top in turn, and each named node leaves on a riser from the top
-# of its unit, on a second-metal stub of its own level. Nodes are given as {unit net}: unit -1 is the top of the first unit, unit k the
+# One generated array with a dummy at each end, strapped over its body and onto the end of the
+# string so that no node floats in simulation. The units are joined in series at the bottom and
+# the top in turn. Each named node leaves from the top on a second-metal stub of its own level
+# and a riser. Nodes are {unit net}, where unit -1 is the top of the first unit and unit k the
 # top join after unit k.
 proc resistors {width l pitch x0 ymid n nodes} {
     set cell [resistor_cell $width $l [expr {$n + 2}]]
@@ -308,13 +331,31 @@ set right 0
 
 # BUS
 # One second-metal track a net between the devices above and the resistors and capacitors below
-set nets {VSS OUT NAB NABR IB NBIAS NCAS SINKS FL SN TAIL SP FR INN INP PCAS ML RAMP RAMP_B STOP VDD_OK
-    HOLD HOLD_B HOLD_D DET MEM EN EN_B VX TAP DB D1 MB CA CB NOK RVB RVS RVD XD X1 VDD}
+# Nets that reach the resistors and capacitors below sit low on the bus.
+set nets {VSS VDD TAP XD X1 NABR NAB SN TAIL SP IB PCAS NBIAS NCAS HOLD MEM DB D1 OUT FR SINKS FL
+    INN INP ML VDD_OK VX EN RAMP RAMP_B STOP HOLD_B HOLD_D DET EN_B}
 set bus [dict create]
 set k 0
 foreach net $nets { dict set bus $net [expr {0.7 * $k}]; incr k }
 set reach [dict create]
+
+# The comparator's nodes carry tens of nA, so they stay off the bus and run straight from the
+# NMOS row of the monitor to its PMOS row above
+set shared {MB CA CB NOK RVB RVS RVD}
+set links [dict create]
 set ytop [expr {0.7 * ($k - 1) + 1.8}]
+
+# COMPENSATION CAPACITORS
+# XCC1 to XCC4 as two columns of two with their plates joined, left of the amplifier. XCAB sits
+# on the amplifier's other side.
+set ymim [expr {$ytop + 16.0}]
+set x 18.0
+mim 30 30 $x $ymim FR OUT
+mim 30 30 $x [expr {$ymim + 32.4}] FR OUT 1
+set x [expr {$x + 36.0}]
+mim 30 30 $x $ymim FR OUT
+mim 30 30 $x [expr {$ymim + 32.4}] FR OUT 1
+set xa [expr {$x + 17.5}]
 
 # AMPLIFIER
 # Rows upwards from the bus: folded sinks, output sinks and NMOS cascodes, load mirror with
@@ -325,7 +366,7 @@ set b [list XNB {*}$u NBIAS NBIAS VSS]
 set p [list XNP {*}$u PCAS NBIAS VSS]
 set l [list XNL {*}$u FL NBIAS SINKS]
 set r [list XNR {*}$u FR NBIAS SINKS]
-set y [mos_row n VSS 0 $ytop [list $d $b $l $r $r $l $l $r $r $l $p $d]]
+set y [mos_row n VSS $xa $ytop [list $d $b $l $r $r $l $l $r $r $l $p $d]]
 
 set o {XNO nfet_01v8 8 1 OUT NAB VSS}
 set c {DUMMY nfet_01v8 4 1}
@@ -334,7 +375,7 @@ set row [list {DUMMY nfet_01v8 8 1} $o $o $o $o $o $o {DUMMY nfet_01v8 8 1} \
     {XNAR nfet_01v8 2 1 NABR NABR VSS} {XNAC nfet_01v8 0.42 0.5 NAB RAMP_B NABR} \
     {XNH nfet_01v8 2 0.5 OUT HOLD_B VSS} {XNPD nfet_01v8 2 0.5 OUT STOP VSS} \
     {XNC nfet_01v8 0.42 8 NCAS NCAS VSS} $c {XNCL nfet_01v8 4 1 ML NCAS FL} {XNCR nfet_01v8 4 1 X1 NCAS FR} $c $s $s $s $s]
-set y [mos_row n VSS 0 [expr {$y + 1.5}] $row]
+set y [mos_row n VSS $xa [expr {$y + 1.5}] $row]
 
 set m {pfet_01v8_lvt 8 2}
 set k {pfet_01v8_lvt 8 1}
@@ -344,7 +385,7 @@ set row [list [list DUMMY {*}$m] [list XPLL {*}$m PL ML VDD] [list XPLR {*}$m PR
     [list XPCR {*}$k X1 PCAS PR] [list XPCL {*}$k ML PCAS PL] [list DUMMY {*}$k] \
     [list XPO {*}$k OUT X1 VDD] [list XPO {*}$k OUT X1 VDD] \
     {XPH pfet_01v8 1 0.5 X1 HOLD_D VDD} {XPPD pfet_01v8 1 0.5 X1 VDD_OK VDD}]
-set y [mos_row p VDD 0 [expr {$y + 1.5}] $row]
+set y [mos_row p VDD $xa [expr {$y + 1.5}] $row]
 
 # Input pair in its own well on TAIL, XPIN (a), XPIP (b) and XPSI (c) as four units each
 set u {pfet_01v8_lvt 10 1}
@@ -352,7 +393,7 @@ set d [list DUMMY {*}$u]
 set a [list XPIN {*}$u FL INN SN]
 set b [list XPIP {*}$u FR INP SP]
 set c [list XPSI {*}$u FR RAMP SP]
-set y [mos_row p TAIL 0 [expr {$y + 1.5}] [list $d $a $b $c $c $b $a $a $b $c $c $b $a $d]]
+set y [mos_row p TAIL $xa [expr {$y + 1.5}] [list $d $a $b $c $c $b $a $a $b $c $c $b $a $d]]
 
 set u {pfet_01v8_lvt 2 4}
 set d [list DUMMY {*}$u]
@@ -360,24 +401,12 @@ set t [list XPT {*}$u TAILS IB VDD]
 set row [list $d $t $t [list XPB1 {*}$u NBIAS IB VDD] [list XPREF {*}$u IB IB VDD] \
     [list XPB2 {*}$u NCAS IB VDD] $t $t $d {XPP pfet_01v8_lvt 2 3 PCAS PCAS VDD} \
     {XPTS pfet_01v8_lvt 4 0.5 TAIL STOP TAILS}]
-set y [mos_row p VDD 0 [expr {$y + 1.5}] $row]
-set top_a $y
-set x [expr {$right + 1.5}]
-
-# COMPENSATION CAPACITORS
-# XCC1 to XCC4 as two columns of two with their plates joined, XCAB beside them
-set ymim [expr {$ytop + 16.0}]
-set x [expr {$x + 17.0}]
-mim 30 30 $x $ymim FR OUT
-mim 30 30 $x [expr {$ymim + 32.4}] FR OUT 1
-set x [expr {$x + 36.0}]
-mim 30 30 $x $ymim FR OUT
-mim 30 30 $x [expr {$ymim + 32.4}] FR OUT 1
-set x [expr {$x + 41.0}]
+set y [mos_row p VDD $xa [expr {$y + 1.5}] $row]
+set x [expr {$right + 1.6 + 1.0 + 20.93}]
 set x [mim 40 40 $x [expr {$ytop + 21.0}] NAB OUT]
 
 # HOLD, SOFT START AND SUPPLY MONITOR
-set x0 [expr {$x + 2.0}]
+set x0 [expr {$x + 2.5}]
 set row {{XND1 nfet_01v8 0.6 20 DET VDD DETN} {XND2 nfet_01v8 0.6 20 DETN VDD VSS}
     {XNHD nfet_01v8 1 1 HOLD DET VSS} {XNHP nfet_01v8 1 1 HOLD STOP VSS}
     {XNI nfet_01v8 0.42 1 HOLD_B HOLD VSS} {XNJ nfet_01v8 0.5 0.15 HOLD_D HOLD_B VSS}
@@ -389,7 +418,7 @@ set row {{XPI pfet_01v8 0.42 1 HOLD_B HOLD VDD} {XPJ pfet_01v8 1 0.35 HOLD_D HOL
     {XPK pfet_01v8 1 1 RAMP_B RAMP VDD} {XENP pfet_01v8 1 0.35 EN_B EN VDD}
     {XSTP pfet_01v8 1 0.35 STOP VDD_OK VDD} {XCR pfet_01v8 5 10 VDD RAMP VDD}
     {XCR pfet_01v8 5 10 VDD RAMP VDD}
-    {XMRC pfet_01v8 1 1 VDD RVB VDD} {XPAR pfet_01v8_lvt 2 16 NABR IB VDD}
+    {XPAR pfet_01v8_lvt 2 16 NABR IB VDD}
     {XPS pfet_01v8_lvt 0.42 4 HOLD IB VDD} {XPRC pfet_01v8_lvt 0.42 4 RAMP IB VDD}}
 set y [mos_row p VDD $x0 [expr {$y + 1.5}] $row]
 
@@ -414,34 +443,56 @@ set row {{XMPB pfet_01v8_lvt 0.42 16 MB IB VDD} {XMPR pfet_01v8_lvt 0.42 16 RVB 
     {XMLB pfet_01v8_lvt 0.42 2 CB CA VDD} {XMP2 pfet_01v8_lvt 0.42 2 NOK CB VDD}
     {XMQP pfet_01v8 0.42 0.5 RVS RVB RQ1} {XMDP pfet_01v8 0.42 2 RVD RVS VDD}
     {XMOA pfet_01v8 0.42 0.5 PO2 NOK PO1} {XMOB pfet_01v8 0.42 0.5 PO3 RVD PO2}
-    {XMOC pfet_01v8 0.42 0.5 VDD_OK EN_B PO3}}
+    {XMOC pfet_01v8 0.42 0.5 VDD_OK EN_B PO3} {XMRC pfet_01v8 1 1 VDD RVB VDD}}
+set ytap_n [expr {$y - 0.55}]
 set y [mos_row p VDD $x0 [expr {$y + 1.5}] $row]
+
+# XCQ over the monitor, its top plate on the link of RVS through fourth metal over the plate,
+# its bottom plate down to the substrate tap strip of the NMOS row
+set xq [expr {$x0 + 6.0}]
+set yq [expr {$y + 5.0}]
+place [mim_cell 6 6] $xq $yq
+lassign [dict get $links RVS] xl yl
+set yroute [expr {$yq + 4.2}]
+rect m4 [expr {$xq - 1.5}] [expr {$yq + 2.0}] [expr {$xq - 0.5}] [expr {$yroute + 0.3}]
+rect m4 [expr {$xq - 1.5}] [expr {$yroute - 0.3}] [expr {$xl + 0.2}] [expr {$yroute + 0.3}]
+via3 $xl $yroute
+if {![clear $xl [expr {$yl + 0.7}] $yroute]} { error "link of RVS blocked" }
+riser RVS $xl [list $yl] [list $yroute]
+set xb [free $xq [expr {$yq - 3.8}] $ytap_n]
+riser VSS_TAP $xb [list $ytap_n] [list [expr {$yq - 3.2}]]
+via1 $xb $ytap_n
+
+
+# DECOUPLING AND HOLD CAPACITORS
+# A row left of the resistors and one under them
+proc mim_row {x ycap caps} {
+    foreach {w top bottom} $caps {
+        set x [expr {$x + 3.0 + $w / 2.0 + 0.93}]
+        set y [expr {$ycap - $w / 2.0 - 0.2}]
+        while {![clear [expr {$x - $w / 2.0 - 2.53}] $y [dict get $::bus $top]]} { set x [expr {$x + 0.8}] }
+        set x [mim $w $w $x $y $top $bottom]
+    }
+    return $x
+}
+set ytopr -4.0
+set xresistors [mim_row -2.0 [expr {$ytopr - 1.0}] {22 IB VDD 22 PCAS VDD 16 HOLD VSS}]
+mim_row [expr {$xresistors - 3.0}] [expr {$ytopr - 66.25 - 4.1 - 2.0}] {22 MEM VSS 24 VDD TAP 16 TAP VSS 12 XD VDD
+    22 NBIAS VSS 22 NCAS VSS}
 
 # RESISTORS
 # Under the bus, tops aligned. The monitor's string is 216 units of 66.25 um, eight to each
 # 530 um resistor and four to each half unit, so every resistor keeps the same share of the
 # end resistance and the ratio is exact.
-set ytopr -4.0
 proc resistor_block {width l pitch x n nodes} {
     set ymid [expr {$::ytopr - 2.05 - $l / 2.0}]
     return [resistors $width $l $pitch $x $ymid $n $nodes]
 }
-set x 0.0
+set x [expr {$xresistors + 1.0}]
 set x [resistor_block 0p35 27.5 0.83 $x 4 {{-1 SN} {1 TAIL} {3 SP}}]
 set x [resistor_block 0p69 40 1.17 $x 2 {{-1 X1} {1 XD}}]
 set x [resistor_block 0p35 62.5 0.83 $x 32 {{-1 NABR} {31 NAB}}]
 set x [resistor_block 0p35 66.25 0.83 $x 216 {{-1 DB} {3 D1} {127 TAP} {215 VDD}}]
-
-# DECOUPLING AND HOLD CAPACITORS
-set ycap [expr {$ytopr - 66.25 - 4.1 - 2.0}]
-set x 0.0
-foreach {w top bottom} {16 HOLD VSS 22 MEM VSS 24 VDD TAP 16 TAP VSS 6 RVS VSS 12 XD VDD
-        22 IB VDD 22 PCAS VDD 22 NBIAS VSS 22 NCAS VSS} {
-    set x [expr {$x + 3.0 + $w / 2.0 + 0.93}]
-    set y [expr {$ycap - $w / 2.0 - 0.2}]
-    while {![clear [expr {$x - $w / 2.0 - 2.53}] $y [dict get $bus $top]]} { set x [expr {$x + 0.8}] }
-    set x [mim $w $w $x $y $top $bottom]
-}
 
 # BUS TRACKS
 set xmax 0
