@@ -116,7 +116,8 @@ proc reach_of {net} {
 # second-metal track a gate net under the row, sources and drains run up to one track a net
 # over the row, and the tap net straight up to the tap strip. A dummy {DUMMY model w l} has all
 # its terminals on the tap net. Each net leaves the row on a riser at its right end, down to
-# the bus, or up to the next row for a net in the list shared.
+# the bus unless it is in the list shared. A later row of the same stack extends the riser of a
+# net instead of adding one.
 
 proc mos_row {kind tapnet x0 ybase devices} {
     set gates {}
@@ -227,15 +228,7 @@ proc mos_row {kind tapnet x0 ybase devices} {
             dict set ::links $net [list $xl [tcl::mathfunc::max {*}$ys]]
             continue
         }
-        if {$net in $::shared} {
-            set xr [free $xr [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-            foreach y $ys { track $y $x1 [expr {$xr + 0.2}] }
-            riser $net $xr $ys
-            dict set ::links $net [list $xr [tcl::mathfunc::max {*}$ys]]
-            set xr [expr {$xr + 0.8}]
-            continue
-        }
-        if {![dict exists $::bus $net] && [llength $ys] == 1} {
+        if {![dict exists $::bus $net] && $net ni $::shared && [llength $ys] == 1} {
             track [lindex $ys 0] $x1 [expr {[tcl::mathfunc::max {*}[dict get $xs $net]] + 0.2}]
             continue
         }
@@ -243,10 +236,19 @@ proc mos_row {kind tapnet x0 ybase devices} {
         set xr [free $xr [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
         foreach y $ys { track $y $x1 [expr {$xr + 0.2}] }
         riser $net $xr $ys
+        if {[dict exists $::bus $net] || $net in $::shared} {
+            dict set ::links $net [list $xr [tcl::mathfunc::max {*}$ys]]
+        }
         set xr [expr {$xr + 0.8}]
     }
     set ::right [expr {max($::right, $xr)}]
     return [expr {$ytap + 0.55}]
+}
+
+proc row_width {devices} {
+    set width 1.2
+    foreach d $devices { set width [expr {$width + [lindex $d 3] + 1.3}] }
+    return [expr {$width - 1.3}]
 }
 
 # MIM CAPACITOR
@@ -331,12 +333,16 @@ set right 0
 
 # BUS
 # One second-metal track a net between the devices above and the resistors and capacitors below
-# Nets that reach the resistors and capacitors below sit low on the bus.
+# Nets that reach the resistors and capacitors below sit low on the bus. VDD_OK, pulled up by
+# 52 nA, has empty tracks (-) on both sides.
 set nets {VSS VDD TAP XD X1 NABR NAB SN TAIL SP IB PCAS NBIAS NCAS HOLD MEM DB D1 OUT FR SINKS FL
-    INN INP ML VDD_OK VX EN RAMP RAMP_B STOP HOLD_B HOLD_D DET EN_B}
+    INN INP ML - VDD_OK - VX EN RAMP RAMP_B STOP HOLD_B HOLD_D DET EN_B}
 set bus [dict create]
 set k 0
-foreach net $nets { dict set bus $net [expr {0.7 * $k}]; incr k }
+foreach net $nets {
+    if {$net ne "-"} { dict set bus $net [expr {0.7 * $k}] }
+    incr k
+}
 set reach [dict create]
 
 # The comparator's nodes carry tens of nA, so they stay off the bus and run straight from the
@@ -407,16 +413,17 @@ set x [mim 40 40 $x [expr {$ytop + 21.0}] NAB OUT]
 
 # HOLD, SOFT START AND SUPPLY MONITOR
 set x0 [expr {$x + 2.5}]
+set links [dict create]
 set row {{XND1 nfet_01v8 0.6 20 DET VDD DETN} {XND2 nfet_01v8 0.6 20 DETN VDD VSS}
     {XNHD nfet_01v8 1 1 HOLD DET VSS} {XNHP nfet_01v8 1 1 HOLD STOP VSS}
     {XNI nfet_01v8 0.42 1 HOLD_B HOLD VSS} {XNJ nfet_01v8 0.5 0.15 HOLD_D HOLD_B VSS}
     {XNRC nfet_01v8 0.42 0.5 RAMP HOLD_B VSS} {XNK nfet_01v8 0.42 2 RAMP_B RAMP VSS}
-    {XENN nfet_01v8 0.5 0.15 EN_B EN VSS} {XSTN nfet_01v8 0.5 0.15 STOP VDD_OK VSS}}
+    {XENN nfet_01v8 0.5 0.15 EN_B EN VSS}}
 set y [mos_row n VSS $x0 $ytop $row]
 
 set row {{XPI pfet_01v8 0.42 1 HOLD_B HOLD VDD} {XPJ pfet_01v8 1 0.35 HOLD_D HOLD_B VDD}
     {XPK pfet_01v8 1 1 RAMP_B RAMP VDD} {XENP pfet_01v8 1 0.35 EN_B EN VDD}
-    {XSTP pfet_01v8 1 0.35 STOP VDD_OK VDD} {XCR pfet_01v8 5 10 VDD RAMP VDD}
+    {XCR pfet_01v8 5 10 VDD RAMP VDD}
     {XCR pfet_01v8 5 10 VDD RAMP VDD}
     {XPAR pfet_01v8_lvt 2 16 NABR IB VDD}
     {XPS pfet_01v8_lvt 0.42 4 HOLD IB VDD} {XPRC pfet_01v8_lvt 0.42 4 RAMP IB VDD}}
@@ -425,31 +432,34 @@ set y [mos_row p VDD $x0 [expr {$y + 1.5}] $row]
 # MEM is the well of the dip detector's two devices
 set y [mos_row p MEM $x0 [expr {$y + 1.5}] {{XPM pfet_01v8_lvt 0.42 1 VDD MEM MEM} {XPD pfet_01v8_lvt 0.42 4 DET VDD MEM}}]
 
-# Comparator pair XMCT and XMCX side by side between dummies
+# MONITOR
+# Long devices on the left, the comparator and the output gate at the right ends, next to the
+# links between the two rows. The NMOS row is aligned to the right end of the PMOS row.
 set u {nfet_01v8 2 2}
-set row [list {XMNB nfet_01v8 0.42 8 MB MB VSS} {XMDE nfet_01v8 0.42 0.5 DB EN VSS} \
-    {XMNH nfet_01v8 0.42 0.5 D1 STOP DB} [list DUMMY {*}$u] [list XMCT {*}$u CA TAP CS] \
-    [list XMCX {*}$u CB VX CS] [list DUMMY {*}$u] {XMTL nfet_01v8 0.42 4 CS MB VSS} \
-    {XMCB nfet_01v8 0.42 0.5 VSS CB VSS} {XMN2 nfet_01v8 0.42 8 NOK MB VSS} \
-    {XMNR nfet_01v8 0.42 4 RVB VX VSS} {XMQN nfet_01v8 0.42 0.5 RVS RVB VSS} \
-    {XMDN nfet_01v8 0.42 2 RVD RVS VSS} {XMOD nfet_01v8 0.42 0.5 VDD_OK NOK VSS} \
-    {XMOE nfet_01v8 0.42 0.5 VDD_OK RVD VSS} {XMOF nfet_01v8 0.42 0.5 VDD_OK EN_B VSS} \
-    {XMOK nfet_01v8 1 2 VSS VDD_OK VSS}]
-set y [mos_row n VSS $x0 [expr {$y + 1.5}] $row]
-
-set row {{XMPB pfet_01v8_lvt 0.42 16 MB IB VDD} {XMPR pfet_01v8_lvt 0.42 16 RVB IB VDD}
-    {XMQS pfet_01v8_lvt 0.42 16 RQ0 IB VDD} {XMQT pfet_01v8_lvt 0.42 16 RQ1 IB RQ0}
-    {XMOS pfet_01v8_lvt 0.42 8 PO1 IB VDD} {XMLA pfet_01v8_lvt 0.42 2 CA CA VDD}
-    {XMLB pfet_01v8_lvt 0.42 2 CB CA VDD} {XMP2 pfet_01v8_lvt 0.42 2 NOK CB VDD}
+set lower [list {XMNB nfet_01v8 0.42 8 MB MB VSS} {XMDE nfet_01v8 0.42 0.5 DB EN VSS} \
+    {XMNH nfet_01v8 0.42 0.5 D1 STOP DB} {XMNR nfet_01v8 0.42 4 RVB VX VSS} \
+    {XMTL nfet_01v8 0.42 4 CS MB VSS} {XSTN nfet_01v8 0.5 0.15 STOP VDD_OK VSS} \
+    {XMOF nfet_01v8 0.42 0.5 VDD_OK EN_B VSS} {XMOE nfet_01v8 0.42 0.5 VDD_OK RVD VSS} \
+    {XMDN nfet_01v8 0.42 2 RVD RVS VSS} {XMQN nfet_01v8 0.42 0.5 RVS RVB VSS} \
+    {XMOK nfet_01v8 1 2 VSS VDD_OK VSS} {XMN2 nfet_01v8 0.42 8 NOK MB VSS} \
+    {XMOD nfet_01v8 0.42 0.5 VDD_OK NOK VSS} {XMCB nfet_01v8 0.42 0.5 VSS CB VSS} \
+    [list DUMMY {*}$u] [list XMCT {*}$u CA TAP CS] [list XMCX {*}$u CB VX CS] [list DUMMY {*}$u]]
+set upper {{XMQS pfet_01v8_lvt 0.42 16 RQ0 IB VDD} {XMQT pfet_01v8_lvt 0.42 16 RQ1 IB RQ0}
+    {XMPB pfet_01v8_lvt 0.42 16 MB IB VDD} {XMPR pfet_01v8_lvt 0.42 16 RVB IB VDD}
+    {XMOS pfet_01v8_lvt 0.42 8 PO1 IB VDD} {XMRC pfet_01v8 1 1 VDD RVB VDD}
     {XMQP pfet_01v8 0.42 0.5 RVS RVB RQ1} {XMDP pfet_01v8 0.42 2 RVD RVS VDD}
-    {XMOA pfet_01v8 0.42 0.5 PO2 NOK PO1} {XMOB pfet_01v8 0.42 0.5 PO3 RVD PO2}
-    {XMOC pfet_01v8 0.42 0.5 VDD_OK EN_B PO3} {XMRC pfet_01v8 1 1 VDD RVB VDD}}
+    {XSTP pfet_01v8 1 0.35 STOP VDD_OK VDD} {XMOA pfet_01v8 0.42 0.5 PO2 NOK PO1}
+    {XMOB pfet_01v8 0.42 0.5 PO3 RVD PO2} {XMOC pfet_01v8 0.42 0.5 VDD_OK EN_B PO3}
+    {XMP2 pfet_01v8_lvt 0.42 2 NOK CB VDD} {XMLA pfet_01v8_lvt 0.42 2 CA CA VDD}
+    {XMLB pfet_01v8_lvt 0.42 2 CB CA VDD}}
+set xn [expr {$x0 + [row_width $upper] - [row_width $lower]}]
+set y [mos_row n VSS $xn [expr {$y + 1.5}] $lower]
 set ytap_n [expr {$y - 0.55}]
-set y [mos_row p VDD $x0 [expr {$y + 1.5}] $row]
+set y [mos_row p VDD $x0 [expr {$y + 1.5}] $upper]
 
 # XCQ over the monitor, its top plate on the link of RVS through fourth metal over the plate,
 # its bottom plate down to the substrate tap strip of the NMOS row
-set xq [expr {$x0 + 6.0}]
+set xq [expr {$xn + 6.0}]
 set yq [expr {$y + 5.0}]
 place [mim_cell 6 6] $xq $yq
 lassign [dict get $links RVS] xl yl
