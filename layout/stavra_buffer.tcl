@@ -75,6 +75,7 @@ proc tap {kind x1 x2 y} {
 # plate is kept in a list, so that a new column can be moved clear of the others.
 
 set blocked {}
+set pitch 0.6            ;# local tracks of a row
 
 proc clear {x y1 y2} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
@@ -134,13 +135,13 @@ proc mos_row {kind tapnet x0 ybase devices} {
 
     set ygate [dict create]
     set k 0
-    foreach net $gates { dict set ygate $net [expr {$ybase + 0.4 + 0.6 * $k}]; incr k }
-    set ypad [expr {$ybase + 0.4 + 0.6 * ($k - 1) + 0.75}]
+    foreach net $gates { dict set ygate $net [expr {$ybase + 0.4 + $::pitch * $k}]; incr k }
+    set ypad [expr {$ybase + 0.4 + $::pitch * ($k - 1) + 0.75}]
     set ydiff [expr {$ypad + $gco}]
     set ysd [dict create]
     set k 0
-    foreach net $nets { dict set ysd $net [expr {$ydiff + $wmax + 0.7 + 0.6 * $k}]; incr k }
-    set ytap [expr {$ydiff + $wmax + 0.7 + 0.6 * $k + 0.3}]
+    foreach net $nets { dict set ysd $net [expr {$ydiff + $wmax + 0.7 + $::pitch * $k}]; incr k }
+    set ytap [expr {$ydiff + $wmax + 0.7 + $::pitch * ($k - 1) + 0.9}]
 
     # devices
     set x $x0
@@ -220,7 +221,7 @@ proc mos_row {kind tapnet x0 ybase devices} {
         set x1 [expr {[tcl::mathfunc::min {*}[dict get $xs $net]] - 0.2}]
         if {[dict exists $::links $net]} {
             lassign [dict get $::links $net] xl yl
-            if {![clear $xl [expr {$yl + 0.7}] [tcl::mathfunc::max {*}$ys]]} { error "link of $net blocked" }
+            if {![clear $xl [expr {$yl + 0.8}] [tcl::mathfunc::max {*}$ys]]} { error "link of $net blocked" }
             set x1 [expr {min($x1, $xl - 0.2)}]
             set x2 [expr {max($xl, [tcl::mathfunc::max {*}[dict get $xs $net]]) + 0.2}]
             foreach y $ys { track $y $x1 $x2 }
@@ -239,7 +240,7 @@ proc mos_row {kind tapnet x0 ybase devices} {
         if {[dict exists $::bus $net] || $net in $::shared} {
             dict set ::links $net [list $xr [tcl::mathfunc::max {*}$ys]]
         }
-        set xr [expr {$xr + 0.8}]
+        set xr [expr {$xr + ($net in $::shared ? 1.6 : 0.8)}]
     }
     set ::right [expr {max($::right, $xr)}]
     return [expr {$ytap + 0.55}]
@@ -411,15 +412,67 @@ set y [mos_row p VDD $xa [expr {$y + 1.5}] $row]
 set x [expr {$right + 1.6 + 1.0 + 20.93}]
 set x [mim 40 40 $x [expr {$ytop + 21.0}] NAB OUT]
 
-# HOLD, SOFT START AND SUPPLY MONITOR
+# SUPPLY MONITOR, HOLD AND SOFT START
 set x0 [expr {$x + 2.5}]
 set links [dict create]
+
+# MONITOR
+# The comparator and the output gate sit in two short rows of their own at the bottom left,
+# with wider tracks and no riser of another row crossing them, because their nodes carry tens
+# of nA and every femtofarad of wire delays VDD_OK. The bias, reference check and delay rows go
+# above them. Each NMOS row is aligned to the right end of the PMOS row above it.
+set pitch 0.9
+set u {nfet_01v8 2 2}
+set lower [list {XMTL nfet_01v8 0.42 4 CS MB VSS} {XMOF nfet_01v8 0.42 0.5 VDD_OK EN_B VSS} \
+    {XMOE nfet_01v8 0.42 0.5 VDD_OK RVD VSS} {XMOK nfet_01v8 1 2 VSS VDD_OK VSS} \
+    {XSTN nfet_01v8 0.5 0.15 STOP VDD_OK VSS} {XMN2 nfet_01v8 0.42 8 NOK MB VSS} \
+    {XMOD nfet_01v8 0.42 0.5 VDD_OK NOK VSS} {XMCB nfet_01v8 0.42 0.5 VSS CB VSS} \
+    [list DUMMY {*}$u] [list XMCT {*}$u CA TAP CS] [list XMCX {*}$u CB VX CS] [list DUMMY {*}$u]]
+set upper {{XMOS pfet_01v8_lvt 0.42 8 PO1 IB VDD} {XMOC pfet_01v8 0.42 0.5 VDD_OK EN_B PO3}
+    {XMOB pfet_01v8 0.42 0.5 PO3 RVD PO2} {XSTP pfet_01v8 1 0.35 STOP VDD_OK VDD}
+    {XMOA pfet_01v8 0.42 0.5 PO2 NOK PO1} {XMP2 pfet_01v8_lvt 0.42 2 NOK CB VDD}
+    {XMLA pfet_01v8_lvt 0.42 2 CA CA VDD} {XMLB pfet_01v8_lvt 0.42 2 CB CA VDD}}
+set xp [expr {$x0 + [row_width $lower] - [row_width $upper]}]
+set y [mos_row n VSS $x0 $ytop $lower]
+set ytap_c [expr {$y - 0.55}]
+set ycap [expr {$y + 1.5}]
+set y [mos_row p VDD $xp $ycap $upper]
+set pitch 0.6
+
+set lower {{XMNB nfet_01v8 0.42 8 MB MB VSS} {XMDE nfet_01v8 0.42 0.5 DB EN VSS}
+    {XMNH nfet_01v8 0.42 0.5 D1 STOP DB} {XMNR nfet_01v8 0.42 4 RVB VX VSS}
+    {XMQN nfet_01v8 0.42 0.5 RVS RVB VSS} {XMDN nfet_01v8 0.42 2 RVD RVS VSS}}
+set upper {{XMQS pfet_01v8_lvt 0.42 16 RQ0 IB VDD} {XMQT pfet_01v8_lvt 0.42 16 RQ1 IB RQ0}
+    {XMPB pfet_01v8_lvt 0.42 16 MB IB VDD} {XMPR pfet_01v8_lvt 0.42 16 RVB IB VDD}
+    {XMRC pfet_01v8 1 1 VDD RVB VDD} {XMQP pfet_01v8 0.42 0.5 RVS RVB RQ1}
+    {XMDP pfet_01v8 0.42 2 RVD RVS VDD}}
+set xn [expr {$x0 + [row_width $upper] - [row_width $lower]}]
+set ybase [expr {$y + 1.5}]
+set y [mos_row n VSS $xn $ybase $lower]
+set ytap_n [expr {$y - 0.55}]
+set y [mos_row p VDD $x0 [expr {$y + 1.5}] $upper]
+
+# XCQ left of the comparator's PMOS row. Its bottom plate goes down to the substrate tap strip
+# of the NMOS row, its top plate up to the top of the link of RVS in fourth metal.
+set xq [expr {$x0 + 5.0}]
+set yq [expr {$ycap + 4.0}]
+place [mim_cell 6 6] $xq $yq
+rect m3 [expr {$xq + 2.3}] [expr {$ytap_c - 0.2}] [expr {$xq + 2.7}] [expr {$yq - 3.0}]
+via2 [expr {$xq + 2.5}] $ytap_c
+via1 [expr {$xq + 2.5}] $ytap_c
+lassign [dict get $links RVS] xl yl
+rect m4 [expr {$xq - 1.5}] [expr {$yq + 2.0}] [expr {$xq - 0.5}] [expr {$yl + 0.3}]
+rect m4 [expr {$xq - 1.5}] [expr {$yl - 0.3}] [expr {$xl + 0.2}] [expr {$yl + 0.3}]
+via3 $xl $yl
+block [expr {$xq - 4.9}] [expr {$ytap_c - 0.2}] [expr {$xq + 4.9}] [expr {$yq + 4.1}]
+
+# HOLD AND SOFT START
 set row {{XND1 nfet_01v8 0.6 20 DET VDD DETN} {XND2 nfet_01v8 0.6 20 DETN VDD VSS}
     {XNHD nfet_01v8 1 1 HOLD DET VSS} {XNHP nfet_01v8 1 1 HOLD STOP VSS}
     {XNI nfet_01v8 0.42 1 HOLD_B HOLD VSS} {XNJ nfet_01v8 0.5 0.15 HOLD_D HOLD_B VSS}
     {XNRC nfet_01v8 0.42 0.5 RAMP HOLD_B VSS} {XNK nfet_01v8 0.42 2 RAMP_B RAMP VSS}
     {XENN nfet_01v8 0.5 0.15 EN_B EN VSS}}
-set y [mos_row n VSS $x0 $ytop $row]
+set y [mos_row n VSS $x0 [expr {$y + 1.5}] $row]
 
 set row {{XPI pfet_01v8 0.42 1 HOLD_B HOLD VDD} {XPJ pfet_01v8 1 0.35 HOLD_D HOLD_B VDD}
     {XPK pfet_01v8 1 1 RAMP_B RAMP VDD} {XENP pfet_01v8 1 0.35 EN_B EN VDD}
@@ -430,49 +483,7 @@ set row {{XPI pfet_01v8 0.42 1 HOLD_B HOLD VDD} {XPJ pfet_01v8 1 0.35 HOLD_D HOL
 set y [mos_row p VDD $x0 [expr {$y + 1.5}] $row]
 
 # MEM is the well of the dip detector's two devices
-set y [mos_row p MEM $x0 [expr {$y + 1.5}] {{XPM pfet_01v8_lvt 0.42 1 VDD MEM MEM} {XPD pfet_01v8_lvt 0.42 4 DET VDD MEM}}]
-
-# MONITOR
-# Long devices on the left, the comparator and the output gate at the right ends, next to the
-# links between the two rows. The NMOS row is aligned to the right end of the PMOS row.
-set u {nfet_01v8 2 2}
-set lower [list {XMNB nfet_01v8 0.42 8 MB MB VSS} {XMDE nfet_01v8 0.42 0.5 DB EN VSS} \
-    {XMNH nfet_01v8 0.42 0.5 D1 STOP DB} {XMNR nfet_01v8 0.42 4 RVB VX VSS} \
-    {XMTL nfet_01v8 0.42 4 CS MB VSS} {XSTN nfet_01v8 0.5 0.15 STOP VDD_OK VSS} \
-    {XMOF nfet_01v8 0.42 0.5 VDD_OK EN_B VSS} {XMOE nfet_01v8 0.42 0.5 VDD_OK RVD VSS} \
-    {XMDN nfet_01v8 0.42 2 RVD RVS VSS} {XMQN nfet_01v8 0.42 0.5 RVS RVB VSS} \
-    {XMOK nfet_01v8 1 2 VSS VDD_OK VSS} {XMN2 nfet_01v8 0.42 8 NOK MB VSS} \
-    {XMOD nfet_01v8 0.42 0.5 VDD_OK NOK VSS} {XMCB nfet_01v8 0.42 0.5 VSS CB VSS} \
-    [list DUMMY {*}$u] [list XMCT {*}$u CA TAP CS] [list XMCX {*}$u CB VX CS] [list DUMMY {*}$u]]
-set upper {{XMQS pfet_01v8_lvt 0.42 16 RQ0 IB VDD} {XMQT pfet_01v8_lvt 0.42 16 RQ1 IB RQ0}
-    {XMPB pfet_01v8_lvt 0.42 16 MB IB VDD} {XMPR pfet_01v8_lvt 0.42 16 RVB IB VDD}
-    {XMOS pfet_01v8_lvt 0.42 8 PO1 IB VDD} {XMRC pfet_01v8 1 1 VDD RVB VDD}
-    {XMQP pfet_01v8 0.42 0.5 RVS RVB RQ1} {XMDP pfet_01v8 0.42 2 RVD RVS VDD}
-    {XSTP pfet_01v8 1 0.35 STOP VDD_OK VDD} {XMOA pfet_01v8 0.42 0.5 PO2 NOK PO1}
-    {XMOB pfet_01v8 0.42 0.5 PO3 RVD PO2} {XMOC pfet_01v8 0.42 0.5 VDD_OK EN_B PO3}
-    {XMP2 pfet_01v8_lvt 0.42 2 NOK CB VDD} {XMLA pfet_01v8_lvt 0.42 2 CA CA VDD}
-    {XMLB pfet_01v8_lvt 0.42 2 CB CA VDD}}
-set xn [expr {$x0 + [row_width $upper] - [row_width $lower]}]
-set y [mos_row n VSS $xn [expr {$y + 1.5}] $lower]
-set ytap_n [expr {$y - 0.55}]
-set y [mos_row p VDD $x0 [expr {$y + 1.5}] $upper]
-
-# XCQ over the monitor, its top plate on the link of RVS through fourth metal over the plate,
-# its bottom plate down to the substrate tap strip of the NMOS row
-set xq [expr {$xn + 6.0}]
-set yq [expr {$y + 5.0}]
-place [mim_cell 6 6] $xq $yq
-lassign [dict get $links RVS] xl yl
-set yroute [expr {$yq + 4.2}]
-rect m4 [expr {$xq - 1.5}] [expr {$yq + 2.0}] [expr {$xq - 0.5}] [expr {$yroute + 0.3}]
-rect m4 [expr {$xq - 1.5}] [expr {$yroute - 0.3}] [expr {$xl + 0.2}] [expr {$yroute + 0.3}]
-via3 $xl $yroute
-if {![clear $xl [expr {$yl + 0.7}] $yroute]} { error "link of RVS blocked" }
-riser RVS $xl [list $yl] [list $yroute]
-set xb [free $xq [expr {$yq - 3.8}] $ytap_n]
-riser VSS_TAP $xb [list $ytap_n] [list [expr {$yq - 3.2}]]
-via1 $xb $ytap_n
-
+set y [mos_row p MEM [expr {$x0 + 50.0}] [expr {$y + 1.5}] {{XPM pfet_01v8_lvt 0.42 1 VDD MEM MEM} {XPD pfet_01v8_lvt 0.42 4 DET VDD MEM}}]
 
 # DECOUPLING AND HOLD CAPACITORS
 # A row left of the resistors and one under them
