@@ -152,14 +152,14 @@ XCMB TAP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.53 pF, the string's own ca
 * COMPARATOR
 XMCT CA TAP CS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair near weak inversion
 XMCX CB VX CS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMCT, the only load on VX
-XMTL CS MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail, about 52 nA for a short delay on a 10 mV/us ramp
+XMTL CS MB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ tail, about 0.2 uA, so the drawn wiring on CA and CB adds little delay on a 10 mV/us ramp
 XMLA CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror load, small for little capacitance on CB
 XMLB CB CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches XMLA
 XMCB VSS CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds CB low, and so NOK high, while nothing flows
 
 * SECOND STAGE
 XMP2 NOK CB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt beats XMN2 with VDD at 0.8 V, long L leaks 0.7 nA at ff_hot
-XMN2 NOK MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 26 nA, and nothing while VDD_OK is high
+XMN2 NOK MB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 0.1 uA against the wiring on NOK, and nothing while VDD_OK is high
 
 * REFERENCE CHECK
 * RVB stays high until VX lifts XMNR above a twentieth of a unit, about 0.6 V. Without it the
@@ -182,7 +182,7 @@ XMDN RVD RVS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 * OUTPUT GATE
 * NOR of NOK, RVD and EN_B. Its pull-up runs from a copy of the bias current, so VDD_OK
 * cannot rise without the bias.
-XMOS PO1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 52 nA, and nothing once VDD_OK is high
+XMOS PO1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=8 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ about 0.2 uA against the wiring on VDD_OK, and nothing once VDD_OK is high
 XMOA PO2 NOK PO1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOB PO3 RVD PO2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOC VDD_OK EN_B PO3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -423,12 +423,12 @@ set links [dict create]
 # above them. Each NMOS row is aligned to the right end of the PMOS row above it.
 set pitch 0.9
 set u {nfet_01v8 2 2}
-set lower [list {XMTL nfet_01v8 0.42 4 CS MB VSS} {XMOF nfet_01v8 0.42 0.5 VDD_OK EN_B VSS} \
+set lower [list {XMTL nfet_01v8 1.68 4 CS MB VSS} {XMOF nfet_01v8 0.42 0.5 VDD_OK EN_B VSS} \
     {XMOE nfet_01v8 0.42 0.5 VDD_OK RVD VSS} {XMOK nfet_01v8 1 2 VSS VDD_OK VSS} \
-    {XSTN nfet_01v8 0.5 0.15 STOP VDD_OK VSS} {XMN2 nfet_01v8 0.42 8 NOK MB VSS} \
+    {XSTN nfet_01v8 0.5 0.15 STOP VDD_OK VSS} {XMN2 nfet_01v8 1.68 8 NOK MB VSS} \
     {XMOD nfet_01v8 0.42 0.5 VDD_OK NOK VSS} {XMCB nfet_01v8 0.42 0.5 VSS CB VSS} \
     [list DUMMY {*}$u] [list XMCT {*}$u CA TAP CS] [list XMCX {*}$u CB VX CS] [list DUMMY {*}$u]]
-set upper {{XMOS pfet_01v8_lvt 0.42 8 PO1 IB VDD} {XMOC pfet_01v8 0.42 0.5 VDD_OK EN_B PO3}
+set upper {{XMOS pfet_01v8_lvt 1.68 8 PO1 IB VDD} {XMOC pfet_01v8 0.42 0.5 VDD_OK EN_B PO3}
     {XMOB pfet_01v8 0.42 0.5 PO3 RVD PO2} {XSTP pfet_01v8 1 0.35 STOP VDD_OK VDD}
     {XMOA pfet_01v8 0.42 0.5 PO2 NOK PO1} {XMP2 pfet_01v8_lvt 0.42 2 NOK CB VDD}
     {XMLA pfet_01v8_lvt 0.42 2 CA CA VDD} {XMLB pfet_01v8_lvt 0.42 2 CB CA VDD}}

@@ -86,7 +86,7 @@ EN low puts every block that carries current into its off state, and draws only 
 
 The buffer's power-down state is set by STOP, the inverse of VDD_OK. The first stage loses its tail and folded sinks (their gate lines TAILG and SINKG are switched), XPPD holds X1 at VDD, XNPD pulls VREF to VSS, and XNHP empties the hold capacitor XCH. Once STOP falls, a copy of the bias current charges XCH. While HOLD is low, XPH holds X1 at VDD, XNH holds VREF at VSS and XNRC holds RAMP at VSS, and all three are let go together when HOLD crosses about 0.7 V. RAMP then rises at about 0.1 V/us into XPSI, a third input device matched to XPIP on the same tail, so the first stage follows the lower of VTAP and RAMP, and VREF rises with RAMP until the tap takes over. The loop starts balanced at VSS and has nothing to wind up against, so power-up, a wake and the return from a supply dip all rise once. XNAC ties the class-AB sinks' gates to their replica until RAMP passes about 0.9 V, so the sinks keep their standing current through the rise.
 
-The supply monitor sits in the buffer. It compares 16/27 of VDD, from a string of 27 res_high_po units (about 14 MOhm), with VX on an NMOS pair of about 52 nA, so it trips near VX/0.593 whatever the trim code. VX is loaded by one gate. MIM capacitors across the string (1.2 pF above the tap, 0.53 pF below) hold its ratio on fast supply edges, so a dip of 1 us is seen. While VDD_OK is low, a switch shorts half a unit at the foot of the string, which puts the release level about 18 mV higher, and the comparator's delay on a 10 mV/us ramp adds about as much again. VDD_OK is a NOR of the comparator, a check that VX is above about 0.6 V and EN_B. The check turns invalid at once and valid a few microseconds late, so that on a slow supply ramp it cannot race the comparator while VX rises. The NOR's pull-up runs from a copy of the bias current, so VDD_OK cannot be high without the bias, and with EN low the string is cut and VDD_OK is held low by gates that draw no current.
+The supply monitor sits in the buffer. It compares 16/27 of VDD, from a string of 27 res_high_po units (about 14 MOhm), with VX on an NMOS pair of about 0.2 uA, so it trips near VX/0.593 whatever the trim code. VX is loaded by one gate. MIM capacitors across the string (1.2 pF above the tap, 0.53 pF below) hold its ratio on fast supply edges, so a dip of 1 us is seen. While VDD_OK is low, a switch shorts half a unit at the foot of the string, which puts the release level about 18 mV higher, and the comparator's delay on a 10 mV/us ramp adds about as much again. VDD_OK is a NOR of the comparator, a check that VX is above about 0.6 V and EN_B. The check turns invalid at once and valid a few microseconds late, so that on a slow supply ramp it cannot race the comparator while VX rises. The NOR's pull-up runs from a copy of the bias current, so VDD_OK cannot be high without the bias, and with EN low the string is cut and VDD_OK is held low by gates that draw no current.
 
 ### Planted faults
 
