@@ -16,7 +16,7 @@ $(COSIM): benches/stavra_trim_cosim.sv rtl/stavra_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
-# Drawn core and ladder: each script writes its own GDS under build/gds
+# Drawn blocks: each script writes its own GDS under build/gds
 layout: $(LAYOUTS)
 
 $(BUILD)/gds/%.gds: layout/%.tcl
