@@ -333,9 +333,8 @@ box values 0 0 0 0
 set right 0
 
 # BUS
-# One second-metal track a net between the devices above and the resistors and capacitors below
-# Nets that reach the resistors and capacitors below sit low on the bus. VDD_OK, pulled up by
-# 52 nA, has empty tracks (-) on both sides.
+# One second-metal track a net between the devices above and the resistors and capacitors
+# below. Nets that reach down sit low on the bus, and VDD_OK has an empty track (-) on each side.
 set nets {VSS VDD TAP XD X1 NABR NAB SN TAIL SP IB PCAS NBIAS NCAS HOLD MEM DB D1 OUT FR SINKS FL
     INN INP ML - VDD_OK - VX EN RAMP RAMP_B STOP HOLD_B HOLD_D DET EN_B}
 set bus [dict create]
@@ -346,8 +345,8 @@ foreach net $nets {
 }
 set reach [dict create]
 
-# The comparator's nodes carry tens of nA, so they stay off the bus and run straight from the
-# NMOS row of the monitor to its PMOS row above
+# The comparator's nodes carry a fraction of a microampere, so they stay off the bus and run
+# straight from an NMOS row of the monitor to the PMOS row above
 set shared {MB CA CB NOK RVB RVS RVD}
 set links [dict create]
 set ytop [expr {0.7 * ($k - 1) + 1.8}]
@@ -381,16 +380,17 @@ set s {XNSS nfet_01v8 4 0.5 SINKS VDD_OK VSS}
 set row [list {DUMMY nfet_01v8 8 1} $o $o $o $o $o $o {DUMMY nfet_01v8 8 1} \
     {XNAR nfet_01v8 2 1 NABR NABR VSS} {XNAC nfet_01v8 0.42 0.5 NAB RAMP_B NABR} \
     {XNH nfet_01v8 2 0.5 OUT HOLD_B VSS} {XNPD nfet_01v8 2 0.5 OUT STOP VSS} \
-    {XNC nfet_01v8 0.42 8 NCAS NCAS VSS} $c {XNCL nfet_01v8 4 1 ML NCAS FL} {XNCR nfet_01v8 4 1 X1 NCAS FR} $c $s $s $s $s]
+    {XNC nfet_01v8 0.42 8 NCAS NCAS VSS} $c {XNCL nfet_01v8 4 1 ML NCAS FL} \
+    {XNCR nfet_01v8 4 1 X1 NCAS FR} $c $s $s $s $s]
 set y [mos_row n VSS $xa [expr {$y + 1.5}] $row]
 
 set m {pfet_01v8_lvt 8 2}
-set k {pfet_01v8_lvt 8 1}
+set c {pfet_01v8_lvt 8 1}
 set row [list [list DUMMY {*}$m] [list XPLL {*}$m PL ML VDD] [list XPLR {*}$m PR ML VDD] \
     [list XPLR {*}$m PR ML VDD] [list XPLL {*}$m PL ML VDD] [list DUMMY {*}$m] \
-    [list DUMMY {*}$k] [list XPCL {*}$k ML PCAS PL] [list XPCR {*}$k X1 PCAS PR] \
-    [list XPCR {*}$k X1 PCAS PR] [list XPCL {*}$k ML PCAS PL] [list DUMMY {*}$k] \
-    [list XPO {*}$k OUT X1 VDD] [list XPO {*}$k OUT X1 VDD] \
+    [list DUMMY {*}$c] [list XPCL {*}$c ML PCAS PL] [list XPCR {*}$c X1 PCAS PR] \
+    [list XPCR {*}$c X1 PCAS PR] [list XPCL {*}$c ML PCAS PL] [list DUMMY {*}$c] \
+    [list XPO {*}$c OUT X1 VDD] [list XPO {*}$c OUT X1 VDD] \
     {XPH pfet_01v8 1 0.5 X1 HOLD_D VDD} {XPPD pfet_01v8 1 0.5 X1 VDD_OK VDD}]
 set y [mos_row p VDD $xa [expr {$y + 1.5}] $row]
 
@@ -418,8 +418,8 @@ set links [dict create]
 
 # MONITOR
 # The comparator and the output gate sit in two short rows of their own at the bottom left,
-# with wider tracks and no riser of another row crossing them, because their nodes carry tens
-# of nA and every femtofarad of wire delays VDD_OK. The bias, reference check and delay rows go
+# with wider tracks and no riser of another row crossing them, because their nodes carry a
+# fraction of a microampere and every femtofarad of wire delays VDD_OK. The bias, reference check and delay rows go
 # above them. Each NMOS row is aligned to the right end of the PMOS row above it.
 set pitch 0.9
 set u {nfet_01v8 2 2}
