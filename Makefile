@@ -5,7 +5,7 @@ COSIM := $(BUILD)/rtl/stavra_trim_cosim.vvp
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(BUILD)/gds/stavra_bias.gds $(BUILD)/gds/stavra_core.gds $(BUILD)/gds/stavra_ladder.gds \
-           $(BUILD)/gds/stavra_comparator.gds
+           $(BUILD)/gds/stavra_buffer.gds $(BUILD)/gds/stavra_comparator.gds
 
 .PHONY: all rtl layout layout-png crossings dips curves trim logic transfer flow sim unit signoff test clean
 
@@ -17,7 +17,7 @@ $(COSIM): benches/logic/stavra_trim_cosim.sv rtl/stavra_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
-# Drawn core and ladder: each script writes its own GDS under build/gds
+# Drawn blocks: each script writes its own GDS under build/gds
 layout: $(LAYOUTS)
 
 # Magic exits 0 when its script stops on an error, so the old views are removed first and
