@@ -401,6 +401,34 @@ Layout
        VGP keeps about 15 fF to VSS; without it, in a scratch netlist, tt gave
        1.91 mV.
      - 5
+   * - stavra_buffer: every stability run failed with "loop gain never
+       falls through 0 dB" and singular-matrix warnings
+     - The straps of the monitor string's dummy resistors formed nets of
+       their own, which floated.
+     - The dummies are strapped onto the string ends next to them.
+     - 1
+   * - stavra_buffer: startup at ss_cold 9.06 % against 1 % with the first
+       layout, VREF rising about 20 us later than on the schematic
+     - Wire on the monitor's slow nodes (RVS, VDD_OK) delayed VDD_OK.
+     - Those nodes linked row to row off the bus: 0.20 %, and 0.097 % with
+       the final layout.
+     - 2
+   * - stavra_buffer: monitor_hysteresis at tt, code 16, 176.3 mV with the
+       first layout against 20 mV to 60 mV (39.9 mV on the schematic with
+       the wire loads removed)
+     - 15 fF to 60 fF of wire on CA, CB, NOK and VDD_OK, which 26 nA to
+       52 nA drive. The delay of the comparator and the output gate on the
+       10 mV/us ramp grew from 0.7 us and 1.9 us (falling and rising supply)
+       to 2.5 us and 5.1 us. Copies of the extracted deck with the wire on
+       CA, CB and NOK removed gave about 55 mV.
+     - Layout: comparator nodes linked row to row off the bus (120.0 mV), one
+       riser per net and the STOP inverter beside the gate (105.2 mV), the
+       comparator and output gate in two short rows of their own (94.4 mV).
+       Circuit: XMTL, XMN2 and XMOS four times wider, about 0.2 uA of tail,
+       0.1 uA of NOK sink and 0.2 uA of pull-up: 49.0 mV at tt (42.4 mV to
+       54.7 mV over the corners, signoff sim runs of the buffer's branch).
+       Three times wider gave 56.7 mV, too close to the limit.
+     - 5
    * - stavra_bias: the start-up fault's layout stopped building, and Magic
        exited with status 0, so make kept the old GDS and the fault failed
        the extraction match instead of the bench

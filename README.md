@@ -101,19 +101,27 @@ The supply monitor sits in the buffer. It compares 16/27 of VDD, from a string o
 
 ### Layout
 
-The core and the ladder are drawn. layout/stavra_core.tcl and layout/stavra_ladder.tcl are Magic scripts that place the kit's device generators and wire them with straight tracks, and `make layout` writes their GDS under build/gds. Both blocks are extracted with capacitance only, and every bench that holds them simulates the extracted netlist. The bias, buffer and comparator are still schematics.
+Every analog block is drawn. Each of layout/stavra_bias.tcl, stavra_core.tcl, stavra_ladder.tcl, stavra_buffer.tcl and stavra_comparator.tcl is a Magic script that places the kit's device generators and wires them with straight tracks to one second-metal bus, and writes the block's GDS and LEF view under build/. `make layout` runs all five, and fails if a script stops before both views are written. Every block is extracted with capacitance only, and every bench that holds a block simulates its extracted netlist. The LEF views have every port on metal and are checked by the drawn configuration's lef key.
 
-| block | size | matching |
-|---|---|---|
-| stavra_core | 284.4 um x 99.8 um | mirror row D O O O T H L R R L H T O O O D, A1 pair D A B B A B A A B D in its own n-well on TAIL, A1 loads D n6 n6 n3 n4 n4 n3 n6 n6 D, MH and ML each in a row with end dummies, R1 and R2 interleaved D (AB)x9 AA (BA)x9 D, 1.8 pF MIM beside Rz |
-| stavra_ladder | 282.4 um x 101.8 um | three rows of 133 identical units with dummy ends, the tree in two rows under the taps, every first-level gate under its own tap |
+| block | size | area | matching |
+|---|---|---|---|
+| stavra_bias | 289.8 um x 92.0 um | 26,742 um2 | 1:4 pair of 4/4 units D B B A B B D (A XN1, B XN2A to XN2D), its cascodes as 2/1 halves D B A A B D, PMOS mirror of 2/4 units D A B A B C B A B A D (A XP1, B XP2, C XP3), its cascodes D A B A B B A B A D, source resistor D XRS1 XRS2 XRS3 XRS4 D, decoupling and filter in rows |
+| stavra_core | 284.4 um x 99.8 um | 28,389 um2 | mirror row D O O O T H L R R L H T O O O D, A1 pair D A B B A B A A B D in its own n-well on TAIL, A1 loads D n6 n6 n3 n4 n4 n3 n6 n6 D, MH and ML each in a row with end dummies, R1 and R2 interleaved D (AB)x9 AA (BA)x9 D, 1.8 pF MIM beside Rz |
+| stavra_ladder | 282.4 um x 101.8 um | 28,753 um2 | three rows of 133 identical units with dummy ends, the tree in two rows under the taps, every first-level gate under its own tap |
+| stavra_buffer | 295.9 um x 221.2 um | 65,551 um2 | input pair and soft-start device as four 10/1 units each, D A B C C B A A B C C B A D (A XPIN, B XPIP, C XPSI) in their own n-well on TAIL, folded sinks D XNB L R R L L R R L XNP D, cascodes D XNCL XNCR D, load mirror D L R R L D and its cascodes likewise, monitor pair D XMCT XMCX D, monitor string of 216 equal units with dummy ends (TAP after unit 128), Miller capacitors beside the amplifier rows |
+| stavra_comparator | 232.1 um x 67.8 um | 15,743 um2 | preamplifier pair of 30/4 units D A B B A B A A B D (A XPIP, B XPIN) in its own n-well, loads of 0.35/45 units D (AB)x5 (BA)x5 D, tail and reference D T Q T R T Q T D, second stage D XQIP XQIN D over D XQLD XQLO D, latch mirrored about its clocked tail (PMOS row SP LPP LIP LT LIN LPN RP, NMOS row SN RDPS RLPS LNP, LNN RLNS RDNS RN) |
 
-In the orders, D is a dummy with every terminal on its rail, which LVS drops. In the mirror row, R is the reference on IB, H and L feed MH and ML, T is the A1 tail and O the A1 output source. In the pair, A is the P side and B the VH side, and both centroids sit at the middle of the row.
+In the orders, D is a dummy with every terminal on its rail, which LVS drops. In the core's mirror row, R is the reference on IB, H and L feed MH and ML, T is the A1 tail and O the A1 output source. In the core's pair, A is the P side and B the VH side, and both centroids sit at the middle of the row. Sizes are those of the LEF views, areas those of signoff's LVS figure.
 
-The reference and both feeds are each drawn as two 2/16 halves, so that R, H and L share the middle of the mirror row as their centroid. A 2 um device cannot reach the outer tracks of the row, so the four nets of the halves (VDD, IB, VH, VL) take the inner tracks, 0.55 um apart, and TAIL and VX the outer ones. The A1 loads n3 and n4 are split the same way into 2/8 halves, with their nets on the inner tracks of the load row. Note that in the kit's models a 2/16 half needs about 8 mV less VSG than a 4/16 unit at the same current density, so the A1 tail and output source, which are still 4/16 units, run about 5 % below 1 uA and 3 uA. The two rows gained five slots between them, and stavra_core now covers 28,389 um2, 11 % more than with single units.
+The core's reference and both feeds are each drawn as two 2/16 halves, so that R, H and L share the middle of the mirror row as their centroid. A 2 um device cannot reach the outer tracks of the row, so the four nets of the halves (VDD, IB, VH, VL) take the inner tracks, 0.55 um apart, and TAIL and VX the outer ones. The A1 loads n3 and n4 are split the same way into 2/8 halves. In the kit's models a 2/16 half needs about 8 mV less VSG than a 4/16 unit at the same current density, so the A1 tail and output source, which are still 4/16 units, run about 5 % below 1 uA and 3 uA.
 
+The bias's XP1, XP2, XPC1, XPC2, XNC1 and XNC2 and the comparator's XPIP, XPIN, XRLP and XRLN are split into equal units in their schematics as well. In the buffer only the layout splits them, and LVS merges the units. The bias lines are ordered on the bus by the rail that each follows, with a first-metal VDD plane under the PMOS lines, because lines coupled to the other rail raised supply_step by more than 1 mV. The monitor's comparator tail, NOK sink and VDD_OK pull-up run at four times the current of the schematic-only design, about 0.16 uA more in all, because 15 fF to 60 fF of wire on CA, CB, NOK and VDD_OK doubled the hysteresis at 52 nA (Design failures, section Layout).
+
+![stavra_bias](doc/stavra_bias_layout.png)
 ![stavra_core](doc/stavra_core_layout.png)
 ![stavra_ladder](doc/stavra_ladder_layout.png)
+![stavra_buffer](doc/stavra_buffer_layout.png)
+![stavra_comparator](doc/stavra_comparator_layout.png)
 
 The pictures are generated by doc/plot_layout.py (`make layout-png`).
 
@@ -204,7 +212,7 @@ The tests, which are also what CI runs (unit tests of our own measurements, the 
 
     make test
 
-`make sim BENCH=psrr CORNER=ss_cold` runs any one bench at one corner. `make logic` runs the logic testbench and reset test, and `make flow` the OpenROAD flow into build/flow. `make layout` draws the core and the ladder into build/gds, and `make layout-png` renders them for the docs. These targets are kept out of CI: `make crossings` repeats the crossing runs of doc/crossings.rst, `make dips` runs supply dips of 100 us and 1 ms and dips with 20 us edges into build/dips, `make transfer` runs the full trim transfer on the model, and `make curves` runs the datasheet's curves into build/curves and plots them into doc/.
+`make sim BENCH=psrr CORNER=ss_cold` runs any one bench at one corner. `make logic` runs the logic testbench and reset test, and `make flow` the OpenROAD flow into build/flow. `make layout` draws the five blocks into build/gds and build/lef, and `make layout-png` renders them for the docs. These targets are kept out of CI: `make crossings` repeats the crossing runs of doc/crossings.rst, `make dips` runs supply dips of 100 us and 1 ms and dips with 20 us edges into build/dips, `make transfer` runs the full trim transfer on the model, and `make curves` runs the datasheet's curves into build/curves and plots them into doc/.
 
 ## Open items
 
