@@ -15,9 +15,9 @@ holds VREF at 0 V while VDD is below about 1.42 V, so that VREF is off,
 rising once from below, or right, and never high.
 
 Each figure below names the run that made it and whether it comes from the
-model, the schematic or the extracted layout. The core and the ladder are
-drawn, and every bench that holds them simulates the layout as extracted by
-Magic with capacitance only. The bias, buffer and comparator are schematics.
+model, the schematic or the extracted layout. Every analog block is drawn,
+and every bench that holds a block simulates its layout as extracted by Magic
+with capacitance only.
 
 Ports
 -----
@@ -638,13 +638,60 @@ buffer).
 Layout
 ------
 
+Each block is drawn on its own, with a LEF view, and placed in the macro by
+that view. Sizes are those of the LEF views and areas those of signoff's LVS
+figure, from ``make layout`` on the commit of the CI run below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - area
+     - matched groups
+   * - stavra_bias
+     - 289.8 um x 92.0 um
+     - 26,742 um2
+     - 1:4 pair D B B A B B D, PMOS mirror interdigitated with dummies,
+       source resistor with dummy ends
+   * - stavra_core
+     - 284.4 um x 99.8 um
+     - 28,389 um2
+     - mirror row common-centroid, A1 pair D A B B A B A A B D, R1 and R2
+       interleaved
+   * - stavra_ladder
+     - 282.4 um x 101.8 um
+     - 28,753 um2
+     - three rows of 133 identical units with dummy ends
+   * - stavra_buffer
+     - 295.9 um x 221.2 um
+     - 65,551 um2
+     - input pair and soft-start device D A B C C B A A B C C B A D in their
+       own n-well, sinks and load mirror interdigitated
+   * - stavra_comparator
+     - 232.1 um x 67.8 um
+     - 15,743 um2
+     - preamplifier pair D A B B A B A A B D, latch mirrored about its tail
+
+.. figure:: stavra_bias_layout.png
+
+   stavra_bias, 289.8 um x 92.0 um.
+
 .. figure:: stavra_core_layout.png
 
-   stavra_core, 284.4 um x 99.8 um, 28,389 um2.
+   stavra_core, 284.4 um x 99.8 um.
 
 .. figure:: stavra_ladder_layout.png
 
-   stavra_ladder, 282.4 um x 101.8 um, 28,753 um2.
+   stavra_ladder, 282.4 um x 101.8 um.
+
+.. figure:: stavra_buffer_layout.png
+
+   stavra_buffer, 295.9 um x 221.2 um.
+
+.. figure:: stavra_comparator_layout.png
+
+   stavra_comparator, 232.1 um x 67.8 um.
 
 Model
 -----
