@@ -125,6 +125,44 @@ def start_fit(ramps, rises, vdd, first_rise):
     return vdd_start, delay
 
 
+def release_delay(ramps, rises, vdd, vdd_start, first_rise):
+    """Mean delay from the supply's crossing of vdd_start to the release, over ramps from 0 V.
+
+    Each rise is ramp * vdd_start / vdd + delay + first_rise, as in start_fit, with vdd_start given.
+    """
+    if len(ramps) != len(rises) or not ramps:
+        raise MeasureError("need one rise time for each ramp")
+    if any(not math.isfinite(value) for value in [*ramps, *rises, vdd, vdd_start, first_rise]):
+        raise MeasureError("a ramp, rise time, supply or first rise is not finite")
+    if not 0 < vdd_start <= vdd:
+        raise MeasureError(f"start supply {vdd_start:g} V lies outside 0 V to {vdd:g} V")
+    delays = [rise - ramp * vdd_start / vdd - first_rise for ramp, rise in zip(ramps, rises)]
+    if min(delays) < 0:
+        raise MeasureError(f"VREF rises {-min(delays):g} s before the supply reaches {vdd_start:g} V")
+    return sum(delays) / len(delays)
+
+
+def load_settle_tau(peak, shift, band, settle):
+    """Time constant of a decay from peak to shift that enters shift +- band after settle.
+
+    peak and shift are the largest and the settled departures of a step, of one sign.
+    """
+    if any(not math.isfinite(value) for value in [peak, shift, band, settle]):
+        raise MeasureError("a peak, shift, band or settling time is not finite")
+    if band <= 0 or settle <= 0:
+        raise MeasureError("the band and the settling time must be positive")
+    if abs(peak - shift) <= band:
+        raise MeasureError(f"the peak lies {abs(peak - shift):g} from the settled level, inside the band {band:g}")
+    return settle / math.log(abs(peak - shift) / band)
+
+
+def fall_tau(time_90, time_10):
+    """First-order time constant from the times of 90 % and 10 % of a fall to zero."""
+    if not (math.isfinite(time_90) and math.isfinite(time_10)) or time_10 <= time_90:
+        raise MeasureError(f"10 % at {time_10!r} does not come after 90 % at {time_90!r}")
+    return (time_10 - time_90) / math.log(9.0)
+
+
 def settle_tau(time_90, time_99):
     """First-order time constant from the times of 90 % and 99 % of a step."""
     if not (math.isfinite(time_90) and math.isfinite(time_99)) or time_99 <= time_90:
@@ -584,3 +622,99 @@ def trip_point(decisions, rising):
         if high == rising:
             return (before + after) / 2, changes
     raise MeasureError(f"the decision never changed over {inputs[0]:g} V to {inputs[-1]:g} V")
+
+
+def resample(times, values, start, end, step):
+    """values on a grid from start to end, step apart, straight between the two nearest points."""
+    _waveform(times, values)
+    if not step > 0 or not times[0] <= start < end <= times[-1]:
+        raise MeasureError(f"the grid {start:g} s to {end:g} s by {step:g} s does not lie inside the run")
+    count = int(round((end - start) / step)) + 1
+    grid, index = [], 1
+    for point in range(count):
+        time = min(start + point * step, times[-1])
+        while times[index] < time:
+            index += 1
+        share = (time - times[index - 1]) / (times[index] - times[index - 1])
+        grid.append(values[index - 1] + share * (values[index] - values[index - 1]))
+    return grid
+
+
+def high_pass_terms(step, drive, tau):
+    """The response of one first-order high-pass term of unit gain, as the model computes it:
+    h[n] = h[n-1] exp(-step / tau) + drive[n] - drive[n-1], from h[0] = 0."""
+    decay = math.exp(-step / tau)
+    term, response = 0.0, [0.0]
+    for before, after in zip(drive, drive[1:]):
+        term = term * decay + after - before
+        response.append(term)
+    return response
+
+
+def _solve(matrix, vector):
+    """Gaussian elimination with partial pivoting; raises where the system is singular."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-30:
+            raise MeasureError("the drive does not separate the terms")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        solution[row] = (rows[row][size] - sum(rows[row][k] * solution[k] for k in range(row + 1, size))) / rows[row][row]
+    return solution
+
+
+def high_pass_fit(step, drive, response, tau_grids):
+    """Gains and time constants of a sum of first-order high-pass terms from drive to response.
+
+    drive and response are sampled step apart. Term k takes its time constant from tau_grids[k];
+    each choice, with the earlier term faster, gets its least-squares gains, and the best choice wins.
+    Returns (gains, taus, rms error).
+    """
+    if len(drive) != len(response) or len(drive) < 3:
+        raise MeasureError(f"need equal drive and response of three or more samples, got {len(drive)} and {len(response)}")
+    if any(not math.isfinite(value) for value in [step, *drive, *response]) or step <= 0:
+        raise MeasureError("a sample or the step is not finite, or the step is not positive")
+    if not tau_grids or any(not grid or any(not tau > 0 for tau in grid) for grid in tau_grids):
+        raise MeasureError("every term needs one or more positive time constants")
+    if max(drive) == min(drive):
+        raise MeasureError("the drive never moves")
+    bases = [{tau: high_pass_terms(step, drive, tau) for tau in grid} for grid in tau_grids]
+
+    def choices(depth, floor):
+        if depth == len(tau_grids):
+            yield []
+            return
+        for tau in tau_grids[depth]:
+            if tau > floor:
+                for rest in choices(depth + 1, tau):
+                    yield [tau, *rest]
+
+    energy = sum(value * value for value in response)
+    best = None
+    for taus in choices(0, 0.0):
+        columns = [bases[k][tau] for k, tau in enumerate(taus)]
+        matrix = [[sum(a * b for a, b in zip(p, q)) for q in columns] for p in columns]
+        vector = [sum(a * b for a, b in zip(p, response)) for p in columns]
+        try:
+            gains = _solve(matrix, vector)
+        except MeasureError:
+            continue
+        error = max(energy - sum(g * v for g, v in zip(gains, vector)), 0.0)
+        if best is None or error < best[0]:
+            best = (error, gains, taus)
+    if best is None:
+        raise MeasureError("no choice of time constants separates the terms")
+    return best[1], best[2], math.sqrt(best[0] / len(response))
+
+
+def log_grid(low, high, count):
+    """count values from low to high, evenly spaced on a log axis."""
+    if not 0 < low < high or count < 2:
+        raise MeasureError("need 0 < low < high and two or more points")
+    return [low * (high / low) ** (k / (count - 1)) for k in range(count)]

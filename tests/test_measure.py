@@ -18,6 +18,7 @@ from stavra_measure import (  # noqa: E402
 from stavra_measure import (  # noqa: E402
     first_crossing, highest, largest_fall_pct, psrr_db, shifted_codes, start_time, value_at_time)
 from stavra_measure import sampled_decisions, trip_point  # noqa: E402
+from stavra_measure import fall_tau, load_settle_tau, high_pass_fit, high_pass_terms, log_grid, release_delay, resample  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -958,3 +959,116 @@ def test_decision_read_past_the_run_fails():
     times = [k * 1e-7 for k in range(201)]
     with pytest.raises(MeasureError):
         sampled_decisions(times, [0.0] * 201, [0.0] * 201, [19e-6], 2e-8, 3e-6, 1.8)
+
+
+# RESAMPLING AND HIGH-PASS FIT
+
+def test_resample_follows_the_points():
+    times = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 2.0, -2.0, 2.0]
+    assert resample(times, values, 0.5, 3.0, 0.5) == pytest.approx([1.0, 2.0, 0.0, -2.0, -1.0, 0.0])
+
+
+def test_resample_outside_the_run_fails():
+    with pytest.raises(MeasureError):
+        resample([0.0, 1.0], [0.0, 1.0], 0.5, 1.5, 0.1)
+
+
+def test_resample_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        resample([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], 0.0, 2.0, 0.5)
+    with pytest.raises(MeasureError):
+        resample([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, 2.0, 0.5)
+
+
+def test_high_pass_term_decays_from_the_edge():
+    step, tau = 1e-6, 2e-6
+    response = high_pass_terms(step, [0.0, 0.0, 1.0, 1.0, 1.0], tau)
+    decay = math.exp(-step / tau)
+    assert response == pytest.approx([0.0, 0.0, 1.0, decay, decay * decay])
+    assert high_pass_terms(step, [1.0, 1.0, 0.0, 0.0], tau) == pytest.approx([0.0, 0.0, -1.0, -decay])
+
+
+def _edge(count=600, at=50, length=10, size=0.2):
+    return [min(max(k - at, 0) / length, 1.0) * size for k in range(count)]
+
+
+@pytest.mark.parametrize("gains", [(0.02, 0.004), (0.004, 0.02), (-0.01, 0.003)])
+def test_high_pass_fit_finds_two_terms(gains):
+    step = 20e-9
+    drive = _edge()
+    fast, slow = 0.4e-6, 3.2e-6
+    response = [gains[0] * a + gains[1] * b for a, b in
+                zip(high_pass_terms(step, drive, fast), high_pass_terms(step, drive, slow))]
+    found, taus, rms = high_pass_fit(step, drive, response, [log_grid(0.1e-6, 1.6e-6, 5), log_grid(0.8e-6, 12.8e-6, 5)])
+    assert taus == pytest.approx([fast, slow])
+    assert found == pytest.approx(list(gains), rel=1e-6)
+    assert rms < 1e-9
+
+
+def test_high_pass_fit_finds_a_falling_term():
+    step = 20e-9
+    drive = [0.2 - value for value in _edge()]
+    response = [0.015 * value for value in high_pass_terms(step, drive, 1e-6)]
+    found, taus, _ = high_pass_fit(step, drive, response, [log_grid(0.25e-6, 4e-6, 5)])
+    assert taus == pytest.approx([1e-6])
+    assert found == pytest.approx([0.015], rel=1e-6)
+
+
+def test_high_pass_fit_fails_on_a_still_drive_or_bad_input():
+    step = 20e-9
+    with pytest.raises(MeasureError):
+        high_pass_fit(step, [0.1] * 50, [0.0] * 50, [[1e-6]])
+    with pytest.raises(MeasureError):
+        high_pass_fit(step, _edge(), [0.0] * 10, [[1e-6]])
+    with pytest.raises(MeasureError):
+        high_pass_fit(step, _edge(), [float("nan")] * 600, [[1e-6]])
+    with pytest.raises(MeasureError):
+        high_pass_fit(step, _edge(), [0.0] * 600, [[]])
+
+
+def test_log_grid_spans_its_ends():
+    assert log_grid(1.0, 100.0, 3) == pytest.approx([1.0, 10.0, 100.0])
+    with pytest.raises(MeasureError):
+        log_grid(10.0, 1.0, 3)
+
+
+# START AND POWER-DOWN TIMES
+
+def test_release_delay_known_answer():
+    # 1.5 V of 1.8 V: 8.333 us into a 10 us ramp and 33.33 us into a 40 us ramp, then 5 us and 1 us more.
+    rises = [10e-6 * 1.5 / 1.8 + 6e-6, 40e-6 * 1.5 / 1.8 + 4e-6]
+    assert release_delay([10e-6, 40e-6], rises, 1.8, 1.5, 1e-6) == pytest.approx(4e-6)
+    assert release_delay([40e-6, 10e-6], rises[::-1], 1.8, 1.5, 1e-6) == pytest.approx(4e-6)
+
+
+def test_release_before_the_start_supply_fails():
+    with pytest.raises(MeasureError):
+        release_delay([10e-6], [5e-6], 1.8, 1.5, 1e-6)
+    with pytest.raises(MeasureError):
+        release_delay([10e-6], [20e-6], 1.8, 1.9, 1e-6)
+    with pytest.raises(MeasureError):
+        release_delay([10e-6, 40e-6], [20e-6], 1.8, 1.5, 1e-6)
+
+
+def test_fall_tau_known_answer():
+    tau = 0.3e-6
+    assert fall_tau(tau * math.log(1 / 0.9), tau * math.log(10)) == pytest.approx(tau)
+    with pytest.raises(MeasureError):
+        fall_tau(2e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        fall_tau(float("nan"), 1e-6)
+
+
+def test_load_settle_tau_known_answer():
+    # 85 mV down, settled 1 mV down, 6 mV band: 84 mV of decay reach the band after ln(14) tau.
+    assert load_settle_tau(-0.085, -0.001, 0.006, 1.5e-6) == pytest.approx(1.5e-6 / math.log(14.0))
+    assert load_settle_tau(0.085, 0.001, 0.006, 1.5e-6) == pytest.approx(1.5e-6 / math.log(14.0))
+    assert load_settle_tau(-0.045, -0.001, 0.006, 1.5e-6) > 1.5e-6 / math.log(14.0)
+
+
+def test_load_settle_tau_inside_the_band_fails():
+    with pytest.raises(MeasureError):
+        load_settle_tau(-0.004, -0.001, 0.006, 1.5e-6)
+    with pytest.raises(MeasureError):
+        load_settle_tau(-0.09, -0.001, 0.006, float("nan"))
