@@ -1,29 +1,48 @@
-// Real-number model of Stavra's VREF against trim code, temperature and supply, with its start-up.
+// Real-number model of Stavra's VREF against trim code, temperature, supply, EN and load
+// current, with its start-up, power-down, supply monitor, supply step and load step.
 
 `timescale 1ns / 1ps
 
-// The defaults are the model bench's fit at tt on the circuit of commit cf59dca.
+// The defaults are the model bench's fit at tt with all five blocks extracted; the datasheet
+// lists the fit at each corner.
 module stavra_model #(
   // CORE, VX = VX_27 + VX_SLOPE dT + VX_CURVATURE dT^2 + VX_SUPPLY (VDD - VDD_FIT)
-  parameter real VX_27        = 0.84532,   // V
-  parameter real VX_SLOPE     = -10.45e-6, // V/C
-  parameter real VX_CURVATURE = 0.714e-6,  // V/C^2
-  parameter real VX_SUPPLY    = 1.07e-3,   // V/V
-  parameter real VDD_FIT      = 1.8,       // V, supply of the fit
+  parameter real VX_27        = 0.84521,       // V
+  parameter real VX_SLOPE     = -1.022e-05,    // V/C
+  parameter real VX_CURVATURE = 7.217e-07,     // V/C^2
+  parameter real VX_SUPPLY    = 0.001185,      // V/V
+  parameter real VDD_FIT      = 1.8,           // V, supply of the fit
 
   // BUFFER, VREF - VTAP
-  parameter real OFFSET_27    = -0.2e-6,   // V
-  parameter real OFFSET_SLOPE = -0.358e-6, // V/C
+  parameter real OFFSET_27    = 4.71e-06,      // V
+  parameter real OFFSET_SLOPE = -5.148e-07,    // V/C
 
-  // START-UP
-  parameter real VDD_START    = 1.408,     // V, supply at which the bias leaves the zero-current state
-  parameter real BIAS_DELAY   = 5.52e-6,   // s, from VDD_START to the buffer's release
-  parameter real SLEW_RATE    = 0.214e6,   // V/s
-  parameter real SETTLE_TAU   = 0.859e-6,  // s
-  parameter real TIME_STEP    = 20e-9      // s
+  // SUPPLY MONITOR, START-UP AND POWER-DOWN
+  parameter real VDD_STOP     = 1.4121,        // V, VDD_OK falls below it
+  parameter real VDD_START    = 1.4614,        // V, VDD_OK rises above it
+  parameter real BIAS_DELAY   = 1.37e-05,      // s, from VDD_OK rising to the buffer's release
+  parameter real WAKE_DELAY   = 7.338e-06,     // s, from EN rising with VDD_OK high to the release
+  parameter real SLEW_RATE    = 1.244e+05,     // V/s
+  parameter real SETTLE_TAU   = 1.101e-06,     // s
+  parameter real OFF_TAU      = 1.58e-08,      // s, VREF pulled to VSS by EN low or VDD_OK low
+
+  // SUPPLY STEP, two first-order high-pass terms from VDD to VREF
+  parameter real SUPPLY_GAIN_FAST = 0.02554,   // V/V at the edge
+  parameter real SUPPLY_TAU_FAST  = 1.054e-06, // s
+  parameter real SUPPLY_GAIN_SLOW = 0.004141,  // V/V at the edge
+  parameter real SUPPLY_TAU_SLOW  = 1.299e-05, // s
+
+  // LOAD STEP, VREF falls by LOAD_PEAK_R i at a step of i and settles to ROUT i
+  parameter real ROUT         = 8.947,         // Ohm
+  parameter real LOAD_PEAK_R  = 904.5,         // Ohm
+  parameter real LOAD_TAU     = 5.796e-07,     // s
+
+  parameter real TIME_STEP    = 20e-9          // s
 ) (
   input  real        vdd,                  // V
   input  real        temp,                 // C
+  input  logic       en,                   // power-down when low
+  input  real        iload,                // A, drawn from VREF
   input  logic [4:0] code,
   input  logic       half,                 // the half tap below the code
   output real        vref                  // V
@@ -60,10 +79,27 @@ module stavra_model #(
     return vx_level(celsius, supply) * tap_ratio(tap, below) + offset_level(celsius);
   endfunction
 
-  // START-UP AND SETTLING
-  // VREF is held low until the bias has run for BIAS_DELAY, then moves towards its level
-  // with a first-order step that the buffer's slew rate limits.
-  real powered_for = 0.0;
+  // MODES
+  // VDD_OK has the monitor's hysteresis. With EN high and VDD_OK high the bias runs, and the
+  // buffer is released BIAS_DELAY after VDD_OK rises, or WAKE_DELAY after EN rises where
+  // VDD_OK was already high. Otherwise VREF is pulled to VSS.
+  logic vdd_ok = 1'b0;
+  logic was_ok = 1'b0;
+  logic on = 1'b0;
+  logic released;
+  real  powered_for = 0.0;
+  real  delay = 0.0;
+
+  // STATE
+  // level: the buffer's output towards the settled level, slew-limited;
+  // supply_fast, supply_slow: the high-pass parts of a supply edge; load_part: the part of a
+  // load step still settling.
+  real level = 0.0;
+  real supply_fast = 0.0;
+  real supply_slow = 0.0;
+  real load_part = 0.0;
+  real vdd_before = 0.0;
+  real iload_before = 0.0;
   real target;
   real step;
   real limit;
@@ -71,15 +107,39 @@ module stavra_model #(
   initial vref = 0.0;
 
   always #(TIME_STEP * 1e9) begin
-    if (vdd < VDD_START) powered_for = 0.0;
-    else                 powered_for = powered_for + TIME_STEP;
+    was_ok = vdd_ok;
+    if (vdd < VDD_STOP)  vdd_ok = 1'b0;
+    if (vdd > VDD_START) vdd_ok = 1'b1;
+    if (en === 1'b1 && vdd_ok) begin
+      if (!on) delay = was_ok ? WAKE_DELAY : BIAS_DELAY;
+      on = 1'b1;
+      powered_for = powered_for + TIME_STEP;
+    end else begin
+      on = 1'b0;
+      powered_for = 0.0;
+    end
+    released = powered_for > delay;
 
-    target = powered_for > BIAS_DELAY ? settled(code, half, temp, vdd) : 0.0;
-    step   = (target - vref) * (1.0 - $exp(-TIME_STEP / SETTLE_TAU));
-    limit  = SLEW_RATE * TIME_STEP;
-    if (step > limit)  step = limit;
-    if (step < -limit) step = -limit;
-    vref = vref + step;
+    if (released) begin
+      target = settled(code, half, temp, vdd);
+      step   = (target - level) * (1.0 - $exp(-TIME_STEP / SETTLE_TAU));
+      limit  = SLEW_RATE * TIME_STEP;
+      if (step > limit)  step = limit;
+      if (step < -limit) step = -limit;
+      level       = level + step;
+      supply_fast = supply_fast * $exp(-TIME_STEP / SUPPLY_TAU_FAST) + SUPPLY_GAIN_FAST * (vdd - vdd_before);
+      supply_slow = supply_slow * $exp(-TIME_STEP / SUPPLY_TAU_SLOW) + SUPPLY_GAIN_SLOW * (vdd - vdd_before);
+      load_part   = load_part * $exp(-TIME_STEP / LOAD_TAU) + (LOAD_PEAK_R - ROUT) * (iload - iload_before);
+      vref        = level + supply_fast + supply_slow - ROUT * iload - load_part;
+    end else begin
+      level       = level * $exp(-TIME_STEP / OFF_TAU);
+      supply_fast = 0.0;
+      supply_slow = 0.0;
+      load_part   = 0.0;
+      vref        = level;
+    end
+    vdd_before   = vdd;
+    iload_before = iload;
   end
 
 endmodule

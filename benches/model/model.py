@@ -1,16 +1,21 @@
-"""Model bench: block runs for the model's parameters, the model in Icarus, and the whole circuit's trimmed VREF."""
+"""Model bench: block runs for the model's parameters, the model in Icarus, and the whole circuit's trimmed VREF,
+supply step, load step, supply ramp and EN edges."""
 
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from stavra_measure import (MeasureError, fit_polynomial, largest_difference, read_figures,  # noqa: E402
-                            netlist_kinds, read_model_points, settle_tau, start_fit)
+from stavra_measure import (MeasureError, fall_tau, first_crossing, fit_polynomial, high_pass_fit,  # noqa: E402
+                            largest_departure, largest_difference, load_settle_tau, settle_time, log_grid, mean_level, netlist_kinds, read_columns, read_figures,
+                            read_model_points, release_delay, resample, settle_tau, start_fit, value_at_time)
 from stavra_runs import (ROOT, TEMPERATURES, icarus, ngspice, run_bench, search_code,  # noqa: E402
                          signoff_includes, sweep_trimmed, write_deck)
 
 RAMPS = [10e-6, 40e-6]
+STEP = 20e-9                                  # s, the model's time step and the comparison grid
+SUPPLY_TAUS = [log_grid(0.05e-6, 4e-6, 24), log_grid(2e-6, 100e-6, 24)]
+LOAD_BAND = 0.01                              # share of the loaded level, as in the load_step bench
 CELLS = ["stavra_bias", "stavra_core", "stavra_ladder", "stavra_buffer", "stavra_comparator"]
 
 
@@ -19,6 +24,23 @@ def block_deck(folder, name, title, common, body, **fields):
     for key, value in fields.items():
         text = text.replace(f"@{key}@", value)
     return ngspice(write_deck(folder, name, title, [*common, text]), folder, name.replace(".sp", ".log"))
+
+
+def columns(folder, name, count):
+    """Time and count traces of a wrdata file of the folder, whose columns pair time with each trace."""
+    data = read_columns(folder / name, 2 * count)
+    if any(column != data[0] for column in data[2::2]):
+        raise MeasureError(f"{name}: the time columns differ")
+    return data[0], data[1::2]
+
+
+def ramp_between(time, start, low, end, high):
+    """Straight from low at start to high at end, held outside them, as the testbenches drive it."""
+    if time <= start:
+        return low
+    if time >= end:
+        return high
+    return low + (high - low) * (time - start) / (end - start)
 
 
 def fit_parameters(folder, common, vdd):
@@ -46,14 +68,71 @@ def fit_parameters(folder, common, vdd):
     slew_rate = 0.6 * start["final_a"] / (start["rise_80"] - start["rise_20"])
     if not slew_rate > 0:
         raise MeasureError(f"VREF does not rise from 20 % to 80 % (slew {slew_rate:g} V/s)")
-    vdd_start, bias_delay = start_fit(RAMPS, [start["rise_a10"], start["rise_b10"]], vdd,
-                                      0.1 * start["final_a"] / slew_rate)
-    return {
+    first_rise = 0.1 * start["final_a"] / slew_rate
+    ramp_start, _ = start_fit(RAMPS, [start["rise_a10"], start["rise_b10"]], vdd, first_rise)
+
+    # EN of the first copy falls and rises again with VDD up.
+    en_times = read_figures((folder / "model_start.log").read_text(), ["en_fall_s", "en_rise_s"])
+    en_fall, en_rise = en_times["en_fall_s"][-1], en_times["en_rise_s"][-1]
+    time, (vref_a, _) = columns(folder, "model_start.dat", 2)
+    off_tau = fall_tau(first_crossing(time, vref_a, 0.9 * start["final_a"], en_fall, en_rise, rising=False),
+                       first_crossing(time, vref_a, 0.1 * start["final_a"], en_fall, en_rise, rising=False))
+    wake_rise = first_crossing(time, vref_a, 0.1 * start["final_a"], en_rise, time[-1], rising=True)
+
+    # The monitor's trip and release on the monitor bench's ramp
+    printed = block_deck(folder, "model_monitor.sp", "Stavra model: supply monitor on a ramp", common,
+                         "model_monitor.spice")
+    down, up = (read_figures(printed, [name])[name][-1] for name in ["down_s", "up_s"])
+    time, (_, supply, vdd_ok) = columns(folder, "model_monitor.dat", 3)
+    half = [0.5 * level for level in supply]
+    trip = first_crossing(time, vdd_ok, half, down, up, rising=False)
+    release = first_crossing(time, vdd_ok, half, trip, time[-1], rising=True)
+    vdd_stop, vdd_start = value_at_time(time, supply, trip), value_at_time(time, supply, release)
+
+    parameters = {
         "VX_27": vx_27, "VX_SLOPE": vx_slope, "VX_CURVATURE": vx_curvature, "VX_SUPPLY": vx_supply,
         "VDD_FIT": vdd, "OFFSET_27": offset_27, "OFFSET_SLOPE": offset_slope,
-        "VDD_START": vdd_start, "BIAS_DELAY": bias_delay, "SLEW_RATE": slew_rate,
-        "SETTLE_TAU": settle_tau(start["rise_90"], start["rise_99"]),
+        "VDD_STOP": vdd_stop, "VDD_START": vdd_start,
+        "BIAS_DELAY": release_delay(RAMPS, [start["rise_a10"], start["rise_b10"]], vdd, vdd_start, first_rise),
+        "SLEW_RATE": slew_rate, "SETTLE_TAU": settle_tau(start["rise_90"], start["rise_99"]), "OFF_TAU": off_tau,
     }
+    parameters["WAKE_DELAY"] = wake_rise - en_rise - first_rise
+    if parameters["WAKE_DELAY"] < 0:
+        raise MeasureError(f"VREF rises {-parameters['WAKE_DELAY']:g} s before EN")
+    parameters.update(fit_steps(folder, common, parameters))
+    return parameters, {"ramp_start_v": ramp_start}
+
+
+def fit_steps(folder, common, parameters):
+    """Supply-step and load-step terms from the bench's own run of both steps on the whole analog part."""
+    printed = block_deck(folder, "model_steps.sp", "Stavra model: supply step and load step", common,
+                         "model_steps.spice")
+    away, back, on, off, iload = (read_figures(printed, [name])[name][-1]
+                                  for name in ["edge_away_s", "edge_back_s", "edge_on_s", "edge_off_s", "iload_a"])
+    time, (vref, supply) = columns(folder, "model_steps.dat", 2)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    delta = temp - 27.0
+    vx = parameters["VX_27"] + parameters["VX_SLOPE"] * delta + parameters["VX_CURVATURE"] * delta ** 2
+
+    # SUPPLY: VREF less its level and the settled supply term, against VDD, on the step away
+    before = mean_level(time, vref, away - 20e-6, away)
+    vdd_before = mean_level(time, supply, away - 20e-6, away)
+    dc_slope = parameters["VX_SUPPLY"] * before / vx
+    grid_vdd = resample(time, supply, away - 2e-6, back - 1e-6, STEP)
+    grid_vref = resample(time, vref, away - 2e-6, back - 1e-6, STEP)
+    response = [level - before - dc_slope * (drive - vdd_before) for level, drive in zip(grid_vref, grid_vdd)]
+    (fast, slow), (tau_fast, tau_slow), _ = high_pass_fit(STEP, grid_vdd, response, SUPPLY_TAUS)
+
+    # LOAD: ROUT from the settled shift, LOAD_PEAK_R from the largest drop, and LOAD_TAU so
+    # that the drop's decay enters the load_step bench's 1 % band when the transistors' does
+    level = mean_level(time, vref, on - 20e-6, on)
+    loaded = mean_level(time, vref, off - 5e-6, off)
+    drop = largest_departure(time, vref, on, off, level)
+    settle = settle_time(time, vref, on, off, loaded, LOAD_BAND * loaded)
+    rout = (level - loaded) / iload
+    load_tau = load_settle_tau(drop, loaded - level, LOAD_BAND * loaded, settle)
+    return {"SUPPLY_GAIN_FAST": fast, "SUPPLY_TAU_FAST": tau_fast, "SUPPLY_GAIN_SLOW": slow,
+            "SUPPLY_TAU_SLOW": tau_slow, "ROUT": rout, "LOAD_PEAK_R": -drop / iload, "LOAD_TAU": load_tau}
 
 
 def run_model(folder, parameters, vdd, code):
@@ -65,16 +144,49 @@ def run_model(folder, parameters, vdd, code):
     return figures, read_model_points(printed, TEMPERATURES)
 
 
+def run_model_steps(folder, parameters, vdd):
+    """The model in Icarus under the stimuli of the bench's own steps, ramp and EN run, against the transistors."""
+    steps = read_figures((folder / "model_steps.log").read_text(),
+                         ["edge_away_s", "edge_back_s", "edge_on_s", "edge_off_s", "stop_s", "iload_a"])
+    ramp = read_figures((folder / "model_monitor.log").read_text(), ["down_s", "bottom_s", "up_s", "stop_s"])
+    wake = read_figures((folder / "model_start.log").read_text(), ["en_fall_s", "en_rise_s"])
+    stimulus = {"T_AWAY": steps["edge_away_s"], "T_BACK": steps["edge_back_s"], "T_ON": steps["edge_on_s"],
+                "T_OFF": steps["edge_off_s"], "T_STOP": steps["stop_s"], "ILOAD": steps["iload_a"],
+                "T_DOWN": ramp["down_s"], "T_BOTTOM": ramp["bottom_s"], "T_UP": ramp["up_s"],
+                "T_STOP_RAMP": ramp["stop_s"], "T_EN_FALL": wake["en_fall_s"], "T_EN_RISE": wake["en_rise_s"]}
+    values = {**parameters, **{name: value[-1] for name, value in stimulus.items()},
+              "VDD": vdd, "TEMP": float(os.environ["SIGNOFF_TEMP"])}
+    overrides = [f"-Pstavra_model_steps_tb.{name}={value:.9g}" for name, value in values.items()]
+    read_figures(icarus(folder, "model_steps_tb", ["model/stavra_model.sv", "benches/model/model_steps_tb.sv"],
+                        overrides), ["model_steps_done"])
+
+    away, on, stop = stimulus["T_AWAY"][-1], stimulus["T_ON"][-1], stimulus["T_STOP"][-1]
+    time, (vref, _) = columns(folder, "model_steps.dat", 2)
+    model = read_columns(folder / "model_steps_trace.dat", 4)
+    figures = {}
+    for name, start, end in [("model_supply_step", away, on), ("model_load_step", on, stop)]:
+        inside = [k for k, t in enumerate(model[0]) if start <= t <= end]
+        transistors = resample(time, vref, model[0][inside[0]], model[0][inside[-1]], STEP)
+        if len(transistors) != len(inside):
+            raise MeasureError(f"the model's trace is not {STEP:g} s apart between {start:g} s and {end:g} s")
+        errors = [model[3][k] - level for k, level in zip(inside, transistors)]
+        worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
+        figures[f"{name}_mv"] = abs(errors[worst]) * 1000
+        figures[f"{name}_at_us"] = model[0][inside[worst]] * 1e6
+    return figures
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     common = signoff_includes(folder)
 
-    parameters = fit_parameters(folder, common, vdd)
+    parameters, checks = fit_parameters(folder, common, vdd)
     code, _ = search_code(folder, common)
     transistors = sweep_trimmed(folder, common, code)
     startup, model = run_model(folder, parameters, vdd, code)
     error, index = largest_difference(transistors, model)
+    steps = run_model_steps(folder, parameters, vdd)
 
     with open(folder / "model_parameters.csv", "w") as table:
         table.write("name,value\n")
@@ -91,16 +203,31 @@ def main():
     print(f"extracted_blocks = {sum(kind == 'extracted' for kind in kinds.values())}")
     print(f"model_error_temp_c = {TEMPERATURES[index]}")
     print(f"model_code = {code}")
+    print(f"model_supply_step_mv = {steps['model_supply_step_mv']:.4f}")
+    print(f"model_supply_step_at_us = {steps['model_supply_step_at_us']:.3f}")
+    print(f"model_load_step_mv = {steps['model_load_step_mv']:.4f}")
+    print(f"model_load_step_at_us = {steps['model_load_step_at_us']:.3f}")
     print(f"vx_27_mv = {parameters['VX_27'] * 1000:.4f}")
     print(f"vx_slope_uv_per_c = {parameters['VX_SLOPE'] * 1e6:.4f}")
     print(f"vx_curvature_uv_per_c2 = {parameters['VX_CURVATURE'] * 1e6:.5f}")
     print(f"vx_supply_mv_per_v = {parameters['VX_SUPPLY'] * 1000:.4f}")
     print(f"offset_27_mv = {parameters['OFFSET_27'] * 1000:.4f}")
     print(f"offset_slope_uv_per_c = {parameters['OFFSET_SLOPE'] * 1e6:.4f}")
+    print(f"vdd_stop_v = {parameters['VDD_STOP']:.4f}")
     print(f"vdd_start_v = {parameters['VDD_START']:.4f}")
+    print(f"ramp_start_v = {checks['ramp_start_v']:.4f}")
     print(f"bias_delay_us = {parameters['BIAS_DELAY'] * 1e6:.4f}")
+    print(f"wake_delay_us = {parameters['WAKE_DELAY'] * 1e6:.4f}")
     print(f"slew_rate_v_per_us = {parameters['SLEW_RATE'] * 1e-6:.4f}")
     print(f"settle_tau_us = {parameters['SETTLE_TAU'] * 1e6:.4f}")
+    print(f"off_tau_us = {parameters['OFF_TAU'] * 1e6:.4f}")
+    print(f"supply_gain_fast_mv_per_v = {parameters['SUPPLY_GAIN_FAST'] * 1000:.4f}")
+    print(f"supply_tau_fast_us = {parameters['SUPPLY_TAU_FAST'] * 1e6:.4f}")
+    print(f"supply_gain_slow_mv_per_v = {parameters['SUPPLY_GAIN_SLOW'] * 1000:.4f}")
+    print(f"supply_tau_slow_us = {parameters['SUPPLY_TAU_SLOW'] * 1e6:.4f}")
+    print(f"rout_ohm = {parameters['ROUT']:.3f}")
+    print(f"load_peak_r_ohm = {parameters['LOAD_PEAK_R']:.3f}")
+    print(f"load_tau_us = {parameters['LOAD_TAU'] * 1e6:.4f}")
     print(f"model_settle_us = {startup['model_settle_us'][-1]:.4f}")
     print(f"model_startup_error_pct = {startup['model_startup_error_pct'][-1]:.6f}")
 

@@ -3,18 +3,28 @@
 `timescale 1ns / 1ps
 
 module stavra_model_tb #(
-  parameter real VX_27        = 0.84532,
-  parameter real VX_SLOPE     = -10.45e-6,
-  parameter real VX_CURVATURE = 0.714e-6,
-  parameter real VX_SUPPLY    = 1.07e-3,
+  parameter real VX_27        = 0.84521,
+  parameter real VX_SLOPE     = -1.022e-05,
+  parameter real VX_CURVATURE = 7.217e-07,
+  parameter real VX_SUPPLY    = 0.001185,
   parameter real VDD_FIT      = 1.8,
-  parameter real OFFSET_27    = -0.2e-6,
-  parameter real OFFSET_SLOPE = -0.358e-6,
-  parameter real VDD_START    = 1.408,
-  parameter real BIAS_DELAY   = 5.52e-6,
-  parameter real SLEW_RATE    = 0.214e6,
-  parameter real SETTLE_TAU   = 0.859e-6,
-  parameter real VDD          = 1.8,       // V, corner supply
+  parameter real OFFSET_27    = 4.71e-06,
+  parameter real OFFSET_SLOPE = -5.148e-07,
+  parameter real VDD_STOP     = 1.4121,
+  parameter real VDD_START    = 1.4614,
+  parameter real BIAS_DELAY   = 1.37e-05,
+  parameter real WAKE_DELAY   = 7.338e-06,
+  parameter real SLEW_RATE    = 1.244e+05,
+  parameter real SETTLE_TAU   = 1.101e-06,
+  parameter real OFF_TAU      = 1.58e-08,
+  parameter real SUPPLY_GAIN_FAST = 0.02554,
+  parameter real SUPPLY_TAU_FAST  = 1.054e-06,
+  parameter real SUPPLY_GAIN_SLOW = 0.004141,
+  parameter real SUPPLY_TAU_SLOW  = 1.299e-05,
+  parameter real ROUT         = 8.947,
+  parameter real LOAD_PEAK_R  = 904.5,
+  parameter real LOAD_TAU     = 5.796e-07,
+  parameter real VDD          = 1.8,           // V, corner supply
   parameter int  CODE         = 16
 );
 
@@ -35,9 +45,12 @@ module stavra_model_tb #(
 
   stavra_model #(
     .VX_27(VX_27), .VX_SLOPE(VX_SLOPE), .VX_CURVATURE(VX_CURVATURE), .VX_SUPPLY(VX_SUPPLY),
-    .VDD_FIT(VDD_FIT), .OFFSET_27(OFFSET_27), .OFFSET_SLOPE(OFFSET_SLOPE),
-    .VDD_START(VDD_START), .BIAS_DELAY(BIAS_DELAY), .SLEW_RATE(SLEW_RATE), .SETTLE_TAU(SETTLE_TAU)
-  ) model (.vdd(vdd), .temp(temp), .code(code), .half(half), .vref(vref));
+    .VDD_FIT(VDD_FIT), .OFFSET_27(OFFSET_27), .OFFSET_SLOPE(OFFSET_SLOPE), .VDD_STOP(VDD_STOP),
+    .VDD_START(VDD_START), .BIAS_DELAY(BIAS_DELAY), .WAKE_DELAY(WAKE_DELAY), .SLEW_RATE(SLEW_RATE), .SETTLE_TAU(SETTLE_TAU),
+    .OFF_TAU(OFF_TAU), .SUPPLY_GAIN_FAST(SUPPLY_GAIN_FAST), .SUPPLY_TAU_FAST(SUPPLY_TAU_FAST),
+    .SUPPLY_GAIN_SLOW(SUPPLY_GAIN_SLOW), .SUPPLY_TAU_SLOW(SUPPLY_TAU_SLOW), .ROUT(ROUT),
+    .LOAD_PEAK_R(LOAD_PEAK_R), .LOAD_TAU(LOAD_TAU)
+  ) model (.vdd(vdd), .temp(temp), .en(1'b1), .iload(0.0), .code(code), .half(half), .vref(vref));
 
   initial begin
     vdd  = 0.0;

@@ -20,7 +20,7 @@ module stavra_transfer_tb #(
   stavra_model #(
     .VX_27(VX_27), .VX_SLOPE(VX_SLOPE), .VX_CURVATURE(VX_CURVATURE), .VX_SUPPLY(VX_SUPPLY),
     .VDD_FIT(VDD_FIT), .OFFSET_27(OFFSET_27), .OFFSET_SLOPE(OFFSET_SLOPE)
-  ) model (.vdd(1.8), .temp(27.0), .code(5'd0), .half(1'b0), .vref(vref));
+  ) model (.vdd(1.8), .temp(27.0), .en(1'b1), .iload(0.0), .code(5'd0), .half(1'b0), .vref(vref));
 
   initial begin
     foreach (supplies[supply])
