@@ -21,13 +21,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
     folder.mkdir(parents=True, exist_ok=True)
     bench = run(folder, "logic_tb", ["rtl/stavra_trim.sv", "model/stavra_model.sv", "benches/logic/logic_tb.sv"],
-                   ["bench_cases", "bench_failures"])
+                   ["bench_cases", "bench_failures", "brownout_search_code"])
     reset = run(folder, "logic_reset_tb", ["rtl/stavra_trim.sv", "benches/logic/logic_reset_tb.sv"],
                    ["reset_unknown_outputs"])
     if bench["bench_cases"] < 1:
         raise MeasureError("the logic testbench ran no case")
     print(f"bench_cases = {bench['bench_cases']:.0f}")
     print(f"bench_failures = {bench['bench_failures']:.0f}")
+    print(f"brownout_search_code = {bench['brownout_search_code']:.0f}")
     print(f"reset_unknown_outputs = {reset['reset_unknown_outputs']:.0f}")
 
 

@@ -30,7 +30,7 @@ module stavra_trim_tb;
   stavra_trim dut (.clk(clk), .rst_n(rst_n), .test(test), .trim(trim), .comp(comp), .en(en),
                    .code(code), .half(half), .comp_en(comp_en), .sdo(sdo), .done(done));
 
-  stavra_model model (.vdd(vdd), .temp(temp), .code(code), .half(half), .vref(vref));
+  stavra_model model (.vdd(vdd), .temp(temp), .en(en), .iload(0.0), .code(code), .half(half), .vref(vref));
 
   // CLOCK
   // A stopped clock holds its level.
@@ -100,6 +100,17 @@ module stavra_trim_tb;
     check(shifted == code, $sformatf("%s: SDO %b against CODE %b", label, shifted, code));
   endtask
 
+  // Waits for DONE alone, where the code found is not judged.
+  task automatic finish_and_check_done(input string label);
+    int waited = 0;
+    while (!done && waited < PATIENCE) begin
+      @(posedge clk);
+      #1;
+      waited++;
+    end
+    check(done === 1'b1, $sformatf("%s: DONE within %0d periods", label, PATIENCE));
+  endtask
+
   // TEST rises a fraction of a period after a rising clock edge.
   task automatic start_search(input real phase);
     @(posedge clk);
@@ -121,6 +132,24 @@ module stavra_trim_tb;
       waited++;
     end
     check(comp_en && half && code == 5'b10000, $sformatf("%s: search restarts at code 16", label));
+  endtask
+
+  // VDD from 1.8 V down to depth and back, with 1 us edges, held for hold_ns at the bottom.
+  // Returns the highest VREF at the bottom after its first microsecond.
+  task automatic supply_dip(input real depth, input real hold_ns, output real highest);
+    for (int point = 1; point <= 20; point++) begin
+      #50;
+      vdd = 1.8 + (depth - 1.8) * point / 20.0;
+    end
+    highest = 0.0;
+    for (real waited = 0.0; waited < hold_ns; waited += 20.0) begin
+      #20;
+      if (waited >= 1000.0 && vref > highest) highest = vref;
+    end
+    for (int point = 1; point <= 20; point++) begin
+      #50;
+      vdd = depth + (1.8 - depth) * point / 20.0;
+    end
   endtask
 
   task automatic search(input real target, input real phase, input string label);
@@ -277,6 +306,39 @@ module stavra_trim_tb;
       finish_and_check(nearest_code(vforce), $sformatf("search after EN rose at %.2f", phases[index]));
       test_off_returns_to_trim("after the EN rise case");
       trim = 5'd9;
+      repeat (2) @(posedge clk);
+    end
+
+    // BROWN-OUT IN A SEARCH
+    // A dip to 1.0 V, below VDD_STOP, in the third trial: the model holds VREF low and
+    // restarts it. The logic has no supply of its own here and runs on, so the trials made
+    // while VREF was low spoil that search: its code is printed, not judged. VREF must come
+    // back, and the next search must find the nearest code. A dip to just above VDD_STOP
+    // passes through the supply term, and the search around it must find the nearest code.
+    begin
+      real highest;
+      vforce = model.settled(5'd13, 1'b0, temp, vdd);
+      start_search(0.25);
+      repeat (3) @(posedge clk);
+      #(0.2 * PERIOD);
+      supply_dip(1.0, 10000.0, highest);
+      check(highest < 0.03, $sformatf("dip to 1.0 V in a search: VREF %.4f V at the bottom, under 30 mV", highest));
+      finish_and_check_done("search through a dip to 1.0 V");
+      $display("brownout_search_code = %0d", code);
+      test_off_returns_to_trim("after the dip to 1.0 V");
+      #50000;
+      check($abs(vref - model.settled(trim, 1'b0, temp, vdd)) < 0.006,
+            $sformatf("50 us after the dip to 1.0 V: VREF %.4f V within 1 %%", vref));
+      search(vforce, 0.25, "search after the dip to 1.0 V");
+
+      vforce = model.settled(5'd19, 1'b0, temp, vdd);
+      start_search(0.25);
+      repeat (3) @(posedge clk);
+      #(0.2 * PERIOD);
+      supply_dip(model.VDD_STOP + 0.02, 10000.0, highest);
+      check(highest > 0.5, $sformatf("dip to %.3f V in a search: VREF %.4f V held up", model.VDD_STOP + 0.02, highest));
+      finish_and_check(nearest_code(vforce), "search through a dip to 20 mV above VDD_STOP");
+      test_off_returns_to_trim("after the shallow dip");
       repeat (2) @(posedge clk);
     end
 
