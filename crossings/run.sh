@@ -20,6 +20,9 @@ for bench in bias_start core_alone core_loop ladder_alone psrr trim; do
 done
 run stability crossings/stavra_crossings.toml stability --corner "$crossings" -j 2 --at iload=0,10u,100u --at cload=1p,20p
 
+# MODEL AGAINST THE TRANSISTORS
+run model crossings/stavra_crossings.toml model --corner "$crossings" -j 2
+
 # UNTRIMMED LEVEL AND TRIM RANGE
 run untrimmed crossings/stavra_crossings.toml untrimmed --corner "$crossings,sf_high_rc" -j 2
 
