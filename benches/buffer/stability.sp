@@ -46,6 +46,13 @@ ILOAD out 0 {iload}
 .control
 save v(out) v(inn) vprobe#branch
 
+* OPERATING POINT
+* Where the DC iterations fail (at ss_cold they end with the supply monitor half way), the
+* operating point is the end of 200 us of transient after a 20 us supply ramp, the state
+* that a power-up reaches. The default fallback stops before the monitor's delayed check
+* has charged, and leaves the buffer held off.
+optran 1 1 1 50n 200u 20u
+
 * VOLTAGE AND CURRENT INJECTION
 ac dec 40 10 1g
 alter vprobe acmag=0

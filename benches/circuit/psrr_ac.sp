@@ -31,6 +31,13 @@ cload vref 0 {cload}
 
 .control
 save v(vref) v(vdd_src)
+
+* OPERATING POINT
+* Where the DC iterations fail (at ss_cold they end with the supply monitor half way), the
+* operating point is the end of 200 us of transient after a 20 us supply ramp, the state
+* that a power-up reaches. The default fallback stops before the monitor's delayed check
+* has charged, and leaves the buffer held off.
+optran 1 1 1 50n 200u 20u
 op
 let vref_mv = v(vref) * 1000
 echo "vref_mv = $&vref_mv"
