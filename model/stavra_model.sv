@@ -21,21 +21,23 @@ module stavra_model #(
   parameter real VDD_STOP     = 1.4121,        // V, VDD_OK falls below it
   parameter real VDD_START    = 1.4614,        // V, VDD_OK rises above it
   parameter real BIAS_DELAY   = 1.37e-05,      // s, from VDD_OK rising to the buffer's release
-  parameter real WAKE_DELAY   = 7.338e-06,     // s, from EN rising with VDD_OK high to the release
+  parameter real WAKE_DELAY   = 7.205e-06,     // s, from EN rising with VDD_OK high to the release
+  parameter real RESTART_DELAY = 4.123e-06,    // s, from VDD_OK rising with the bias kept running
+  parameter real RESTART_LEVEL = 1.2,          // V, lowest supply of that fit
   parameter real SLEW_RATE    = 1.244e+05,     // V/s
   parameter real SETTLE_TAU   = 1.101e-06,     // s
   parameter real OFF_TAU      = 1.58e-08,      // s, VREF pulled to VSS by EN low or VDD_OK low
 
   // SUPPLY STEP, two first-order high-pass terms from VDD to VREF
-  parameter real SUPPLY_GAIN_FAST = 0.02554,   // V/V at the edge
+  parameter real SUPPLY_GAIN_FAST = 0.02424,   // V/V at the edge
   parameter real SUPPLY_TAU_FAST  = 1.054e-06, // s
-  parameter real SUPPLY_GAIN_SLOW = 0.004141,  // V/V at the edge
-  parameter real SUPPLY_TAU_SLOW  = 1.299e-05, // s
+  parameter real SUPPLY_GAIN_SLOW = 0.004487,  // V/V at the edge
+  parameter real SUPPLY_TAU_SLOW  = 7.798e-06, // s
 
   // LOAD STEP, VREF falls by LOAD_PEAK_R i at a step of i and settles to ROUT i
-  parameter real ROUT         = 8.947,         // Ohm
-  parameter real LOAD_PEAK_R  = 904.5,         // Ohm
-  parameter real LOAD_TAU     = 5.796e-07,     // s
+  parameter real ROUT         = 8.345,         // Ohm
+  parameter real LOAD_PEAK_R  = 904.0,         // Ohm
+  parameter real LOAD_TAU     = 5.809e-07,     // s
 
   parameter real TIME_STEP    = 20e-9          // s
 ) (
@@ -80,12 +82,14 @@ module stavra_model #(
   endfunction
 
   // MODES
-  // VDD_OK has the monitor's hysteresis. With EN high and VDD_OK high the bias runs, and the
-  // buffer is released BIAS_DELAY after VDD_OK rises, or WAKE_DELAY after EN rises where
-  // VDD_OK was already high. Otherwise VREF is pulled to VSS.
+  // VDD_OK has the monitor's hysteresis. With EN high and VDD_OK high the buffer is released
+  // BIAS_DELAY after VDD_OK rises from a start, WAKE_DELAY after EN rises where VDD_OK was
+  // already high, or RESTART_DELAY after VDD_OK rises where the bias has kept running since
+  // a release, EN high and VDD never below RESTART_LEVEL. Otherwise VREF is pulled to VSS.
   logic vdd_ok = 1'b0;
   logic was_ok = 1'b0;
   logic on = 1'b0;
+  logic bias_kept = 1'b0;
   logic released;
   real  powered_for = 0.0;
   real  delay = 0.0;
@@ -110,8 +114,9 @@ module stavra_model #(
     was_ok = vdd_ok;
     if (vdd < VDD_STOP)  vdd_ok = 1'b0;
     if (vdd > VDD_START) vdd_ok = 1'b1;
+    if (en !== 1'b1 || vdd < RESTART_LEVEL) bias_kept = 1'b0;
     if (en === 1'b1 && vdd_ok) begin
-      if (!on) delay = was_ok ? WAKE_DELAY : BIAS_DELAY;
+      if (!on) delay = bias_kept ? RESTART_DELAY : (was_ok ? WAKE_DELAY : BIAS_DELAY);
       on = 1'b1;
       powered_for = powered_for + TIME_STEP;
     end else begin
@@ -119,6 +124,7 @@ module stavra_model #(
       powered_for = 0.0;
     end
     released = powered_for > delay;
+    if (released) bias_kept = 1'b1;
 
     if (released) begin
       target = settled(code, half, temp, vdd);

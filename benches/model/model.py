@@ -83,16 +83,24 @@ def fit_parameters(folder, common, vdd):
     printed = block_deck(folder, "model_monitor.sp", "Stavra model: supply monitor on a ramp", common,
                          "model_monitor.spice")
     down, up = (read_figures(printed, [name])[name][-1] for name in ["down_s", "up_s"])
-    time, (_, supply, vdd_ok) = columns(folder, "model_monitor.dat", 3)
+    time, (vref_ramp, supply, vdd_ok) = columns(folder, "model_monitor.dat", 3)
     half = [0.5 * level for level in supply]
     trip = first_crossing(time, vdd_ok, half, down, up, rising=False)
     release = first_crossing(time, vdd_ok, half, trip, time[-1], rising=True)
     vdd_stop, vdd_start = value_at_time(time, supply, trip), value_at_time(time, supply, release)
+    # The bias keeps running down to the ramp's bottom, so the return is a restart.
+    restart_level = read_figures(printed, ["bottom_v"])["bottom_v"][-1]
+    ramp_level = mean_level(time, vref_ramp, down - 10e-6, down)
+    restart_rise = first_crossing(time, vref_ramp, 0.1 * ramp_level, release, time[-1], rising=True)
+    restart_delay = restart_rise - release - 0.1 * ramp_level / slew_rate
+    if restart_delay < 0:
+        raise MeasureError(f"VREF rises {-restart_delay:g} s before VDD_OK on the ramp's return")
 
     parameters = {
         "VX_27": vx_27, "VX_SLOPE": vx_slope, "VX_CURVATURE": vx_curvature, "VX_SUPPLY": vx_supply,
         "VDD_FIT": vdd, "OFFSET_27": offset_27, "OFFSET_SLOPE": offset_slope,
-        "VDD_STOP": vdd_stop, "VDD_START": vdd_start,
+        "VDD_STOP": vdd_stop, "VDD_START": vdd_start, "RESTART_DELAY": restart_delay,
+        "RESTART_LEVEL": restart_level,
         "BIAS_DELAY": release_delay(RAMPS, [start["rise_a10"], start["rise_b10"]], vdd, vdd_start, first_rise),
         "SLEW_RATE": slew_rate, "SETTLE_TAU": settle_tau(start["rise_90"], start["rise_99"]), "OFF_TAU": off_tau,
     }
@@ -148,12 +156,13 @@ def run_model_steps(folder, parameters, vdd):
     """The model in Icarus under the stimuli of the bench's own steps, ramp and EN run, against the transistors."""
     steps = read_figures((folder / "model_steps.log").read_text(),
                          ["edge_away_s", "edge_back_s", "edge_on_s", "edge_off_s", "stop_s", "iload_a"])
-    ramp = read_figures((folder / "model_monitor.log").read_text(), ["down_s", "bottom_s", "up_s", "stop_s"])
-    wake = read_figures((folder / "model_start.log").read_text(), ["en_fall_s", "en_rise_s"])
+    ramp = read_figures((folder / "model_monitor.log").read_text(), ["down_s", "bottom_s", "bottom_v", "up_s", "stop_s"])
+    wake = read_figures((folder / "model_start.log").read_text(), ["en_fall_s", "en_rise_s", "stop_s"])
     stimulus = {"T_AWAY": steps["edge_away_s"], "T_BACK": steps["edge_back_s"], "T_ON": steps["edge_on_s"],
                 "T_OFF": steps["edge_off_s"], "T_STOP": steps["stop_s"], "ILOAD": steps["iload_a"],
-                "T_DOWN": ramp["down_s"], "T_BOTTOM": ramp["bottom_s"], "T_UP": ramp["up_s"],
-                "T_STOP_RAMP": ramp["stop_s"], "T_EN_FALL": wake["en_fall_s"], "T_EN_RISE": wake["en_rise_s"]}
+                "T_DOWN": ramp["down_s"], "T_BOTTOM": ramp["bottom_s"], "V_BOTTOM": ramp["bottom_v"],
+                "T_UP": ramp["up_s"], "T_STOP_RAMP": ramp["stop_s"], "T_EN_FALL": wake["en_fall_s"],
+                "T_EN_RISE": wake["en_rise_s"], "T_STOP_EN": wake["stop_s"]}
     values = {**parameters, **{name: value[-1] for name, value in stimulus.items()},
               "VDD": vdd, "TEMP": float(os.environ["SIGNOFF_TEMP"])}
     overrides = [f"-Pstavra_model_steps_tb.{name}={value:.9g}" for name, value in values.items()]
@@ -173,6 +182,25 @@ def run_model_steps(folder, parameters, vdd):
         worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
         figures[f"{name}_mv"] = abs(errors[worst]) * 1000
         figures[f"{name}_at_us"] = model[0][inside[worst]] * 1e6
+
+    # Edges of the modes: where VREF passes half its level, the model's time less the transistors'
+    edges = [("model_monitor.dat", 3, "model_monitor_trace.dat", 3, [
+                 ("ramp_fall", stimulus["T_DOWN"][-1], stimulus["T_UP"][-1], False),
+                 ("ramp_rise", stimulus["T_BOTTOM"][-1], stimulus["T_STOP_RAMP"][-1], True)]),
+             ("model_start.dat", 2, "model_en_trace.dat", 3, [
+                 ("en_fall", stimulus["T_EN_FALL"][-1], stimulus["T_EN_RISE"][-1], False),
+                 ("en_rise", stimulus["T_EN_RISE"][-1], None, True)])]
+    for transistor_file, count, model_file, model_count, crossings in edges:
+        time, traces = columns(folder, transistor_file, count)
+        model = read_columns(folder / model_file, model_count)
+        # Half the transistors' level over the 10 us before the first edge of the run
+        first = crossings[0][1]
+        half = 0.5 * mean_level(time, traces[0], first - 10e-6, first)
+        for name, start, end, rising in crossings:
+            stop = end if end is not None else time[-1]
+            lag = (first_crossing(model[0], model[-1], half, start, min(stop, model[0][-1]), rising)
+                   - first_crossing(time, traces[0], half, start, stop, rising))
+            figures[f"model_{name}_lag_us"] = lag * 1e6
     return figures
 
 
@@ -207,6 +235,8 @@ def main():
     print(f"model_supply_step_at_us = {steps['model_supply_step_at_us']:.3f}")
     print(f"model_load_step_mv = {steps['model_load_step_mv']:.4f}")
     print(f"model_load_step_at_us = {steps['model_load_step_at_us']:.3f}")
+    for name in ["ramp_fall", "ramp_rise", "en_fall", "en_rise"]:
+        print(f"model_{name}_lag_us = {steps[f'model_{name}_lag_us']:.4f}")
     print(f"vx_27_mv = {parameters['VX_27'] * 1000:.4f}")
     print(f"vx_slope_uv_per_c = {parameters['VX_SLOPE'] * 1e6:.4f}")
     print(f"vx_curvature_uv_per_c2 = {parameters['VX_CURVATURE'] * 1e6:.5f}")
@@ -218,6 +248,8 @@ def main():
     print(f"ramp_start_v = {checks['ramp_start_v']:.4f}")
     print(f"bias_delay_us = {parameters['BIAS_DELAY'] * 1e6:.4f}")
     print(f"wake_delay_us = {parameters['WAKE_DELAY'] * 1e6:.4f}")
+    print(f"restart_delay_us = {parameters['RESTART_DELAY'] * 1e6:.4f}")
+    print(f"restart_level_v = {parameters['RESTART_LEVEL']:.4f}")
     print(f"slew_rate_v_per_us = {parameters['SLEW_RATE'] * 1e-6:.4f}")
     print(f"settle_tau_us = {parameters['SETTLE_TAU'] * 1e6:.4f}")
     print(f"off_tau_us = {parameters['OFF_TAU'] * 1e6:.4f}")

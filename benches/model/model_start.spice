@@ -1,10 +1,10 @@
 * SUPPLIES AND INPUTS
 * Two copies of the bias and buffer see a 10 us and a 40 us ramp, so that the start supply
-* and the bias delay separate. EN of the first copy falls at 200 us and rises again at
-* 240 us, both with 5 ns edges.
+* and the bias delay separate. EN of the first copy falls at 150 us and rises again at
+* 180 us, both with 5 ns edges.
 vsupply_a vdd_src_a 0 pwl(0 0 10u {vdd})
 rsupply_a vdd_src_a vdd_a 1
-ven_a en_src_a 0 pwl(0 0 10u {vdd} 200u {vdd} 200.005u 0 240u 0 240.005u {vdd})
+ven_a en_src_a 0 pwl(0 0 10u {vdd} 150u {vdd} 150.005u 0 180u 0 180.005u {vdd})
 ren_a en_src_a pin_en_a 50
 vvx_a vx_src_a 0 pwl(0 0 10u 0.845)
 rvx_a vx_src_a vx_a 10k
@@ -37,27 +37,28 @@ cload_b vref_b 0 10p
 
 .control
 save v(vref_a) v(vref_b)
-tran 10n 300u 0 50n
+tran 10n 230u 0 50n
 wrdata model_start.dat v(vref_a) v(vref_b)
-echo "en_fall_s = 200e-6"
-echo "en_rise_s = 240e-6"
+echo "en_fall_s = 150e-6"
+echo "en_rise_s = 180e-6"
+echo "stop_s = 230e-6"
 
 * VREF follows part of the supply early in the ramp, before the hold stage can act, so the
 * times are those of the last crossings before EN falls.
-meas tran final_a avg v(vref_a) from=180u to=200u
-meas tran final_b avg v(vref_b) from=180u to=200u
+meas tran final_a avg v(vref_a) from=130u to=150u
+meas tran final_b avg v(vref_b) from=130u to=150u
 let level_a10 = 0.1 * final_a
 let level_b10 = 0.1 * final_b
 let level_20 = 0.2 * final_a
 let level_80 = 0.8 * final_a
 let level_90 = 0.9 * final_a
 let level_99 = 0.99 * final_a
-meas tran rise_a10 when v(vref_a)=$&level_a10 rise=last to=200u
+meas tran rise_a10 when v(vref_a)=$&level_a10 rise=last to=150u
 meas tran rise_b10 when v(vref_b)=$&level_b10 rise=last
-meas tran rise_20 when v(vref_a)=$&level_20 rise=last to=200u
-meas tran rise_80 when v(vref_a)=$&level_80 rise=last to=200u
-meas tran rise_90 when v(vref_a)=$&level_90 rise=last to=200u
-meas tran rise_99 when v(vref_a)=$&level_99 rise=last to=200u
+meas tran rise_20 when v(vref_a)=$&level_20 rise=last to=150u
+meas tran rise_80 when v(vref_a)=$&level_80 rise=last to=150u
+meas tran rise_90 when v(vref_a)=$&level_90 rise=last to=150u
+meas tran rise_99 when v(vref_a)=$&level_99 rise=last to=150u
 echo "final_a = $&final_a"
 echo "rise_a10 = $&rise_a10"
 echo "rise_b10 = $&rise_b10"

@@ -3,11 +3,11 @@
 * from 2.0 V) with shorter dwells, then the load step of the load_step bench (0 to 100 uA
 * with 100 ns edges, and back). TRIM comes straight from the pins at code 16.
 .param vstep={vdd < 1.9 ? 0.2 : -0.2}
-.param t_away=100u
-.param t_back=160u
-.param t_on=220u
-.param t_off=260u
-.param t_stop=300u
+.param t_away=70u
+.param t_back=110u
+.param t_on=150u
+.param t_off=180u
+.param t_stop=210u
 .param iload=100u
 .csparam t_away={t_away}
 .csparam t_back={t_back}

@@ -14,33 +14,36 @@ module stavra_model_steps_tb #(
   parameter real VDD_STOP     = 1.4121,
   parameter real VDD_START    = 1.4614,
   parameter real BIAS_DELAY   = 1.37e-05,
-  parameter real WAKE_DELAY   = 7.338e-06,
+  parameter real WAKE_DELAY   = 7.205e-06,
+  parameter real RESTART_DELAY = 4.123e-06,
+  parameter real RESTART_LEVEL = 1.2,
   parameter real SLEW_RATE    = 1.244e+05,
   parameter real SETTLE_TAU   = 1.101e-06,
   parameter real OFF_TAU      = 1.58e-08,
-  parameter real SUPPLY_GAIN_FAST = 0.02554,
+  parameter real SUPPLY_GAIN_FAST = 0.02424,
   parameter real SUPPLY_TAU_FAST  = 1.054e-06,
-  parameter real SUPPLY_GAIN_SLOW = 0.004141,
-  parameter real SUPPLY_TAU_SLOW  = 1.299e-05,
-  parameter real ROUT         = 8.947,
-  parameter real LOAD_PEAK_R  = 904.5,
-  parameter real LOAD_TAU     = 5.796e-07,
+  parameter real SUPPLY_GAIN_SLOW = 0.004487,
+  parameter real SUPPLY_TAU_SLOW  = 7.798e-06,
+  parameter real ROUT         = 8.345,
+  parameter real LOAD_PEAK_R  = 904.0,
+  parameter real LOAD_TAU     = 5.809e-07,
   parameter real VDD          = 1.8,           // V, corner supply
   parameter real TEMP         = 27.0,          // C, corner temperature
   // Stimulus times in s, as the transistor runs printed them
-  parameter real T_AWAY       = 100e-6,
-  parameter real T_BACK       = 160e-6,
-  parameter real T_ON         = 220e-6,
-  parameter real T_OFF        = 260e-6,
-  parameter real T_STOP       = 300e-6,
+  parameter real T_AWAY       = 70e-6,
+  parameter real T_BACK       = 110e-6,
+  parameter real T_ON         = 150e-6,
+  parameter real T_OFF        = 180e-6,
+  parameter real T_STOP       = 210e-6,
   parameter real ILOAD        = 100e-6,
-  parameter real T_DOWN       = 60e-6,
-  parameter real T_BOTTOM     = 160e-6,
-  parameter real T_UP         = 260e-6,
-  parameter real T_STOP_RAMP  = 300e-6,
-  parameter real T_EN_FALL    = 200e-6,
-  parameter real T_EN_RISE    = 240e-6,
-  parameter real T_STOP_EN    = 300e-6
+  parameter real T_DOWN       = 50e-6,
+  parameter real T_BOTTOM     = 110e-6,
+  parameter real V_BOTTOM     = 1.2,           // V, lowest supply of the ramp
+  parameter real T_UP         = 170e-6,
+  parameter real T_STOP_RAMP  = 210e-6,
+  parameter real T_EN_FALL    = 150e-6,
+  parameter real T_EN_RISE    = 180e-6,
+  parameter real T_STOP_EN    = 230e-6
 );
 
   localparam real TICK = 10e-9;            // s, stimulus update
@@ -56,7 +59,7 @@ module stavra_model_steps_tb #(
   `define STAVRA_MODEL_PARAMETERS \
     .VX_27(VX_27), .VX_SLOPE(VX_SLOPE), .VX_CURVATURE(VX_CURVATURE), .VX_SUPPLY(VX_SUPPLY), \
     .VDD_FIT(VDD_FIT), .OFFSET_27(OFFSET_27), .OFFSET_SLOPE(OFFSET_SLOPE), .VDD_STOP(VDD_STOP), \
-    .VDD_START(VDD_START), .BIAS_DELAY(BIAS_DELAY), .WAKE_DELAY(WAKE_DELAY), .SLEW_RATE(SLEW_RATE), .SETTLE_TAU(SETTLE_TAU), \
+    .VDD_START(VDD_START), .BIAS_DELAY(BIAS_DELAY), .WAKE_DELAY(WAKE_DELAY), .RESTART_DELAY(RESTART_DELAY), .RESTART_LEVEL(RESTART_LEVEL), .SLEW_RATE(SLEW_RATE), .SETTLE_TAU(SETTLE_TAU), \
     .OFF_TAU(OFF_TAU), .SUPPLY_GAIN_FAST(SUPPLY_GAIN_FAST), .SUPPLY_TAU_FAST(SUPPLY_TAU_FAST), \
     .SUPPLY_GAIN_SLOW(SUPPLY_GAIN_SLOW), .SUPPLY_TAU_SLOW(SUPPLY_TAU_SLOW), .ROUT(ROUT), \
     .LOAD_PEAK_R(LOAD_PEAK_R), .LOAD_TAU(LOAD_TAU)
@@ -87,8 +90,8 @@ module stavra_model_steps_tb #(
       iload_steps = ramp_between(now, T_ON, 0.0, T_ON + 100e-9, ILOAD)
                   - ramp_between(now, T_OFF, 0.0, T_OFF + 100e-9, ILOAD);
       vdd_ramp = ramp_between(now, 0.0, 0.0, 10e-6, VDD)
-               + ramp_between(now, T_DOWN, 0.0, T_BOTTOM, 0.8 - VDD)
-               - ramp_between(now, T_BOTTOM, 0.0, T_UP, 0.8 - VDD);
+               + ramp_between(now, T_DOWN, 0.0, T_BOTTOM, V_BOTTOM - VDD)
+               - ramp_between(now, T_BOTTOM, 0.0, T_UP, V_BOTTOM - VDD);
       vdd_en  = ramp_between(now, 0.0, 0.0, 10e-6, VDD);
       en_wake = !(now >= T_EN_FALL && now < T_EN_RISE);
       #(TICK * 1e9);

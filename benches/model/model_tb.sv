@@ -13,17 +13,19 @@ module stavra_model_tb #(
   parameter real VDD_STOP     = 1.4121,
   parameter real VDD_START    = 1.4614,
   parameter real BIAS_DELAY   = 1.37e-05,
-  parameter real WAKE_DELAY   = 7.338e-06,
+  parameter real WAKE_DELAY   = 7.205e-06,
+  parameter real RESTART_DELAY = 4.123e-06,
+  parameter real RESTART_LEVEL = 1.2,
   parameter real SLEW_RATE    = 1.244e+05,
   parameter real SETTLE_TAU   = 1.101e-06,
   parameter real OFF_TAU      = 1.58e-08,
-  parameter real SUPPLY_GAIN_FAST = 0.02554,
+  parameter real SUPPLY_GAIN_FAST = 0.02424,
   parameter real SUPPLY_TAU_FAST  = 1.054e-06,
-  parameter real SUPPLY_GAIN_SLOW = 0.004141,
-  parameter real SUPPLY_TAU_SLOW  = 1.299e-05,
-  parameter real ROUT         = 8.947,
-  parameter real LOAD_PEAK_R  = 904.5,
-  parameter real LOAD_TAU     = 5.796e-07,
+  parameter real SUPPLY_GAIN_SLOW = 0.004487,
+  parameter real SUPPLY_TAU_SLOW  = 7.798e-06,
+  parameter real ROUT         = 8.345,
+  parameter real LOAD_PEAK_R  = 904.0,
+  parameter real LOAD_TAU     = 5.809e-07,
   parameter real VDD          = 1.8,           // V, corner supply
   parameter int  CODE         = 16
 );
@@ -46,7 +48,7 @@ module stavra_model_tb #(
   stavra_model #(
     .VX_27(VX_27), .VX_SLOPE(VX_SLOPE), .VX_CURVATURE(VX_CURVATURE), .VX_SUPPLY(VX_SUPPLY),
     .VDD_FIT(VDD_FIT), .OFFSET_27(OFFSET_27), .OFFSET_SLOPE(OFFSET_SLOPE), .VDD_STOP(VDD_STOP),
-    .VDD_START(VDD_START), .BIAS_DELAY(BIAS_DELAY), .WAKE_DELAY(WAKE_DELAY), .SLEW_RATE(SLEW_RATE), .SETTLE_TAU(SETTLE_TAU),
+    .VDD_START(VDD_START), .BIAS_DELAY(BIAS_DELAY), .WAKE_DELAY(WAKE_DELAY), .RESTART_DELAY(RESTART_DELAY), .RESTART_LEVEL(RESTART_LEVEL), .SLEW_RATE(SLEW_RATE), .SETTLE_TAU(SETTLE_TAU),
     .OFF_TAU(OFF_TAU), .SUPPLY_GAIN_FAST(SUPPLY_GAIN_FAST), .SUPPLY_TAU_FAST(SUPPLY_TAU_FAST),
     .SUPPLY_GAIN_SLOW(SUPPLY_GAIN_SLOW), .SUPPLY_TAU_SLOW(SUPPLY_TAU_SLOW), .ROUT(ROUT),
     .LOAD_PEAK_R(LOAD_PEAK_R), .LOAD_TAU(LOAD_TAU)
