@@ -80,6 +80,8 @@ def brownout(folder):
     print(f"vref_final_mv = {final * 1000:.4f}")
     print(f"overshoot_pct = {peak_above_pct(time, vref, dip, stop, final):.4f}")
     print(f"settle_error_pct = {settled_error_pct(time, vref, returned + 50e-6, final):.5f}")
+    print(f"vref_lowest_mv = {-highest(time, [-v for v in vref], dip, returned) * 1000:.4f}")
+    print(f"recover_us = {settle_time(time, vref, returned, stop, final, SETTLE_BAND * final) * 1e6:.4f}")
 
 
 def startup(folder):
@@ -104,6 +106,7 @@ def wake(folder):
     print(f"settle_error_pct = {settled_error_pct(time, vref, rise + 50e-6, final):.5f}")
     print(f"overshoot_pct = {peak_above_pct(time, vref, rise, stop, final):.5f}")
     print(f"monotonic_fall_pct = {largest_fall_pct(time, vref, rise, stop, final):.5f}")
+    print(f"settle_us = {settle_time(time, vref, rise, stop, final, SETTLE_BAND * final) * 1e6:.4f}")
 
 
 def monitor(folder):

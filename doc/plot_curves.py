@@ -21,6 +21,9 @@ PNG_LIMIT = 60_000
 STARTUP_WINDOW_US = 40.0
 LOADS = [(cload, iload) for cload in ["1p", "20p", "100p"] for iload in ["0.0", "10u", "100u"]]
 EDGE_LOADS = ["1p", "20p"]
+BLOCKS = ["stavra_bias", "stavra_core", "stavra_ladder", "stavra_buffer", "stavra_comparator"]
+DIPS = ["0", "0.8", "1.2", "1.4", "1.45", "1.5", "1.6"]
+WAKE_WINDOW_US = (-5.0, 45.0)
 
 
 # RUN FOLDERS
@@ -63,16 +66,14 @@ def columns_of(path, count):
 
 
 def netlist_of(folder):
-    """How the run held the core and the ladder, read from its cells.spice."""
+    """How the run held the five analog blocks, read from its cells.spice."""
     text = text_of(folder / "cells.spice")
-    drawn = [cell for cell in ["stavra_core", "stavra_ladder"] if f"* {cell}, extracted by Magic" in text]
-    if len(drawn) == 2:
-        return "extracted core and ladder"
+    drawn = [cell for cell in BLOCKS if f"* {cell}, extracted by Magic" in text]
+    if len(drawn) == len(BLOCKS):
+        return "all five blocks extracted"
     if drawn:
-        raise MeasureError(f"{folder / 'cells.spice'}: only {drawn[0]} is extracted")
-    if re.search(r"(?mi)^\.subckt stavra_(core|ladder)\b", text):
-        return "schematic core and ladder"
-    return "buffer and bias schematics"
+        raise MeasureError(f"{folder / 'cells.spice'}: only {', '.join(drawn)} extracted")
+    return "schematics"
 
 
 def temperature_of(folder):
@@ -187,6 +188,36 @@ def edge_waves(runs, bench, columns):
             data = columns_of(folder / f"{bench}.dat", 2 * columns)
             waves[(corner, cload)] = ([value * 1e6 for value in data[0]], *data[1::2])
             netlists.add(netlist_of(folder))
+    return waves, netlists
+
+
+def wake_waves(runs):
+    """VREF of the whole circuit after EN rises, and the model's after the model bench's own EN rise."""
+    waves, netlists = {}, set()
+    for corner in CORNERS:
+        folder = run_folder(runs, "wake", corner)
+        rise = figures_of(folder / "run.log", ["en_rise_s"])["en_rise_s"][-1]
+        time, vref, _, _, _, _ = columns_of(folder / "wake.dat", 6)
+        model_folder = run_folder(runs, "model", corner)
+        model_rise = figures_of(model_folder / "model_start.log", ["en_rise_s"])["en_rise_s"][-1]
+        model_time, _, model_vref = read_columns(model_folder / "model_en_trace.dat", 3)
+        waves[corner] = ([(value - rise) * 1e6 for value in time], vref,
+                         [(value - model_rise) * 1e6 for value in model_time], model_vref)
+        netlists.add(netlist_of(folder))
+    return waves, netlists
+
+
+def dip_waves(runs):
+    """VREF and VDD at tt through a 10 us dip of each depth."""
+    waves, netlists = {}, set()
+    for dip in DIPS:
+        folder = run_folder(runs, "brownout", f"tt_vdip_{dip}")
+        figures = figures_of(folder / "post.log", ["vref_lowest_mv", "recover_us"])
+        start = figures_of(folder / "run.log", ["dip_s"])["dip_s"][-1]
+        time, vref, _, vdd = columns_of(folder / "brownout.dat", 4)
+        waves[dip] = ([(value - start) * 1e6 for value in time], vref, vdd,
+                      figures["vref_lowest_mv"][-1], figures["recover_us"][-1])
+        netlists.add(netlist_of(folder))
     return waves, netlists
 
 
@@ -360,6 +391,43 @@ def plot_load_step(waves, note):
          note)
 
 
+def plot_wake(waves, note):
+    figure, panel = axes()
+    for corner, (time, vref, model_time, model_vref) in waves.items():
+        shown = [i for i, value in enumerate(time) if WAKE_WINDOW_US[0] <= value <= WAKE_WINDOW_US[1]]
+        panel.plot([time[i] for i in shown], [vref[i] * 1000 for i in shown], color=COLOURS[corner],
+                   label=f"VREF, {corner}")
+        shown = [i for i, value in enumerate(model_time) if WAKE_WINDOW_US[0] <= value <= WAKE_WINDOW_US[1]]
+        panel.plot([model_time[i] for i in shown], [model_vref[i] * 1000 for i in shown], color=COLOURS[corner],
+                   linestyle=":", linewidth=1.5, label=f"model, {corner}")
+    panel.set_xlabel("time after EN rises (us)")
+    panel.set_ylabel("VREF (mV)")
+    panel.set_xlim(*WAKE_WINDOW_US)
+    panel.grid(alpha=0.3)
+    panel.legend(fontsize=7, ncol=2, loc="lower right")
+    save(figure, "stavra_wake.png", "Wake-up: VREF after EN rises, 140 us after power-down, mid code", note)
+
+
+def plot_dips(waves, note):
+    from matplotlib import colormaps
+
+    figure, (supply_panel, vref_panel) = axes(rows=2)
+    shades = colormaps["viridis"]
+    for index, (dip, (time, vref, vdd, lowest_mv, recover_us)) in enumerate(waves.items()):
+        colour = shades(index / max(1, len(waves) - 1))
+        shown = [i for i, value in enumerate(time) if -5 <= value <= 60]
+        supply_panel.plot([time[i] for i in shown], [vdd[i] for i in shown], color=colour)
+        vref_panel.plot([time[i] for i in shown], [vref[i] * 1000 for i in shown], color=colour,
+                        label=f"to {dip} V: lowest {lowest_mv:.0f} mV, in 1 % {recover_us:.1f} us after")
+    supply_panel.set_ylabel("VDD (V)")
+    vref_panel.set_ylabel("VREF (mV)")
+    vref_panel.set_xlabel("time after VDD starts to fall (us)")
+    for panel in (supply_panel, vref_panel):
+        panel.grid(alpha=0.3)
+    vref_panel.legend(fontsize=6, ncol=2, loc="lower right")
+    save(figure, "stavra_dips.png", "VREF through 10 us supply dips of each depth, 1 us edges, tt, mid code", note)
+
+
 def plot_noise(frequency, density, total, note):
     figure, panel = axes()
     panel.loglog(frequency, [value * 1e9 for value in density], color=COLOURS["tt"],
@@ -384,17 +452,21 @@ def main():
     supply_steps, supply_step_netlists = edge_waves(runs, "supply_step", 2)
     load_steps, load_step_netlists = edge_waves(runs, "load_step", 1)
     frequency, density, total, noise_netlist = noise_curve(runs)
+    wake, wake_netlists = wake_waves(runs)
+    dips, dip_netlists = dip_waves(runs)
     notes = {
         "tempco": run_note(runs, "model", corners, one_netlist(tempco_netlists)),
         "supply": run_note(runs, "supply", corners, one_netlist(supply_netlists)),
         "transfer": run_note(runs, "trim_transfer", " --corner tt", transfer_netlist),
         "startup": run_note(runs, "startup model", corners, one_netlist(startup_netlists)),
         "loop": run_note(runs, "stability", corners + " --at iload=0,10u,100u --at cload=1p,20p,100p",
-                         one_netlist(loop_netlists).replace("buffer and bias schematics", "schematics")),
+                         one_netlist(loop_netlists)),
         "psrr": run_note(runs, "psrr_ac", corners + " --at cload=1p,20p", one_netlist(psrr_netlists)),
         "supply_step": run_note(runs, "supply_step", corners + " --at cload=1p,20p", one_netlist(supply_step_netlists)),
         "load_step": run_note(runs, "load_step", corners + " --at cload=1p,20p", one_netlist(load_step_netlists)),
         "noise": run_note(runs, "noise", " --corner tt", noise_netlist),
+        "wake": run_note(runs, "wake model", corners, one_netlist(wake_netlists)),
+        "dips": run_note(runs, "brownout", " --corner tt --at vdip=" + ",".join(DIPS), one_netlist(dip_netlists)),
     }
 
     plot_tempco(tempco, notes["tempco"])
@@ -406,6 +478,8 @@ def main():
     plot_supply_step(supply_steps, notes["supply_step"])
     plot_load_step(load_steps, notes["load_step"])
     plot_noise(frequency, density, total, notes["noise"])
+    plot_wake(wake, notes["wake"])
+    plot_dips(dips, notes["dips"])
 
 
 if __name__ == "__main__":
