@@ -2,9 +2,25 @@ Design failures
 ===============
 
 Each failure met while building the circuit and its layout, with its cause,
-its fix and the number of attempts it took. Figures are from schematic runs at the corner
-named. Runs made in scratch decks are not repeatable from the repository and
-are marked so.
+its fix and the number of attempts it took, at the corner named. Runs made in
+scratch decks are not repeatable from the repository and are marked so.
+
+Which netlist a figure comes from follows the circuit of the day its entry was
+written, read from this file's history against the commits that drew each
+block:
+
+- Bias, Core, Buffer and comparator, and Whole circuit and benches: schematic
+  runs of every block, except the untrimmed mismatch sigma of 8.99 mV, the
+  three entries on the buffer's output hold and the three on scratch copies
+  and ladder_alone, which ran with the core and ladder extracted.
+- Model and planted faults, Curves and flow, Supply and load edges, and Power-down,
+  wake and supply monitor: the core and ladder extracted, the bias, buffer and
+  comparator schematics.
+- Layout: the block that an entry names is extracted. The core and ladder
+  entries ran with the other three blocks as schematics, the bias and
+  comparator entries with the buffer a schematic, and the buffer entries with
+  all five blocks extracted.
+- Model of every mode: all five blocks extracted.
 
 Bias
 ----
@@ -437,6 +453,21 @@ Layout
      - The order takes only the nets that a row has. bias_startup_wrong_gate
        then gave 100 us at tt, and bias_pullup_no_en 108 nA.
      - 1
+   * - The clean-clone CI run of commit a5cbbf8 found no 0 dB crossing in
+       buffer_pm, buffer_pm_bypass and buffer_gain_margin at ss_cold, and
+       printed psrr_worst 50.5 dB and trim_range_up -599.9 mV there
+     - ngspice's DC iterations failed at ss_cold, and its default fallback,
+       10 us of transient, stopped before the monitor's delayed check (13 nA
+       into 80 fF) had charged RVS, so the buffer sat held off. The schematic
+       buffer with the wider monitor does the same. At the bottom code of
+       untrimmed the DC iterations converged with the buffer held.
+     - stability and psrr_ac run 200 us of transient after a 20 us supply
+       ramp where the DC iterations fail (optran), and untrimmed reads its
+       corner levels on a power-up: buffer_pm 88.9 deg to 95.7 deg at ss_cold
+       (1 pF and 100 pF, no load), psrr_worst 23.4 dB, trim_range_up 52.9 mV
+       (signoff sim runs). A nodeset on RVS, RVD and VDD_OK did not steer the
+       DC iterations.
+     - 3
 
 Supply and load edges
 ---------------------
@@ -759,3 +790,49 @@ benches at tt unless a corner is named. The first-release circuit fell by
        transient at each temperature from its operating point and read the
        mean of the last 5 us. The nodeset and the gate capacitor stay.
      - 3
+
+Model of every mode
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Failure
+     - Cause
+     - Fix
+     - Attempts
+   * - One first-order high-pass term left 0.19 mV rms between the model
+       and the transistors on the supply step at tt (model bench's own step,
+       dry fits on its logged run)
+     - VREF's answer to a 1 us supply edge has a fast part of about 1 us and
+       a slow tail of about 13 us, and one time constant sits between them.
+     - Two terms, each with its time constant picked from a grid and the two
+       gains by least squares: 0.044 mV rms on the same run.
+     - 2
+   * - A high-pass fit of the load step, as for the supply, did not follow
+       the transistors (dry fits at tt)
+     - The transistors ring at about 6 MHz after the 100 ns load edge and
+       overshoot on the release, which no sum of first-order terms follows.
+     - ROUT from the settled shift, LOAD_PEAK_R from the largest drop and
+       LOAD_TAU from the 1 % settling time, so that the model's drop and
+       settling match. The largest difference, about 90 mV to 99 mV at the
+       edge, is printed as model_load_step_mv and sets no row.
+     - 2
+   * - The model bench did not finish within signoff's 30 minutes at ss_cold
+       and ff_hot while a CI run shared the machine
+     - The monitor ramp and the steps added two decks of the whole analog
+       part of 300 us each to the bench's seven.
+     - The steps' dwells, the EN run and the monitor ramp (to 1.2 V in place
+       of 0.8 V) were shortened by about a third, and the bench's time-out
+       is 90 minutes.
+     - 1
+   * - On the monitor ramp's return the model released VREF 17.4 us after
+       the transistors at ss_cold (dry fit on the bench's logged run)
+     - The model waited BIAS_DELAY, fitted on a power-up ramp where the bias
+       and VX start from zero, while on the return the bias had kept running
+       and only the hold's delay remained.
+     - RESTART_DELAY, fitted on the ramp's return, applies where the bias
+       has run since a release with EN high and VDD above the ramp's bottom
+       (RESTART_LEVEL). The return then lags by -0.02 us.
+     - 1
