@@ -461,12 +461,14 @@ Layout
        into 80 fF) had charged RVS, so the buffer sat held off. The schematic
        buffer with the wider monitor does the same. At the bottom code of
        untrimmed the DC iterations converged with the buffer held.
-     - stability and psrr_ac run 200 us of transient after a 20 us supply
-       ramp where the DC iterations fail (optran), and untrimmed reads its
-       corner levels on a power-up: buffer_pm 88.9 deg to 95.7 deg at ss_cold
-       (1 pF and 100 pF, no load), psrr_worst 23.4 dB, trim_range_up 52.9 mV
-       (signoff sim runs). A nodeset on RVS, RVD and VDD_OK did not steer the
-       DC iterations.
+     - stability and psrr_ac take their operating point from 200 us of
+       transient after a 20 us supply ramp (optran with the DC iterations
+       skipped, because gmin stepping ended in a state with 27 dB of loop
+       gain when tried first), and untrimmed reads its corner levels on a
+       power-up: buffer_pm 88.9 deg to 95.7 deg at ss_cold (1 pF and 100 pF,
+       no load), psrr_worst 23.4 dB, trim_range_up 52.9 mV, and at tt the same
+       figures as before (signoff sim runs). A nodeset on RVS, RVD and VDD_OK
+       did not steer the DC iterations.
      - 3
 
 Supply and load edges

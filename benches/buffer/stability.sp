@@ -47,11 +47,11 @@ ILOAD out 0 {iload}
 save v(out) v(inn) vprobe#branch
 
 * OPERATING POINT
-* Where the DC iterations fail (at ss_cold they end with the supply monitor half way), the
-* operating point is the end of 200 us of transient after a 20 us supply ramp, the state
-* that a power-up reaches. The default fallback stops before the monitor's delayed check
-* has charged, and leaves the buffer held off.
-optran 1 1 1 50n 200u 20u
+* The end of 200 us of transient after a 20 us supply ramp, the state that a power-up
+* reaches. At ss_cold the DC iterations fail, and the default fallback (10 us of transient)
+* stops before the monitor's delayed check has charged, which leaves the buffer held off;
+* with the DC iterations tried first, gmin stepping ends in a state with 27 dB of loop gain.
+optran 0 0 0 50n 200u 20u
 
 * VOLTAGE AND CURRENT INJECTION
 ac dec 40 10 1g
