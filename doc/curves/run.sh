@@ -24,3 +24,6 @@ run psrr_ac --corner "$corners" --at cload=1p,20p
 run supply_step --corner "$corners" --at cload=1p,20p
 run load_step --corner "$corners" --at cload=1p,20p
 run noise --corner tt
+run wake --corner "$corners"
+run brownout --corner tt --at vdip=0,0.8,1.2,1.4,1.45,1.5,1.6
+run modes --corner "$corners"
