@@ -82,13 +82,7 @@ module stavra_trim_tb;
   // Waits for DONE, checks the code and reads the five SDO bits on falling edges.
   task automatic finish_and_check(input int expected, input string label);
     logic [4:0] shifted;
-    int         waited = 0;
-    while (!done && waited < PATIENCE) begin
-      @(posedge clk);
-      #1;
-      waited++;
-    end
-    check(done === 1'b1, $sformatf("%s: DONE within %0d periods", label, PATIENCE));
+    finish_and_check_done(label);
     if (done !== 1'b1) return;
     check(code == expected, $sformatf("%s: found code %0d, nearest %0d", label, code, expected));
     check(!half && !comp_en, $sformatf("%s: HALF and COMP_EN low once done", label));
