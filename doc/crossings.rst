@@ -302,3 +302,89 @@ resistors and capacitors.
 Both searches land on the best code, and the buffer follows the top tap at
 both resistor corners. With high resistors the top tap is 652.8 mV, so 650 mV
 is close to the highest level that the search can reach there.
+
+Model at the crossings
+----------------------
+
+The model bench fitted the model and compared it with the transistors at the
+six crossings (``signoff sim crossings/stavra_crossings.toml model --corner
+ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,ss_hot_high_vdd,sf,fs -j 6`` on
+commit d032c64, all five blocks extracted, at the lowest priority beside a
+CI run). A first run on the same commit stopped at signoff's 30 minutes at
+every crossing, because the crossing configuration lacked the model bench's
+90-minute time-out (Design failures, section Model of every mode). Rows
+marked "not finished" had not finished when this was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - searched code
+     - model_agreement, mV
+     - model_supply_step, mV
+     - load step, mV (printed)
+     - lag on the monitor's return, us
+     - lag on EN rising, us
+     - VDD_STOP, V
+     - VDD_START, V
+   * - ss_cold_low_rc
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+   * - ff_hot_low_vdd
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+   * - ff_hot_high_rc
+     - 20
+     - 0.102
+     - 0.427
+     - 117.9
+     - 0.25
+     - 0.27
+     - 1.3785
+     - 1.4274
+   * - ss_hot_high_vdd
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+   * - sf
+     - 21
+     - 0.119
+     - 0.514
+     - 95.2
+     - 0.20
+     - -0.23
+     - 1.3663
+     - 1.4203
+   * - fs
+     - 10
+     - 0.133
+     - 0.465
+     - 103.7
+     - 0.16
+     - -0.04
+     - 1.4575
+     - 1.5025
+
+model_agreement and model_supply_step stay under their 2 mV at every
+crossing that finished. The load-step figure is printed, not a row: the
+transistors ring after the 100 ns edge, which the model's first-order term
+does not follow. The EN lag compares the model with the bias and buffer run
+that fits it, not with the whole circuit (Stavra datasheet, section Limits of
+this release).

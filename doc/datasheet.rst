@@ -117,9 +117,9 @@ typical is tt. The corners are tt (1.8 V, 27 C), ss_cold (ss with high
 resistors and capacitors, 1.6 V, -20 C) and ff_hot (ff with low resistors
 and capacitors, 2.0 V, 85 C). Rows at 27 C run each corner's process and
 supply at 27 C. Unless a row says otherwise, its figures come from the
-clean-clone CI run of commit d70d2d0 (``.ci/run``, which runs ``signoff run``
-on signoff/stavra.toml and signoff/stavra_drawn.toml), on the extracted core
-and ladder with the bias, buffer and comparator as schematics.
+clean-clone CI run of commit d032c64 (``.ci/run``, which runs ``signoff run``
+on signoff/stavra.toml and signoff/stavra_drawn.toml), with all five blocks
+drawn and extracted by Magic with capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +134,9 @@ and ladder with the bias, buffer and comparator as schematics.
      - bench
    * - VREF after the on-chip search
      - 27 C, VFORCE 600 mV
-     - 600.49
-     - 601.38
-     - 601.38
+     - 600.53
+     - 601.39
+     - 601.39
      - mV
      - trim
    * - searched code against the nearest code
@@ -148,9 +148,9 @@ and ladder with the bias, buffer and comparator as schematics.
      - trim
    * - VREF after the search, 10 mismatch samples
      - tt, 27 C
-     - 599.13
+     - 597.71
      -
-     - 601.58
+     - 601.72
      - mV
      - trim
    * - searched code against the nearest code, 10 mismatch samples
@@ -162,15 +162,15 @@ and ladder with the bias, buffer and comparator as schematics.
      - trim
    * - untrimmed VREF, code 16
      - 27 C
-     - 600.59
-     - 601.49
+     - 600.63
+     - 601.50
      - 603.99
      - mV
      - trim
    * - untrimmed VREF, mismatch sigma
      - tt, 27 C, 10 samples
      -
-     - 7.80
+     - 10.06
      -
      - mV
      - trim
@@ -190,16 +190,16 @@ and ladder with the bias, buffer and comparator as schematics.
      - trim_transfer (curves run)
    * - temperature coefficient, box method
      - -20 C to 85 C, searched at 27 C
-     - 25.37
-     - 25.37
-     - 37.78
+     - 25.21
+     - 25.21
+     - 41.79
      - ppm/C
      - tempco
    * - trimmed VREF over temperature
      - -20 C to 85 C, searched at 27 C
-     - 600.41
+     - 600.46
      -
-     - 602.96
+     - 603.10
      - mV
      - model (transistor side)
    * - line regulation, trimmed
@@ -211,9 +211,9 @@ and ladder with the bias, buffer and comparator as schematics.
      - supply (curves run)
    * - DC supply rejection
      -
-     - 59.43
-     - 60.80
-     - 60.90
+     - 58.86
+     - 60.35
+     - 60.54
      - dB
      - psrr
    * - supply rejection at 1 kHz
@@ -226,38 +226,38 @@ and ladder with the bias, buffer and comparator as schematics.
    * - supply current, normal mode, no load
      - tt
      -
-     - 15.89
+     - 16.11
      -
      - uA
      - idd
    * - VREF error 50 us after a 10 us supply ramp
      - mid code, 10 pF
-     - 0.0076
-     - 0.012
-     - 0.018
+     - 0.0080
+     - 0.0181
+     - 0.1048
      - %
      - startup
    * - VREF above its final value during and after the ramp
      - 10 us ramp, mid code, 10 pF
-     - 0.13
      - 0.18
      - 0.18
+     - 0.22
      - %
      - startup
    * - bias start time from the zero-current state
      - bias alone
-     - 0.75
-     - 1.38
-     - 4.44
+     - 0.79
+     - 1.42
+     - 4.31
      - us
-     - bias_start (schematic)
+     - bias_start
    * - buffer phase margin, worst load
      - 0 to 100 uA, 1 pF to 20 pF
-     - 94.1
-     - 94.3
-     - 94.8
+     - 93.6
+     - 93.8
+     - 94.4
      - deg
-     - stability (schematic)
+     - stability
    * - buffer unity-gain frequency at the worst load
      - 100 pF, 0 uA
      - 128
@@ -267,60 +267,60 @@ and ladder with the bias, buffer and comparator as schematics.
      - stability (curves run, schematic)
    * - VREF move on a 0.2 V supply step, 1 us edges, and back
      - mid code, 1 pF and 20 pF, down and back at 2.0 V
-     - 1.88
-     - 1.99
-     - 2.24
+     - 3.96
+     - 4.26
+     - 4.63
      - mV
      - supply_step
    * - settling to 1 % after a 0 to 100 uA load step, 100 ns edges
      - worst edge, 1 pF and 20 pF
-     - 1.07
-     - 1.29
-     - 1.45
+     - 1.31
+     - 1.56
+     - 1.76
      - us
      - load_step
    * - VREF drop on the load step, peak on its release
      - 1 pF and 20 pF
-     - 71.8, 86.8
-     - 74.9, 98.4
-     - 74.9, 106.2
+     - 85.9, 104.6
+     - 90.5, 114.2
+     - 92.2, 119.9
      - mV
      - load_step
    * - VREF above its final value after a supply dip
      - 10 us at 0.5 V or 1.2 V, 1 us edges, 10 pF
-     - 1.09
-     - 1.09
-     - 1.85
+     - 0.21
+     - 0.21
+     - 0.25
      - %
      - brownout
    * - VREF error 50 us after the dip
      - same
-     - 0.0061
-     - 0.0088
-     - 0.011
+     - 0.0081
+     - 0.0171
+     - 0.0975
      - %
      - brownout
    * - supply rejection, lowest from 10 Hz to 10 MHz
      - mid code, 1 pF and 20 pF
-     - 33.10
-     - 33.47
-     - 33.65
+     - 23.37
+     - 23.37
+     - 23.47
      - dB
      - psrr_ac
    * - buffer phase margin with 100 pF
      - 0 and 100 uA
-     - 87.2
-     - 88.3
-     - 89.8
+     - 85.8
+     - 87.0
+     - 88.5
      - deg
-     - stability (schematic)
+     - stability
    * - buffer gain margin, worst load
      - 0 to 100 uA, 1 pF to 100 pF
-     - 15.3
-     - 17.1
-     - 18.9
+     - 21.9
+     - 22.6
+     - 24.1
      - dB
-     - stability (schematic)
+     - stability
    * - core amplifier A1 phase margin
      - with the ladder and R1, R2
      - 56.5
@@ -344,22 +344,31 @@ and ladder with the bias, buffer and comparator as schematics.
      - noise (curves run)
    * - model against transistors, trimmed VREF
      - -20 C to 85 C
-     - 0.102
-     - 0.111
-     - 0.111
+     - 0.087
+     - 0.106
+     - 0.159
      - mV
      - model
-   * - area, stavra_core and stavra_ladder
+   * - untrimmed VREF, mismatch sigma, 30 samples
+     - tt, 27 C
+     -
+     - 8.76
+     -
+     - mV
+     - untrimmed
+   * - area, the five analog blocks
      - drawn
      -
-     - 57,142
+     - 165,178
      -
      - um2
-     - drawn configuration
+     - drawn configuration (LVS)
 
-Rows marked "curves run" come from ``make curves`` on commit d70d2d0, the
-commit of the CI run, with the same netlists. The mismatch samples and the
-noise are at tt alone.
+Rows marked "curves run" come from ``make curves`` on commit d70d2d0, before
+the power-down mode and the supply monitor, with the core and ladder
+extracted and the bias, buffer and comparator schematics; they were not run
+again with all five blocks drawn. The mismatch samples and the noise are at
+tt alone.
 
 The trim logic, from the same CI run:
 
@@ -369,17 +378,17 @@ The trim logic, from the same CI run:
    * - figure
      - value
      - bench
-   * - testbench failures, of 668 checks
+   * - testbench failures, of 1039 checks
      - 0
      - logic (Icarus, around the model)
    * - unknown outputs after reset, TEST low and high
      - 0
      - logic (Icarus reset test)
    * - worst setup slack, slow and fast corners, 5 % derate, CLK at 100 ns
-     - 8.82 ns (slow)
+     - 8.828 ns (slow)
      - flow (OpenROAD, sky130hd)
    * - worst hold slack, same
-     - 0.124 ns (fast)
+     - 0.118 ns (fast)
      - flow
    * - detailed routing violations
      - 0
@@ -419,14 +428,61 @@ low. A search abandoned by EN restarts from code 10000 when EN rises with
 TEST high, and its first decision falls about 62.5 us after EN rises, by
 which time VREF has woken.
 
-Power-down and supply monitor
------------------------------
+Modes
+-----
 
-With EN low the beta multiplier is held in its zero-current state with both
-start-up paths cut, the core, ladder, buffer, comparator and monitor carry
-no current, VREF is pulled to 0 V and the logic is held in reset while CODE
-follows TRIM. The standard-cell drivers stay powered and leak. EN rising with
-VDD up starts Stavra as a supply ramp does.
+Stavra has four modes. The supply currents come from the modes bench of the
+datasheet curves (``signoff sim doc/curves/stavra_curves.toml modes --corner
+tt,ss_cold,ff_hot`` on commit d032c64, all five blocks extracted), which
+runs one power-up through normal mode, a search, a supply held at 1.38 V and
+power-down, with TRIM at mid code and 10 pF on VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 20 28
+
+   * - mode
+     - pins and supply
+     - VREF
+     - supply current, tt (ss_cold, ff_hot)
+     - leaves it
+   * - normal
+     - EN high, TEST low, VDD above VDD_START
+     - trimmed level
+     - 16.18 uA (13.60, 21.80)
+     - TEST high: test mode; EN low: power-down; VDD below VDD_STOP: held
+   * - test
+     - EN high, TEST high
+     - level of the trial code, then of the found code
+     - 19.77 uA (15.31, 26.70) in the search, CLK at 100 kHz
+     - TEST low: normal mode at once, CODE back to TRIM
+   * - held by the monitor
+     - EN high, VDD below VDD_STOP until it passes VDD_START
+     - 0 V, pulled down
+     - 9.40 uA (7.33, 12.68) at 1.38 V: bias, core, ladder and monitor run
+     - VDD above VDD_START: VREF rises once, within 1 % 8 us to 38 us after the
+       supply's return (brown-out runs below)
+   * - power-down
+     - EN low
+     - 0 V, pulled down
+     - 6.3 nA (4.9, 74.2) 450 us to 550 us after EN falls;
+       1.72 nA (1.23, 76.06) after a power-up straight into power-down
+       (wake bench of the CI run); 24.3 nA (20.2, 99.5) 110 us to 150 us
+       after EN falls
+     - EN high: VREF within 1 % 14.5 us to 39.8 us after EN rises
+
+EN is a level. EN low stops the bias at once, pulls VREF to 0 V (VREF falls
+from 90 % to 10 % in 31 ns to 67 ns in the model bench's run of
+bias and buffer) and holds the logic in reset; EN high starts Stavra as a
+supply ramp does. The supply current is still falling 150 us after EN falls, so a
+duty-cycled transceiver sees a higher average current in short power-downs
+than the settled figure.
+
+.. figure:: stavra_wake.png
+
+   VREF after EN rises at the three corners, after 140 us with EN low, 10 pF,
+   mid code. ``wake`` bench of the datasheet curves, commit d032c64, all five
+   blocks extracted.
 
 The supply monitor compares 16/27 of VDD with VX. VDD_OK is high only while
 VDD is above the trip level, EN is high, the bias runs and VX is above about
@@ -437,10 +493,9 @@ ramp at about 0.1 V/us until the tap takes over, so it rises once. A dip
 below the trip level therefore returns VREF from 0 V, and a dip that stays
 above it rides through on the regulation of the buffer.
 
-The figures below come from the clean-clone CI run of commit 0a13d22, on the
-extracted core and ladder with the bias, buffer (with the monitor) and
-comparator as schematics. Minimum and maximum are over tt, ss_cold and
-ff_hot, and over codes 0, 16 and 31 for the monitor.
+The figures below come from the clean-clone CI run of commit d032c64, with all
+five blocks extracted. Minimum and maximum are over tt, ss_cold and ff_hot,
+and over codes 0, 16 and 31 for the monitor.
 
 .. list-table::
    :header-rows: 1
@@ -455,98 +510,156 @@ ff_hot, and over codes 0, 16 and 31 for the monitor.
      - bench
    * - supply current, EN low
      - settled, 140 us with EN low
-     - 1.1
-     - 1.5
-     - 71.7
+     - 1.2
+     - 1.7
+     - 76.1
      - nA
      - wake
    * - VREF error 50 us after EN rises
      - after 140 us with EN low
-     - 0.0002
-     - 0.0038
-     - 0.0476
+     - 0.0001
+     - 0.0077
+     - 0.1162
      - %
      - wake
    * - VREF peak above final after EN rises
      - after 140 us with EN low
-     - 0.0058
-     - 0.0926
-     - 0.1999
+     - 0.0222
+     - 0.1021
+     - 0.1977
      - %
      - wake
    * - largest fall of VREF after 10 % of its level
      - 10 us supply ramp
-     - 0.163
-     - 0.191
-     - 0.236
+     - 0.177
+     - 0.181
+     - 0.222
      - %
      - startup
    * - largest fall of VREF after 10 % of its level
      - EN rising
-     - 0.008
-     - 0.093
-     - 0.200
+     - 0.022
+     - 0.102
+     - 0.198
      - %
      - wake
    * - trip level of VDD_OK
      - VDD ramp at 10 mV/us
-     - 1.419
-     - 1.419
-     - 1.427
+     - 1.412
+     - 1.412
+     - 1.421
      - V
      - monitor
    * - release level of VDD_OK
      - VDD ramp at 10 mV/us
-     - 1.458
-     - 1.459
+     - 1.461
+     - 1.461
      - 1.476
      - V
      - monitor
    * - hysteresis, release less trip
      - VDD ramp at 10 mV/us
-     - 32.6
-     - 40.5
-     - 49.4
+     - 42.7
+     - 49.3
+     - 55.1
      - mV
      - monitor
    * - highest VREF while VDD_OK is low
      - after its first microsecond
-     - 0.25
-     - 0.33
-     - 0.41
+     - 0.29
+     - 0.34
+     - 0.47
      - mV
      - monitor
    * - VREF peak above final on the return
      - VDD ramp at 10 mV/us
-     - 0.27
-     - 0.43
-     - 0.43
+     - 0.32
+     - 0.46
+     - 0.46
      - %
      - monitor
    * - VREF peak above final after a dip
      - 10 us at 0 V to 1.4 V, 1 us edges
-     - 0.10
      - 0.21
-     - 0.26
+     - 0.21
+     - 0.25
      - %
      - brownout
    * - VREF error 50 us after a dip
      - 10 us at 0 V to 1.4 V, 1 us edges
-     - 0.002
-     - 0.014
-     - 0.052
+     - 0.008
+     - 0.017
+     - 0.097
      - %
      - brownout
    * - VREF peak above final after a short dip
      - 1 us at 0.8 V, 1 us edges
-     - 0.069
-     - 0.127
-     - 0.194
+     - 0.078
+     - 0.132
+     - 0.196
      - %
      - brownout
 
+VREF through a 10 us dip of each depth of the brown-out rows, with 1 us
+edges, 10 pF and mid code, at tt / ss_cold / ff_hot (brownout bench, CI run
+of commit d032c64, all five blocks extracted). Every depth lies below the
+monitor's trip level, so VREF is pulled towards 0 V and rises once after the
+return. A dip that stays above the trip level rides through on the buffer's
+regulation, as the 0.2 V supply step does (supply_step, 4.63 mV at most).
+
+.. list-table::
+   :header-rows: 1
+
+   * - dip to
+     - lowest VREF, mV
+     - peak above final, %
+     - back within 1 % after the return, us
+     - error 50 us after the return, %
+   * - 0 V
+     - 0.4 / 1.0 / 0.2
+     - 0.18 / 0.22 / 0.24
+     - 21.7 / 37.6 / 12.4
+     - 0.017 / 0.097 / 0.008
+   * - 0.5 V
+     - 0.6 / 0.9 / 0.7
+     - 0.15 / 0.22 / 0.11
+     - 24.6 / 33.2 / 15.3
+     - 0.016 / 0.058 / 0.006
+   * - 0.8 V
+     - 0.6 / 0.8 / 0.3
+     - 0.21 / 0.25 / 0.20
+     - 12.0 / 17.6 / 8.7
+     - 0.008 / 0.016 / 0.005
+   * - 0.9 V
+     - 0.3 / 0.5 / 0.2
+     - 0.20 / 0.24 / 0.20
+     - 11.9 / 17.5 / 8.3
+     - 0.008 / 0.015 / 0.005
+   * - 1 V
+     - 0.2 / 0.2 / -0.8
+     - 0.19 / 0.24 / 0.18
+     - 11.9 / 17.6 / 8.2
+     - 0.007 / 0.015 / 0.004
+   * - 1.2 V
+     - 0.1 / 0.1 / -0.9
+     - 0.16 / 0.22 / 0.14
+     - 11.9 / 17.6 / 8.1
+     - 0.006 / 0.013 / 0.003
+   * - 1.4 V
+     - -0.6 / 0.1 / -1.5
+     - 0.14 / 0.21 / 0.11
+     - 11.8 / 17.5 / 8.0
+     - 0.004 / 0.011 / 0.002
+
 Curves
 ------
+
+The curves of this section come from ``make curves`` on commit d70d2d0,
+before the power-down mode and the supply monitor, with the core and ladder
+extracted and the bias, buffer and comparator schematics. They were not run
+again on the circuit of this release with all five blocks drawn; the
+electrical table gives this release's figures. The wake-up curve (section
+Modes) is of this release.
 
 .. figure:: stavra_vref_temp.png
 
@@ -696,21 +809,27 @@ figure, from ``make layout`` on the commit of the CI run below.
 Model
 -----
 
-model/stavra_model.sv gives VREF against code, temperature and supply:
+model/stavra_model.sv gives VREF against code, temperature, supply, EN and
+load current I, in steps of 20 ns:
 
 .. code-block:: text
 
-   VX   = VX_27 + VX_SLOPE (T - 27) + VX_CURVATURE (T - 27)^2 + VX_SUPPLY (VDD - VDD_FIT)
-   VREF = VX (178 + CODE - HALF / 2) / 272.67 + OFFSET_27 + OFFSET_SLOPE (T - 27)
+   VX    = VX_27 + VX_SLOPE (T - 27) + VX_CURVATURE (T - 27)^2 + VX_SUPPLY (VDD - VDD_FIT)
+   LEVEL = VX (178 + CODE - HALF / 2) / 272.67 + OFFSET_27 + OFFSET_SLOPE (T - 27)
+   VREF  = V + S_FAST + S_SLOW - ROUT I - L
+   dS/dt = SUPPLY_GAIN dVDD/dt - S / SUPPLY_TAU      (once with _FAST, once with _SLOW)
+   dL/dt = (LOAD_PEAK_R - ROUT) dI/dt - L / LOAD_TAU
 
-The ladder ratio is the count of units below the selected tap over the
-272.67 units of the string. After a supply ramp VREF stays low until VDD has
-been above VDD_START for BIAS_DELAY, then moves towards its level with a
-first-order step of time constant SETTLE_TAU that SLEW_RATE limits. The model
-bench fits each parameter from block runs at its own corner (bias, core and
-ladder for VX, bias and buffer for the offset and the start-up) and compares
-the model with the whole circuit's trimmed VREF over 13 temperatures. The
-fits of the CI run of commit d70d2d0, on the extracted core and ladder:
+V moves towards LEVEL as a first-order step of time constant SETTLE_TAU that
+SLEW_RATE limits. VDD_OK falls below VDD_STOP and rises above VDD_START. With
+EN and VDD_OK high the buffer is let go BIAS_DELAY after VDD_OK rises on a
+start, WAKE_DELAY after EN rises with VDD_OK already high, or RESTART_DELAY
+after VDD_OK rises where the bias has kept running (EN high and VDD never
+below RESTART_LEVEL since a release). Otherwise V decays to 0 V with OFF_TAU
+and the supply and load terms are cleared. The model bench fits each
+parameter from its own block runs at the corner (see the README, section
+Model). The fits of the CI run of commit d032c64, with all five blocks
+extracted:
 
 .. list-table::
    :header-rows: 1
@@ -721,80 +840,178 @@ fits of the CI run of commit d70d2d0, on the extracted core and ladder:
      - ff_hot
      - unit
    * - VX_27
-     - 845.20
-     - 848.74
-     - 843.90
+     - 845.21
+     - 848.78
+     - 843.96
      - mV
    * - VX_SLOPE
-     - -11.08
-     - -27.76
-     - 13.29
+     - -10.22
+     - -27.21
+     - 16.23
      - uV/C
    * - VX_CURVATURE
-     - 0.706
-     - 0.681
-     - 0.773
+     - 0.722
+     - 0.673
+     - 0.826
      - uV/C2
    * - VX_SUPPLY
-     - 1.13
-     - 1.27
-     - 1.06
+     - 1.19
+     - 0.73
+     - 1.11
      - mV/V
    * - OFFSET_27
-     - 0.0100
-     - -0.0078
-     - 0.0308
+     - 0.0047
+     - -0.0083
+     - 0.0230
      - mV
    * - OFFSET_SLOPE
+     - -0.51
+     - -0.66
      - -0.48
-     - -0.47
-     - -0.36
      - uV/C
+   * - VDD_STOP
+     - 1.4121
+     - 1.4210
+     - 1.4194
+     - V
    * - VDD_START
-     - 1.369
-     - 1.416
-     - 1.243
+     - 1.4614
+     - 1.4756
+     - 1.4620
      - V
    * - BIAS_DELAY
-     - 6.55
-     - 11.73
-     - 4.55
+     - 13.70
+     - 24.67
+     - 7.08
      - us
+   * - WAKE_DELAY
+     - 7.20
+     - 13.78
+     - 4.23
+     - us
+   * - RESTART_DELAY
+     - 4.12
+     - 7.27
+     - 2.60
+     - us
+   * - RESTART_LEVEL
+     - 1.20
+     - 1.20
+     - 1.20
+     - V
    * - SLEW_RATE
-     - 0.147
-     - 0.109
-     - 0.229
+     - 0.124
+     - 0.089
+     - 0.183
      - V/us
    * - SETTLE_TAU
-     - 1.07
-     - 1.39
-     - 0.83
+     - 1.10
+     - 1.36
+     - 0.86
+     - us
+   * - OFF_TAU
+     - 0.0158
+     - 0.0306
+     - 0.0143
+     - us
+   * - SUPPLY_GAIN_FAST
+     - 24.2
+     - 25.6
+     - 25.0
+     - mV/V
+   * - SUPPLY_TAU_FAST
+     - 1.05
+     - 2.26
+     - 0.87
+     - us
+   * - SUPPLY_GAIN_SLOW
+     - 4.49
+     - -2.16
+     - 4.29
+     - mV/V
+   * - SUPPLY_TAU_SLOW
+     - 7.8
+     - 100.0
+     - 15.4
+     - us
+   * - ROUT
+     - 8.35
+     - 8.87
+     - 12.28
+     - Ohm
+   * - LOAD_PEAK_R
+     - 904
+     - 860
+     - 922
+     - Ohm
+   * - LOAD_TAU
+     - 0.581
+     - 0.672
+     - 0.480
      - us
    * - searched code
      - 16
      - 15
      - 16
      -
-   * - largest model error, at -20 C
-     - 0.111
-     - 0.103
-     - 0.102
+   * - model_agreement, largest error over temperature
+     - 0.106
+     - 0.159
+     - 0.087
      - mV
-   * - model's VREF within 1 % after the end of a 10 us ramp
-     - 10.6
-     - 19.2
-     - 5.4
+   * - model_supply_step, largest error through the supply step
+     - 0.476
+     - 1.145
+     - 0.240
+     - mV
+   * - largest error through the load step (printed)
+     - 98.7
+     - 90.5
+     - 98.3
+     - mV
+   * - lag on the monitor ramp down
+     - -0.03
+     - -0.07
+     - -0.04
+     - us
+   * - lag on the monitor ramp's return
+     - 0.17
+     - -0.02
+     - 0.14
+     - us
+   * - lag on EN falling (bias and buffer run)
+     - -0.008
+     - -0.005
+     - -0.007
+     - us
+   * - lag on EN rising (bias and buffer run)
+     - -0.13
+     - -0.35
+     - 0.19
      - us
 
-The error is largest at -20 C, where the quadratic fit departs most from
-the simulated VX. At tt that departure was 0.08 mV of the 0.11 mV in the CI
-run of commit a8eaabf, read from its model_core.log and model_points.dat. The
-core and ladder have not changed since, and the fits of VX are the same. The planted fault core_resistor_size (R2 of the core entered
-and drawn with 8 units in place of 18) moves the fitted VX_27 at tt from
-845.3 mV to 697.1 mV and VX_SLOPE from -10 uV/C to -320 uV/C, and tempco
-then reads 421 ppm/C to 470 ppm/C (``signoff sim signoff/stavra.toml tempco
-model --corner tt,ss_cold,ff_hot`` on a copy of commit e477863 with the
-patch applied, before the core's mirror was made common-centroid).
+The model's VREF differs from the transistors' by at most the
+model_agreement row over temperature and the model_supply_step row through
+the supply step. Through the 100 uA load step it differs by up to
+99 mV within the first microsecond, because the transistors ring at
+about 6 MHz and overshoot on the release, which the first-order load term
+does not follow; its drop and its settling time match. The edge lags give how
+much later than the transistors the model's VREF passes half its level on the
+monitor ramp (down and back) and on EN falling and rising, in the model
+bench's own runs.
+
+The error over temperature is largest at -20 C, where the quadratic fit
+departs most from the simulated VX. The planted fault core_resistor_size (R2
+of the core entered and drawn with 8 units in place of 18) moves the fitted
+VX_27 at tt from 845.3 mV to 697.1 mV and VX_SLOPE from -10 uV/C to
+-320 uV/C, and tempco then reads 421 ppm/C to 470 ppm/C (``signoff sim
+signoff/stavra.toml tempco model --corner tt,ss_cold,ff_hot`` on a copy of
+commit e477863 with the patch applied, before the core's mirror was made
+common-centroid, schematic bias, buffer and comparator).
+
+The model leaves out the start-up bump during the ramp, and takes a dip below
+RESTART_LEVEL (1.2 V) as a new start with BIAS_DELAY, although the bias may
+keep running lower than that.
 
 Trim transfer on the model
 --------------------------
@@ -842,28 +1059,50 @@ exactly equal. The drawn ladder's largest step error is 2.0e-4 LSB
 Limits of this release
 ----------------------
 
-- The supply current with EN low is 1.5 nA at tt but 72 nA at ff_hot, where
-  the ladder's switch tree and the code drivers leak from the filtered rail
-  and the lvt output device leaks into the VREF pull-downs. No row sets it
-  beyond tt.
+- The supply current with EN low is 1.72 nA at tt but 76.06 nA at ff_hot
+  after a power-up straight into power-down (wake bench, CI run of commit
+  d032c64), where the ladder's switch tree and the code drivers leak from the
+  filtered rail and the lvt output device leaks into the VREF pull-downs.
+  After EN falls from normal mode it is still 24.3 nA at tt 110 us to
+  150 us later and 6.3 nA 450 us to 550 us later (modes bench of the
+  datasheet curves). No row sets it beyond tt.
 - Dips longer than the brown-out rows' 10 us, and dips with slow edges, are
   run by ``make dips``, outside CI. It was not run on the final commit.
   Scratch decks on commit 12c0035, with the monitor but before the final
-  output stage and its soft start, tripped
-  the monitor at every dip below the trip level. VREF came back at most
-  0.67 % above its final value after 100 us and 1 ms dips to 0.8 V to
-  1.0 V at tt (0.85 % at ff_hot and 0.80 % at ss_cold after 100 us at
-  0.9 V), and at most 3.3 % with 20 us edges (1.2 V at tt), and was within
-  0.03 % of its final value 50 us after every return.
+  output stage and its soft start, tripped the monitor at every dip below
+  the trip level. VREF came back at most 0.67 % above its final value after
+  100 us and 1 ms dips to 0.8 V to 1.0 V at tt (0.85 % at ff_hot and 0.80 %
+  at ss_cold after 100 us at 0.9 V), and at most 3.3 % with 20 us edges
+  (1.2 V at tt), and was within 0.03 % of its final value 50 us after every
+  return.
 - The class-AB sink reaches 18 uA to 26 uA on a released 100 uA load, not
-  the 30 uA planned, so VREF rises 87 mV to 106 mV for about 1 us on the
-  release.
-- The output noise is 255 uV rms from 10 Hz to 10 MHz. No row sets it.
-- The mismatch sigma of the untrimmed level, 7.80 mV from ten samples in the
-  CI run, is above the plan's budget of 1 % of VCORE (6 mV at VREF). Every
-  sample still trims to 599.1 mV to 601.6 mV within 1 LSB. Ten samples fix
-  sigma only to about 40 %, and an earlier 30-sample run on the circuit
-  before the common-centroid mirror gave 8.99 mV.
-- The model leaves out the start-up bump during the ramp and the core's own
-  start-up, and has no EN input, supply-monitor levels, supply-step or load
-  term yet.
+  the 30 uA planned, so VREF rises 103 mV to 120 mV for about
+  1 us on the release (load_step, CI run of commit d032c64).
+- The output noise is 255 uV rms from 10 Hz to 10 MHz (curves run of commit
+  d70d2d0, extracted core and ladder, schematic bias, buffer and
+  comparator). No row sets it.
+- The mismatch sigma of the untrimmed level is 10.06 mV from ten samples and
+  8.76 mV from thirty (rows vref_untrimmed_sigma and vref_untrimmed_sigma_30
+  of the CI run of commit d032c64, all five blocks extracted), above the plan's
+  budget of 1 % of VCORE (6 mV at VREF). Every sample still trims to
+  597.7 mV to 601.7 mV within 1 LSB. At sf with high resistors the
+  untrimmed part sits at 577.30 mV, and the top code leaves 21.97 mV, or
+  2.5 sigma of the thirty-sample figure, above 600 mV for a low part
+  (untrimmed at the crossing sf_high_rc, ``signoff sim
+  crossings/stavra_crossings.toml untrimmed --corner sf_high_rc`` on commit
+  d032c64, all five blocks extracted).
+- Untrimmed VREF at code 16 reads 605.97 mV at ss_cold and 603.10 mV at
+  ff_hot after a power-up at code 16 (untrimmed and wake benches), against
+  603.99 mV and 600.63 mV in the trim bench, which powers up at code 0 and
+  counts up through the codes, 15 us each, before its search (601.39 mV and
+  601.50 mV at tt; CI run of commit a5cbbf8 and signoff sim runs of the
+  untrimmed bench on commit 5873caa). The searched level may then sit about
+  2 mV below the level of a part that powers up at its fused code. Not
+  traced yet (signoff/pending).
+- The model leaves out the start-up bump during the ramp, follows the load
+  step's drop and settling but not its ringing, and restarts with
+  BIAS_DELAY after any dip below RESTART_LEVEL (1.2 V), although the bias
+  may keep running lower than that. It wakes about 10 us before the whole
+  circuit at tt (VREF at half its level 9.6 us against 19.5 us after EN
+  rises, wake bench of the curves run of commit d032c64), because
+  WAKE_DELAY is fitted on the bias and buffer alone (signoff/pending).

@@ -103,7 +103,7 @@ README's results.
      - Each input pair sits in its own n-well tied to its source, and the
        tails are not cascoded.
      - crossing run at slow and cold with VFORCE and the taps at their highest
-     - run: doc/crossings.rst, VFORCE at 650 mV at ss, 1.6 V, -20 C with
+     - run: Crossing runs, VFORCE at 650 mV at ss, 1.6 V, -20 C with
        low and with high resistors
    * - R9
      - The CI sum is 45 CPU minutes, and a 490 us trim run stays in budget only
@@ -137,7 +137,7 @@ README's results.
      - startup (overshoot_pct, row startup_overshoot at most 5 % at the 10 us
        ramp, every corner); crossing runs at 1 us and 1 ms ramps
      - run: startup in the CI run named in the README, and the 1 us and
-       1 ms ramps in doc/crossings.rst
+       1 ms ramps in the Crossing runs
    * - R12
      - Supply rejection is 60 dB to 62 dB at DC but 1 dB to 7 dB from
        100 kHz to 1 MHz, where the buffer loop (150 kHz to 230 kHz unity gain
@@ -145,25 +145,25 @@ README's results.
      - minor
      - None in this release. The datasheet plots PSRR against frequency at
        the three corners.
-     - datasheet PSRR curve (psrr_ac bench of doc/curves/stavra_curves.toml)
+     - datasheet PSRR curve (psrr_ac bench of the datasheet curves)
      - run: ``make curves`` on commit 02bc914 gave 0.9 dB to 1.3 dB at worst
        near 300 kHz. The second release's output stage and supply paths
        raise the lowest to 33.1 dB to 34.9 dB (row psrr_worst), in
-       doc/datasheet.rst
+       the Stavra datasheet
    * - R13
      - Output noise is about 1.1 uV/rtHz at 1 kHz and 246 uV rms from 10 Hz
        to 10 MHz at tt, from .noise in normal mode. No row sets it.
      - minor
      - None in this release. The datasheet gives the density, the integrated
        figure and the largest contributors.
-     - datasheet noise curve (noise bench of doc/curves/stavra_curves.toml)
+     - datasheet noise curve (noise bench of the datasheet curves)
      - run: ``make curves`` on commit d70d2d0, 1.08 uV/rtHz at 1 kHz and
-       255 uV rms at tt, contributors in doc/datasheet.rst
+       255 uV rms at tt, contributors in the Stavra datasheet
    * - R14
-     - doc/failures.rst named temporary folders of the machine that ran it.
+     - Design failures named temporary folders of the machine that ran it.
      - minor
      - The note now describes the case, a clone under a path with capitals.
-     - doc/failures.rst
+     - Design failures
      - run: the note was rewritten
    * - R15
      - VDD from 1.8 V to 0.5 V and back with 1 us edges and 10 pF on VREF
@@ -213,7 +213,12 @@ README's results.
        same corner.
      - row model_supply_step and the logic bench's brown-out and EN cases,
        which the power-down mode brings
-     - not yet run, listed in signoff/pending
+     - run: model_supply_step 0.48 mV, 1.14 mV and 0.24 mV and
+       model_agreement 0.11 mV, 0.16 mV and 0.09 mV at tt, ss_cold and
+       ff_hot (CI run of d032c64, all five blocks extracted), and the logic
+       bench's brown-out and EN cases (1039 checks, 0 failures). The model's
+       wake comes about 10 us before the whole circuit's at tt, which stays
+       open in signoff/pending
    * - R20
      - At sf with high resistors the untrimmed level at mid code is
        577.3 mV, so the top code leaves about 2.9 sigma of the mismatch sigma
@@ -222,7 +227,11 @@ README's results.
      - The matched devices grow when the core is redrawn, or the sigma stays
        listed with its yield at that crossing.
      - untrimmed sigma printed beside the ten-sample row, crossing runs
-     - not yet run on a redrawn core, the sigma is listed in the datasheet
+     - run: 8.76 mV over 30 samples with all five blocks drawn (CI run of
+       d032c64), above the 6 mV budget; at sf with high resistors the top
+       code leaves 21.97 mV, 2.5 sigma, for a low part (untrimmed at the
+       crossing sf_high_rc on commit d032c64). Both stand in the datasheet's
+       limits
    * - R21
      - The 0 dB crossing of the loop-gain decks took the last crossing for
        the buffer and the first for the core, and several figures were worked
@@ -233,8 +242,11 @@ README's results.
        of benches/stavra_measure.py, which take the last fall through 0 dB
        for both loops and have known-answer tests. The document repairs
        follow with the power-down mode.
-     - unit tests in CI
-     - run for the measurements, the document repairs not yet
+     - unit tests in CI, and the documents
+     - run: the measurements' unit tests in every CI run; every figure of
+       the README, the datasheet and the notes under doc/ names its run,
+       Design failures says which netlist each section's figures come from,
+       and documents are cited by title and section
    * - R22
      - Indirect compensation as first written gives -2.8 dB of gain margin at
        tt with 1 pF and no load, and VREF oscillates at 11 MHz to 15 MHz.
@@ -287,7 +299,7 @@ README's results.
      - run: TEST at 580 us (on a CLK rising edge), 582.5 us, 585 us and
        587 us at tt, ss_cold and ff_hot in the crossing runs of commits
        05bf56f and 33806fa, and the found code equals the best code in all
-       24 runs (doc/crossings.rst, section TEST phase of the search)
+       24 runs (Crossing runs, section TEST phase of the search)
    * - R28
      - Dips of VDD to 0.8 V to 1.0 V for 10 us bring VREF back 6.2 % to
        8.9 % high at tt and ss_cold and up to 24.3 % at ff_hot, because the

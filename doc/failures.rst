@@ -838,3 +838,20 @@ Model of every mode
        has run since a release with EN high and VDD above the ramp's bottom
        (RESTART_LEVEL). The return then lags by -0.02 us.
      - 1
+   * - The model bench at the six crossings did not finish within 30 minutes
+       (run at the lowest priority beside a CI run)
+     - The crossing configuration's model bench lacked the 90-minute
+       time-out of signoff/stavra.toml.
+     - The crossing and curve configurations take the same time-out.
+     - 1
+   * - The model wakes earlier than the whole circuit: VREF reaches half its
+       level 19.5 us after EN rises at tt in the wake bench (curves run
+       of commit d032c64), while the model's WAKE_DELAY is 7.2 us at tt
+     - WAKE_DELAY is fitted on the bias and buffer with VX driven from a
+       source, and model_en_rise_lag_us compares the model with that run. In
+       the whole circuit the monitor also waits for the core's VX to pass its
+       check after EN rises.
+     - Not fixed: the wake is to be fitted on the whole analog part, as the
+       monitor's restart is. Open in signoff/pending.
+     - 1
+

@@ -192,17 +192,14 @@ def edge_waves(runs, bench, columns):
 
 
 def wake_waves(runs):
-    """VREF of the whole circuit after EN rises, and the model's after the model bench's own EN rise."""
+    """VREF of the whole circuit after EN rises, at each corner."""
     waves, netlists = {}, set()
     for corner in CORNERS:
         folder = run_folder(runs, "wake", corner)
         rise = figures_of(folder / "run.log", ["en_rise_s"])["en_rise_s"][-1]
+        settle = figures_of(folder / "post.log", ["settle_us"])["settle_us"][-1]
         time, vref, _, _, _, _ = columns_of(folder / "wake.dat", 6)
-        model_folder = run_folder(runs, "model", corner)
-        model_rise = figures_of(model_folder / "model_start.log", ["en_rise_s"])["en_rise_s"][-1]
-        model_time, _, model_vref = read_columns(model_folder / "model_en_trace.dat", 3)
-        waves[corner] = ([(value - rise) * 1e6 for value in time], vref,
-                         [(value - model_rise) * 1e6 for value in model_time], model_vref)
+        waves[corner] = ([(value - rise) * 1e6 for value in time], vref, settle)
         netlists.add(netlist_of(folder))
     return waves, netlists
 
@@ -211,7 +208,7 @@ def dip_waves(runs):
     """VREF and VDD at tt through a 10 us dip of each depth."""
     waves, netlists = {}, set()
     for dip in DIPS:
-        folder = run_folder(runs, "brownout", f"tt_vdip_{dip}")
+        folder = run_folder(runs, "brownout", f"tt_vdip_{float(dip)}")
         figures = figures_of(folder / "post.log", ["vref_lowest_mv", "recover_us"])
         start = figures_of(folder / "run.log", ["dip_s"])["dip_s"][-1]
         time, vref, _, vdd = columns_of(folder / "brownout.dat", 4)
@@ -393,19 +390,16 @@ def plot_load_step(waves, note):
 
 def plot_wake(waves, note):
     figure, panel = axes()
-    for corner, (time, vref, model_time, model_vref) in waves.items():
+    for corner, (time, vref, settle) in waves.items():
         shown = [i for i, value in enumerate(time) if WAKE_WINDOW_US[0] <= value <= WAKE_WINDOW_US[1]]
         panel.plot([time[i] for i in shown], [vref[i] * 1000 for i in shown], color=COLOURS[corner],
-                   label=f"VREF, {corner}")
-        shown = [i for i, value in enumerate(model_time) if WAKE_WINDOW_US[0] <= value <= WAKE_WINDOW_US[1]]
-        panel.plot([model_time[i] for i in shown], [model_vref[i] * 1000 for i in shown], color=COLOURS[corner],
-                   linestyle=":", linewidth=1.5, label=f"model, {corner}")
+                   label=f"{corner}, within 1 % after {settle:.1f} us")
     panel.set_xlabel("time after EN rises (us)")
     panel.set_ylabel("VREF (mV)")
     panel.set_xlim(*WAKE_WINDOW_US)
     panel.grid(alpha=0.3)
-    panel.legend(fontsize=7, ncol=2, loc="lower right")
-    save(figure, "stavra_wake.png", "Wake-up: VREF after EN rises, 140 us after power-down, mid code", note)
+    panel.legend(fontsize=7, loc="lower right")
+    save(figure, "stavra_wake.png", "Wake-up: VREF after EN rises, 140 us after power-down, mid code, 10 pF", note)
 
 
 def plot_dips(waves, note):
@@ -440,7 +434,30 @@ def plot_noise(frequency, density, total, note):
 
 
 def main():
-    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/curves"
+    arguments = sys.argv[1:]
+    # --only wake,dips plots the mode curves alone from a run of those benches
+    only = None
+    if "--only" in arguments:
+        at = arguments.index("--only")
+        if at + 1 >= len(arguments):
+            raise MeasureError("--only needs a list of plots")
+        only = set(arguments[at + 1].split(","))
+        if not only <= {"wake", "dips"}:
+            raise MeasureError(f"--only takes wake and dips, not {', '.join(sorted(only - {'wake', 'dips'}))}")
+        del arguments[at:at + 2]
+    runs = Path(arguments[0]) if arguments else ROOT / "build/curves"
+    corners = " --corner tt,ss_cold,ff_hot"
+    if only is not None:
+        if "wake" in only:
+            wake, wake_netlists = wake_waves(runs)
+        if "dips" in only:
+            dips, dip_netlists = dip_waves(runs)
+        if "wake" in only:
+            plot_wake(wake, run_note(runs, "wake", corners, one_netlist(wake_netlists)))
+        if "dips" in only:
+            plot_dips(dips, run_note(runs, "brownout", " --corner tt --at vdip=" + ",".join(DIPS),
+                                     one_netlist(dip_netlists)))
+        return
     corners = " --corner tt,ss_cold,ff_hot"
     # Every run is read and checked before the first PNG is written.
     tempco, tempco_netlists = tempco_series(runs)
@@ -465,7 +482,7 @@ def main():
         "supply_step": run_note(runs, "supply_step", corners + " --at cload=1p,20p", one_netlist(supply_step_netlists)),
         "load_step": run_note(runs, "load_step", corners + " --at cload=1p,20p", one_netlist(load_step_netlists)),
         "noise": run_note(runs, "noise", " --corner tt", noise_netlist),
-        "wake": run_note(runs, "wake model", corners, one_netlist(wake_netlists)),
+        "wake": run_note(runs, "wake", corners, one_netlist(wake_netlists)),
         "dips": run_note(runs, "brownout", " --corner tt --at vdip=" + ",".join(DIPS), one_netlist(dip_netlists)),
     }
 
