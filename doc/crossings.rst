@@ -355,14 +355,14 @@ marked "not finished" had not finished when this was written.
      - 1.3785
      - 1.4274
    * - ss_hot_high_vdd
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
+     - 13
+     - 0.121
+     - 0.440
+     - 103.8
+     - 0.15
+     - -0.07
+     - 1.4366
+     - 1.4849
    * - sf
      - 21
      - 0.119
