@@ -337,14 +337,14 @@ marked "not finished" had not finished when this was written.
      - not finished
      - not finished
    * - ff_hot_low_vdd
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
+     - 19
+     - 0.126
+     - 0.331
+     - 112.1
+     - 0.19
+     - 0.06
+     - 1.3965
+     - 1.4425
    * - ff_hot_high_rc
      - 20
      - 0.102
