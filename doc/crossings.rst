@@ -312,8 +312,7 @@ ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,ss_hot_high_vdd,sf,fs -j 6`` on
 commit d032c64, all five blocks extracted, at the lowest priority beside a
 CI run). A first run on the same commit stopped at signoff's 30 minutes at
 every crossing, because the crossing configuration lacked the model bench's
-90-minute time-out (Design failures, section Model of every mode). Rows
-marked "not finished" had not finished when this was written.
+90-minute time-out (Design failures, section Model of every mode).
 
 .. list-table::
    :header-rows: 1
@@ -328,14 +327,14 @@ marked "not finished" had not finished when this was written.
      - VDD_STOP, V
      - VDD_START, V
    * - ss_cold_low_rc
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
-     - not finished
+     - 10
+     - 0.164
+     - 0.493
+     - 72.5
+     - 0.07
+     - -0.28
+     - 1.4550
+     - 1.5010
    * - ff_hot_low_vdd
      - 19
      - 0.126
@@ -383,7 +382,7 @@ marked "not finished" had not finished when this was written.
      - 1.5025
 
 model_agreement and model_supply_step stay under their 2 mV at every
-crossing that finished. The load-step figure is printed, not a row: the
+crossing. The load-step figure is printed, not a row: the
 transistors ring after the 100 ns edge, which the model's first-order term
 does not follow. The EN lag compares the model with the bias and buffer run
 that fits it, not with the whole circuit (Stavra datasheet, section Limits of
