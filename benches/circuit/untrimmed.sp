@@ -15,9 +15,8 @@ Stavra untrimmed VREF at mid code and at the ends of the trim range
 * mismatch samples at tt) VREF at mid code (10000) is an operating point. With ends=1 the
 * three levels come from a power-up as the trim bench's: VDD ramps in 10 us, and VREF is read
 * at mid code at 99 us, at 11111 at 129 us and at 00000 at 159 us, the code stepping with
-* 5 ns edges at 100 us and 130 us. At ss_cold and ff_hot the operating point settled 2.0 mV
-* and 2.5 mV above the level that a power-up reaches, and at the bottom code with the
-* monitor holding the buffer off (runs of this deck on commit a5cbbf8).
+* 5 ns edges at 100 us and 130 us. At ss_cold the operating points at the end codes settled
+* with the monitor holding the buffer off (VREF 0.13 mV, CI run of commit a5cbbf8).
 vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 ren vdd_src pin_en 50
