@@ -301,7 +301,7 @@ drawn and extracted by Magic with capacitance only.
      - %
      - brownout
    * - supply rejection, lowest from 10 Hz to 10 MHz
-     - mid code, 1 pF and 20 pF
+     - mid code, 1 pF and 20 pF, no load current
      - 23.37
      - 23.37
      - 23.47
@@ -363,6 +363,8 @@ drawn and extracted by Magic with capacitance only.
      -
      - um2
      - drawn configuration (LVS)
+
+With 100 uA sourced the rejection near 5 MHz is lower, below 20 dB.
 
 Rows marked "curves run" come from ``make curves`` on commit d70d2d0, before
 the power-down mode and the supply monitor, with the core and ladder
@@ -1091,14 +1093,10 @@ Limits of this release
   (untrimmed at the crossing sf_high_rc, ``signoff sim
   crossings/stavra_crossings.toml untrimmed --corner sf_high_rc`` on commit
   d032c64, all five blocks extracted).
-- Untrimmed VREF at code 16 reads 605.97 mV at ss_cold and 603.10 mV at
-  ff_hot after a power-up at code 16 (untrimmed and wake benches), against
-  603.99 mV and 600.63 mV in the trim bench, which powers up at code 0 and
-  counts up through the codes, 15 us each, before its search (601.39 mV and
-  601.50 mV at tt; CI run of commit a5cbbf8 and signoff sim runs of the
-  untrimmed bench on commit 5873caa). The searched level may then sit about
-  2 mV below the level of a part that powers up at its fused code. Not
-  traced yet (signoff/pending).
+- The untrimmed and wake benches run ss_cold and ff_hot at -20 C and 85 C,
+  so their code-16 levels (605.97 mV and 603.10 mV, signoff sim runs of the
+  untrimmed bench on commit 5873caa, all five blocks extracted) differ from
+  the trim bench's, which runs at 27 C.
 - The model leaves out the start-up bump during the ramp, follows the load
   step's drop and settling but not its ringing, and restarts with
   BIAS_DELAY after any dip below RESTART_LEVEL (1.2 V), although the bias

@@ -173,8 +173,8 @@ Every figure below comes from `.ci/run` on a clean clone of commit d032c64 (2026
 | vref_untrimmed, code 10000 (trim bench) | reported | 601.5 | 604 | 600.6 | all five extracted | reported |
 | vref_untrimmed_sigma, 10 samples | reported | 10.06 |  |  | all five extracted | reported |
 | vref_untrimmed_sigma_30 (our own stretch row), 30 samples | reported against the plan's 6 mV | 8.763 |  |  | all five extracted | reported |
-| trim_range_up (our own stretch row), top code less 600 mV | reported | 47.92 | 52.88 | 49.72 | all five extracted | reported |
-| trim_range_down (our own stretch row), 600 mV less bottom code | reported | 48.2 | 44 | 46.6 | all five extracted | reported |
+| trim_range_up (our own stretch row), top code less 600 mV, untrimmed bench at -20 C at ss_cold and 85 C at ff_hot | reported | 47.92 | 52.88 | 49.72 | all five extracted | reported |
+| trim_range_down (our own stretch row), 600 mV less bottom code, untrimmed bench at -20 C at ss_cold and 85 C at ff_hot | reported | 48.2 | 44 | 46.6 | all five extracted | reported |
 | tempco, box over -20 C to 85 C | at most 200 ppm/C | 25.21 | 36.8 | 41.79 | all five extracted | met |
 | tempco_tt_stretch | at most 120 ppm/C | 25.21 |  |  | all five extracted | met |
 | psrr_dc | at least 26 dB | 60.35 | 58.86 | 60.54 | all five extracted | met |
@@ -199,7 +199,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit d032c64 (2026
 | brownout_overshoot (our own row), 10 us dips to 0 V to 1.4 V, 10 pF | at most 5 % | 0.2074 | 0.2494 | 0.2449 | all five extracted | met |
 | brownout_settle (our own row), 50 us after the return | at most 1 % | 0.01712 | 0.09748 | 0.00815 | all five extracted | met |
 | brownout_short (our own row), 1 us dip to 0.8 V | at most 5 % | 0.1322 | 0.196 | 0.0778 | all five extracted | met |
-| psrr_worst (our own row), 10 Hz to 10 MHz, 1 pF and 20 pF | at least 20 dB | 23.37 | 23.37 | 23.47 | all five extracted | met |
+| psrr_worst (our own row), 10 Hz to 10 MHz, 1 pF and 20 pF, no load current | at least 20 dB | 23.37 | 23.37 | 23.47 | all five extracted | met |
 | buffer_pm_bypass (our own row), 100 pF, 0 to 100 uA | at least 45 deg | 86.96 | 88.54 | 85.84 | extracted bias and buffer | met |
 | buffer_gain_margin (our own row), 0 to 100 uA, 1 pF to 100 pF | at least 10 dB | 22.62 | 24.14 | 21.9 | extracted bias and buffer | met |
 | idd_off (our own row), EN low, settled transient | at most 50 nA | 1.72 |  |  | all five extracted | met |
@@ -245,7 +245,6 @@ signoff/pending lists every row that is not met yet and every cell and fault tha
 
 - the class-AB sink, which peaks at 17.9 uA to 25.8 uA on a released 100 uA load against the plan's 30 uA;
 - the stretch row supply_step_tap, the tap's share of the supply step, which the drawn bias takes above its 2 mV at tt and ss_cold;
-- untrimmed VREF at code 16, which reads about 2 mV higher at ss_cold and ff_hot after a power-up at that code than in the trim bench, which powers up at code 0 and counts up to it, not traced yet;
 - the model's wake, fitted on the bias and buffer alone, which comes about 10 us before the whole circuit's at tt;
 - CI time, which with all five blocks extracted is well above the aim of 30 minutes on 8 cores (180 CPU-minutes), and above 120 minutes on 2 cores.
 
