@@ -364,7 +364,9 @@ drawn and extracted by Magic with capacitance only.
      - um2
      - drawn configuration (LVS)
 
-With 100 uA sourced the rejection near 5 MHz is lower, below 20 dB.
+With 100 uA sourced the rejection near 5 MHz is lower, below 20 dB (12.3 dB
+at 5.6 MHz with 20 pF at tt: a copy of psrr_ac with a 100 uA current-source
+load, ``signoff sim`` on commit 66bfb49, all five blocks extracted).
 
 Rows marked "curves run" come from ``make curves`` on commit d70d2d0, before
 the power-down mode and the supply monitor, with the core and ladder

@@ -470,6 +470,21 @@ Layout
        figures as before (signoff sim runs). A nodeset on RVS, RVD and VDD_OK
        did not steer the DC iterations.
      - 3
+   * - From commit 5873caa the 10 uA and 100 uA cases of stability ran with
+       no load current, so buffer_pm, buffer_pm_bypass and
+       buffer_gain_margin read the unloaded buffer at every load (the CI run
+       of d032c64 among them). Found when a copy of psrr_ac with a 100 uA
+       current source read the same rejection as with none.
+     - ngspice 45's optran leaves out an independent current source that has
+       a DC value alone; voltage sources and a current source with a PWL are
+       kept (check deck: 1 V behind 1 kOhm into 100 uA reads 1.0 V after
+       optran and op, 0.9 V with the PWL).
+     - ILOAD has a flat PWL as well. At tt, extracted bias and buffer:
+       buffer_pm 93.9 deg to 98.3 deg, buffer_pm_bypass 87.3 deg to
+       97.5 deg, buffer_gain_margin 16.2 dB at 20 pF and 100 uA against
+       22.6 dB unloaded (``signoff sim signoff/stavra.toml stability --corner
+       tt`` on the fixed deck).
+     - 1
 
 Supply and load edges
 ---------------------

@@ -41,7 +41,8 @@ IPROBE 0 out 0 ac 0
 * LOAD
 RSER out load_cap {rser}
 CLOAD load_cap 0 {cload}
-ILOAD out 0 {iload}
+* optran leaves out a current source that has a DC value alone, so the load has a flat PWL too.
+ILOAD out 0 dc {iload} pwl(0 {iload} 1 {iload})
 
 .control
 save v(out) v(inn) vprobe#branch
