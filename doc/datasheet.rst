@@ -119,7 +119,9 @@ and capacitors, 2.0 V, 85 C). Rows at 27 C run each corner's process and
 supply at 27 C. Unless a row says otherwise, its figures come from the
 clean-clone CI run of commit d032c64 (``.ci/run``, which runs ``signoff run``
 on signoff/stavra.toml and signoff/stavra_drawn.toml), with all five blocks
-drawn and extracted by Magic with capacitance only.
+drawn and extracted by Magic with capacitance only. The stability rows come
+from the clean-clone CI run of commit e9af99b, the first whose stability
+deck draws its 10 uA and 100 uA loads (Design failures, section Layout).
 
 .. list-table::
    :header-rows: 1
@@ -254,10 +256,10 @@ drawn and extracted by Magic with capacitance only.
    * - buffer phase margin, worst load
      - 0 to 100 uA, 1 pF to 20 pF
      - 93.6
-     - 93.8
+     - 93.9
      - 94.4
      - deg
-     - stability
+     - stability (CI run of e9af99b)
    * - buffer unity-gain frequency at the worst load
      - 100 pF, 0 uA
      - 128
@@ -309,18 +311,18 @@ drawn and extracted by Magic with capacitance only.
      - psrr_ac
    * - buffer phase margin with 100 pF
      - 0 and 100 uA
-     - 85.8
-     - 87.0
-     - 88.5
+     - 86.0
+     - 87.3
+     - 88.9
      - deg
-     - stability
+     - stability (CI run of e9af99b)
    * - buffer gain margin, worst load
      - 0 to 100 uA, 1 pF to 100 pF
-     - 21.9
-     - 22.6
-     - 24.1
+     - 15.5
+     - 16.2
+     - 17.0
      - dB
-     - stability
+     - stability (CI run of e9af99b)
    * - core amplifier A1 phase margin
      - with the ladder and R1, R2
      - 56.5

@@ -203,7 +203,7 @@ README's results.
      - Stable to 100 pF at every corner, and the datasheet gives the series
        resistor for a larger capacitor.
      - stability at 100 pF (row buffer_pm_bypass at least 45 deg)
-     - run: 87 deg to 98 deg at 100 pF at every corner, and 70 deg at tt with 1 nF behind 1 kOhm
+     - run: 86 deg to 98 deg at 100 pF at every corner (CI run of e9af99b), and 70 deg at tt with 1 nF behind 1 kOhm
    * - R19
      - The model moves 0.15 mV under the supply step that moves the
        transistors about 115 mV, and has no brown-out threshold and no load
@@ -255,7 +255,7 @@ README's results.
        and X1.
      - stability (rows buffer_pm and buffer_gain_margin from 1 pF to 100 pF,
        small-step response printed)
-     - run: buffer_pm 94 deg to 98 deg and buffer_gain_margin 15.3 dB to 24.9 dB over every load and corner
+     - run: buffer_pm 93.6 deg to 98.6 deg and buffer_gain_margin 15.5 dB to 28.3 dB over every load and corner (CI run of e9af99b)
    * - R23
      - With the damped output stage alone a 0.2 V step still moves VREF by
        12 mV to 15 mV, and the tap alone by 6 mV to 10 mV.
