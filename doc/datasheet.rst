@@ -367,7 +367,7 @@ deck draws its 10 uA and 100 uA loads (Design failures, section Layout).
      - drawn configuration (LVS)
 
 With 100 uA sourced the rejection near 5 MHz is lower, below 20 dB (12.3 dB
-at 5.6 MHz with 20 pF at tt: a copy of psrr_ac with a 100 uA current-source
+at 5.6 MHz with 20 pF at tt: a scratch copy of psrr_ac with a 100 uA current-source
 load, ``signoff sim`` on commit 66bfb49, all five blocks extracted).
 
 Rows marked "curves run" come from ``make curves`` on commit d70d2d0, before

@@ -477,7 +477,7 @@ Layout
        current source read the same rejection as with none.
      - ngspice 45's optran leaves out an independent current source that has
        a DC value alone; voltage sources and a current source with a PWL are
-       kept (check deck: 1 V behind 1 kOhm into 100 uA reads 1.0 V after
+       kept (scratch check deck: 1 V behind 1 kOhm into 100 uA reads 1.0 V after
        optran and op, 0.9 V with the PWL).
      - ILOAD has a flat PWL as well. At tt, extracted bias and buffer:
        buffer_pm 93.9 deg to 98.3 deg, buffer_pm_bypass 87.3 deg to
